@@ -1,0 +1,54 @@
+cell_att05: two-state S-parameters of the 0.5 dB cell
+* ----------------------------------------------------------------------------
+* cell_att05.sp  two-state S-parameters of dsa_att05
+* ----------------------------------------------------------------------------
+.include ../spice/dsa_ind.sp
+.include ../spice/dsa_att05.sp
+.csparam nominal=0.5
+
+* reference and attenuated copies, control through 1 kohm
+vref  cr  0  0
+rcr   cr  enr 1k
+vatt  ca  0  {vdd}
+rca   ca  ena 1k
+xref  ar  br  enr 0 dsa_att05
+xatt  aa  ba  ena 0 dsa_att05
+
+* forward drive, 50 ohm ports
+v1r  p1r 0 dc 0 ac 1
+r1r  p1r ar 50
+r2r  br  0  50
+v1a  p1a 0 dc 0 ac 1
+r1a  p1a aa 50
+r2a  ba  0  50
+
+.control
+set num_threads=1
+ac lin 17 10e9 18e9
+let s21r = 2*v(br)
+let s21a = 2*v(ba)
+let s11r = 2*v(ar)-1
+let s11a = 2*v(aa)-1
+let il = -db(s21r)
+let step = db(s21r)-db(s21a)
+let err = step-nominal
+let dphi = 180/pi*ph(s21a/s21r)
+let rlr = -db(s11r)
+let rla = -db(s11a)
+meas ac il_ref_10 find il at=10e9
+meas ac il_ref_14 find il at=14e9
+meas ac il_ref_18 find il at=18e9
+meas ac err_10 find err at=10e9
+meas ac err_14 find err at=14e9
+meas ac err_18 find err at=18e9
+meas ac dphi_10 find dphi at=10e9
+meas ac dphi_14 find dphi at=14e9
+meas ac dphi_18 find dphi at=18e9
+meas ac err_min min err
+meas ac err_max max err
+meas ac dphi_min min dphi
+meas ac dphi_max max dphi
+meas ac rl_ref_min min rlr
+meas ac rl_att_min min rla
+.endc
+.end

@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+# model_bench.py  block simulations and the cascade model at one corner
+# ----------------------------------------------------------------------------
+"""Run as `python3 -m skydsa.model_bench` by the sign-off tool, once per corner.
+
+The cells come only from $SIGNOFF_NETLIST, the netlist that the transistor benches of the
+same run simulate, so a cell drawn and extracted there is extracted here too. A cell missing
+from it stops the bench rather than fall back to a schematic.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, model, sparams
+from .wrdata import complex_columns, read_blocks
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "skydsa.sp"
+SWITCHED = {"dsa_att4", "dsa_att8", "dsa_att16"}
+NEEDED = [name for name, _ in model.CASCADE] + ["dsa_ind", "dsa_drv"]
+FREQUENCIES = "lin 33 10e9 18e9"
+TONE_HZ = 14e9
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; this bench runs under the sign-off tool")
+    return value
+
+
+def defined_cells(netlist):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+
+def top_subcircuit():
+    """The top level's own subcircuit, without its includes, so that its cells come from the run's netlist."""
+    text = TOP.read_text()
+    found = re.search(r"(?ims)^\.subckt\s+skydsa\b.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise MeasureError(f"{TOP}: no .subckt skydsa")
+    return found[0]
+
+
+def cell_deck(header, netlist, vdd):
+    """Each cell in both states as its own circuit, with 50 ohm ports and control through 1 kohm."""
+    lines = [f"* model bench block simulations", f'.include "{header}"', f'.include "{netlist}"', top_subcircuit()]
+    probes, sources = [], []
+    for name, _ in model.CASCADE:
+        for state in (0, 1):
+            tag = f"{name}_{state}"
+            enable, disable = (vdd, 0) if state else (0, vdd)
+            lines += [f"ven_{tag} cen_{tag} 0 {enable}", f"ren_{tag} cen_{tag} en_{tag} 1k"]
+            pins = f"en_{tag}"
+            if name in SWITCHED:
+                lines += [f"venb_{tag} cenb_{tag} 0 {disable}", f"renb_{tag} cenb_{tag} enb_{tag} 1k"]
+                pins += f" enb_{tag}"
+            lines += [f"x_{tag} a_{tag} b_{tag} {pins} 0 {name}",
+                      f"vp1_{tag} p1_{tag} 0 dc 0 ac 1", f"rp1_{tag} p1_{tag} a_{tag} 50",
+                      f"vp2_{tag} p2_{tag} 0 dc 0 ac 0", f"rp2_{tag} p2_{tag} b_{tag} 50"]
+            probes += [f"v(a_{tag})", f"v(b_{tag})"]
+            sources.append(tag)
+    lines += [f"vvdd vdd 0 {vdd}", *(f"vd{bit} cd{bit} 0 0" for bit in range(6)), *(f"rd{bit} cd{bit} d{bit} 1k" for bit in range(6)),
+              "xdut rfin rfout d0 d1 d2 d3 d4 d5 vdd 0 skydsa",
+              "vp1_top p1_top 0 dc 0 ac 1", "rp1_top p1_top rfin 50", "vp2_top p2_top 0 dc 0 ac 0", "rp2_top p2_top rfout 50"]
+    probes += ["v(rfin)", "v(rfout)"]
+    sources.append("top")
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "shell rm -f model.txt"]
+    for driven, idle in ((1, 2), (2, 1)):
+        control += [f"alter vp{driven}_{tag} ac = 1" for tag in sources] + [f"alter vp{idle}_{tag} ac = 0" for tag in sources]
+        control += [f"ac {FREQUENCIES}", "set appendwrite", f"wrdata model.txt {' '.join(probes)}", "destroy"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def simulate(folder, deck):
+    (folder / "model.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    problems = re.findall(r"(?im)^.*\berror\b.*$", done.stdout + done.stderr)
+    if done.returncode or problems:
+        raise MeasureError(f"ngspice failed ({done.returncode}): {problems[:2]}")
+    return read_blocks(folder / "model.txt")
+
+
+def two_port(blocks, port1, port2):
+    (frequency, forward), (_, reverse) = (complex_columns(*block) for block in blocks)
+    return frequency, sparams.from_port_voltages((forward[port1], forward[port2]), (reverse[port1], reverse[port2]))
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    netlist, header = environment("SIGNOFF_NETLIST"), environment("SIGNOFF_HEADER")
+    kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+    missing = [name for name in NEEDED if name not in defined_cells(netlist)]
+    if missing:
+        raise MeasureError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}, so the model would not be this run's circuit")
+    blocks = simulate(folder, cell_deck(header, netlist, float(environment("SIGNOFF_VDD"))))
+    if len(blocks) != 2:
+        raise MeasureError(f"model.txt holds {len(blocks)} tables, expected 2")
+
+    cells = {}
+    for name, _ in model.CASCADE:
+        parts = [two_port(blocks, f"v(a_{name}_{state})", f"v(b_{name}_{state})") for state in (0, 1)]
+        frequency = parts[0][0]
+        cells[name] = np.stack([s for _, s in parts])
+    frequency, transistor = two_port(blocks, "v(rfin)", "v(rfout)")
+
+    s = model.states(cells)
+    tone = int(np.argmin(np.abs(frequency - TONE_HZ)))
+    modelled = -20 * np.log10(abs(s[0, tone, 1, 0]))
+    simulated = -20 * np.log10(abs(transistor[tone, 1, 0]))
+    for name, value in model.figures(s, kelvin).items():
+        print(f"{name} = {value:.6g}")
+    print(f"il_ref_model_db = {modelled:.6g}")
+    print(f"il_ref_transistor_db = {simulated:.6g}")
+    print(f"il_ref_err_db = {abs(modelled - simulated):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"skydsa.model_bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py  the model bench takes its cells from the run
+# ----------------------------------------------------------------------------
+import pytest
+
+from skydsa import MeasureError, model_bench
+
+
+def netlist_without(tmp_path, absent):
+    cells = [name for name in model_bench.NEEDED if name != absent]
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f".subckt {name} A B VSS\n.ends {name}\n" for name in cells))
+    return path
+
+
+@pytest.mark.parametrize("absent", ["dsa_att05", "dsa_att1", "dsa_att2"])
+def test_a_small_cell_missing_from_the_run_stops_the_bench(tmp_path, monkeypatch, absent):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_without(tmp_path, absent)))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError, match=absent):
+        model_bench.main()
+    assert not (tmp_path / "model.sp").exists()
+
+
+def test_the_bench_needs_the_tool_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        model_bench.main()
+
+
+def test_the_top_level_brings_no_cells_of_its_own():
+    top = model_bench.top_subcircuit()
+    assert top.lower().startswith(".subckt skydsa")
+    assert ".include" not in top.lower()
+    assert top.lower().count(".subckt") == 1
