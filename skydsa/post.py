@@ -116,6 +116,31 @@ def p1db(arguments):
     show("comp_5dbm_db", worst)
 
 
+def p1db_sweep(arguments):
+    """Gain at each swept power, and the input 1 dB compression point of both states."""
+    blocks = read_blocks(folder() / "p1db_sweep.txt")
+    if len(blocks) != len(arguments.dbm):
+        raise MeasureError(f"p1db_sweep: {len(blocks)} runs for {len(arguments.dbm)} powers")
+    rows = []
+    for power, block in zip(arguments.dbm, blocks):
+        time, vectors = real_columns(*block)
+        gains = [20 * np.log10(envelope.tone_amplitude(time, vectors[f"v(out_{state})"], TONE_HZ, time[-1] - arguments.window, time[-1])) - power
+                 for state in ("ref", "fs")]
+        rows.append([power, *gains])
+    table = np.array(rows)
+    np.savetxt(folder() / "p1db_sweep.csv", table, fmt="%.4f", delimiter=",", header="input_dbm,gain_ref_db,gain_fs_db", comments="")
+    for column, state in ((1, "ref"), (2, "fs")):
+        compression = table[0, column] - table[:, column]
+        beyond = np.nonzero(compression >= 1.0)[0]
+        if len(beyond):
+            first = beyond[0]
+            point = np.interp(1.0, compression[first - 1:first + 1], table[first - 1:first + 1, 0])
+            show(f"ip1db_{state}_dbm", point)
+        else:
+            show(f"ip1db_{state}_above_dbm", table[-1, 0])
+        show(f"comp_max_{state}_db", float(compression.max()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m skydsa.post")
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -135,6 +160,10 @@ def main(argv=None):
     one.add_argument("--high-dbm", type=float, required=True)
     one.add_argument("--window", type=float, default=1e-9)
     one.set_defaults(run=p1db)
+    one = benches.add_parser("p1db_sweep")
+    one.add_argument("--dbm", type=float, nargs="+", required=True)
+    one.add_argument("--window", type=float, default=1e-9)
+    one.set_defaults(run=p1db_sweep)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

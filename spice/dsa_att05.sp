@@ -20,7 +20,8 @@ xwm    m   VSS       cparasitic  c=2f
 
 * ---- switch ----------------------------------------------------------------
 * Ron is 13 % of the branch rather than 5 %, because the off capacitance sets
-* the reference loss and the Ron drift only adds 0.02 dB to the step spread.
-xsw    m   g    VSS  VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=8.12u pd=1.52u  ; Ron 54 ohm, Coff 5.5 fF
+* the reference loss, and at this share the Ron drift adds little to the
+* corner spread of the step.
+xsw    m   g    VSS  VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; Ron 54 ohm, Coff 5.5 fF
 xrg    EN  g    VSS  rhigh       w=0.5u  l=10u   b=0 m=1        ; 33 kohm, R_G C_gate 1 ns at slow_cold
 .ends dsa_att05

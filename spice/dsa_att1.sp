@@ -16,7 +16,7 @@ xra2   ra  ma   VSS  rppd        w=1.165u l=0.5u  b=0 m=1
 xcba   ma  A         cap_cmim    w=2.95u  l=2.95u m=1           ; C_B 13 fF, sets the attenuated phase
 xcpa   A   VSS       cparasitic  c=1.3f                         ; C_B bottom plate
 xwma   ma  VSS       cparasitic  c=2f
-xswa   ma  ga   VSS  VSS  sg13_lv_nmos w=12.6u l=0.13u ng=4 as=3.339p ad=2.394p ps=8.42u pd=1.52u  ; Ron 51 ohm, 13 % of branch, Coff 5.8 fF
+xswa   ma  ga   VSS  VSS  sg13_lv_nmos w=12.6u l=0.13u ng=4 as=3.339p ad=2.394p ps=21.02u pd=14.12u  ; Ron 51 ohm, 13 % of branch, Coff 5.8 fF
 xrga   EN  ga   VSS  rhigh       w=0.5u   l=10u   b=0 m=1       ; 33 kohm, R_G C_gate 1 ns at slow_cold
 
 * ---- half branch on B ------------------------------------------------------
@@ -25,6 +25,6 @@ xrb2   rb  mb   VSS  rppd        w=1.165u l=0.5u  b=0 m=1
 xcbb   mb  B         cap_cmim    w=2.95u  l=2.95u m=1           ; C_B 13 fF
 xcpb   B   VSS       cparasitic  c=1.3f                         ; C_B bottom plate
 xwmb   mb  VSS       cparasitic  c=2f
-xswb   mb  gb   VSS  VSS  sg13_lv_nmos w=12.6u l=0.13u ng=4 as=3.339p ad=2.394p ps=8.42u pd=1.52u  ; Ron 51 ohm, Coff 5.8 fF
+xswb   mb  gb   VSS  VSS  sg13_lv_nmos w=12.6u l=0.13u ng=4 as=3.339p ad=2.394p ps=21.02u pd=14.12u  ; Ron 51 ohm, Coff 5.8 fF
 xrgb   EN  gb   VSS  rhigh       w=0.5u   l=10u   b=0 m=1       ; 33 kohm
 .ends dsa_att1

@@ -1,0 +1,42 @@
+p1db_sweep: compression of a 14 GHz tone from -20 to +15 dBm in codes 0 and 63
+* ----------------------------------------------------------------------------
+* p1db_sweep.sp  input power sweep for the 1 dB compression point
+* ----------------------------------------------------------------------------
+.include ../spice/skydsa.sp
+
+vvdd  vdd  0  {vdd}
+vlo   lo   0  0
+vhi   hi   0  {vdd}
+rlo   lo   dlo  1k
+rhi   hi   dhi  1k
+
+xref  in_ref  out_ref  dlo dlo dlo dlo dlo dlo  vdd  0  skydsa
+xfs   in_fs   out_fs   dhi dhi dhi dhi dhi dhi  vdd  0  skydsa
+
+vsref  sref  0  sin(0 63.2m 14e9)
+vsfs   sfs   0  sin(0 63.2m 14e9)
+rsref  sref  in_ref  50
+rsfs   sfs   in_fs   50
+rlref  out_ref  0  50
+rlfs   out_fs   0  50
+
+.options method=gear reltol=1e-4
+.save v(out_ref) v(out_fs)
+
+* peak EMF for each available power, sqrt(8 * 50 ohm * P)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+shell rm -f p1db_sweep.txt
+foreach dbm -20 -10 -5 0 3 5 7 9 11 13 15
+  let emf = sqrt(400 * 1e-3 * 10^($dbm / 10))
+  alter @vsref[sin] = [ 0 $&emf 14e9 ]
+  alter @vsfs[sin] = [ 0 $&emf 14e9 ]
+  tran 1p 6n 0 2p
+  wrdata p1db_sweep.txt v(out_ref) v(out_fs)
+  destroy
+end
+.endc
+.end
