@@ -22,6 +22,16 @@ v1a  p1a 0 dc 0 ac 1
 r1a  p1a aa 50
 r2a  ba  0  50
 
+* reverse drive, for the match at port B
+xrefb  arb  brb  enr 0 dsa_att05
+xattb  aab  bab  ena 0 dsa_att05
+v2r  p2r  0  dc 0 ac 1
+r2rb p2r  brb  50
+r1rb arb  0    50
+v2a  p2a  0  dc 0 ac 1
+r2ab p2a  bab  50
+r1ab aab  0    50
+
 .control
 set num_threads=1
 ac lin 17 10e9 18e9
@@ -35,6 +45,8 @@ let err = step-nominal
 let dphi = 180/pi*ph(s21a/s21r)
 let rlr = -db(s11r)
 let rla = -db(s11a)
+let rlrb = -db(2*v(brb)-1)
+let rlab = -db(2*v(bab)-1)
 meas ac il_ref_10 find il at=10e9
 meas ac il_ref_14 find il at=14e9
 meas ac il_ref_18 find il at=18e9
@@ -48,7 +60,12 @@ meas ac err_min min err
 meas ac err_max max err
 meas ac dphi_min min dphi
 meas ac dphi_max max dphi
-meas ac rl_ref_min min rlr
-meas ac rl_att_min min rla
+meas ac rl_ref_a min rlr
+meas ac rl_att_a min rla
+meas ac rl_ref_b min rlrb
+meas ac rl_att_b min rlab
+let rl_ref_min = (rl_ref_a + rl_ref_b - abs(rl_ref_a - rl_ref_b))/2
+let rl_att_min = (rl_att_a + rl_att_b - abs(rl_att_a - rl_att_b))/2
+print rl_ref_min rl_att_min
 .endc
 .end
