@@ -82,6 +82,11 @@ def settle(arguments):
     show("step_31_32_db", 20 * np.log10(before) - final)
 
 
+def output_dbm(amplitude, ohms=50.0):
+    """Power of a sine of this peak amplitude into the load, in dBm."""
+    return 10 * np.log10(amplitude ** 2 / (2 * ohms) / 1e-3)
+
+
 def held_levels(time, value, holds, window):
     """Output level in dB at the end of each hold, one window long."""
     return np.array([20 * np.log10(envelope.tone_amplitude(time, value, TONE_HZ, end - window, end)) for end in holds])
@@ -124,7 +129,7 @@ def p1db_sweep(arguments):
     rows = []
     for power, block in zip(arguments.dbm, blocks):
         time, vectors = real_columns(*block)
-        gains = [20 * np.log10(envelope.tone_amplitude(time, vectors[f"v(out_{state})"], TONE_HZ, time[-1] - arguments.window, time[-1])) - power
+        gains = [output_dbm(envelope.tone_amplitude(time, vectors[f"v(out_{state})"], TONE_HZ, time[-1] - arguments.window, time[-1])) - power
                  for state in ("ref", "fs")]
         rows.append([power, *gains])
     table = np.array(rows)

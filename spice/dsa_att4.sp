@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * dsa_att4.sp  4 dB switched pi cell with series bypass
 * ----------------------------------------------------------------------------
-* Ron figures are at tt (620 ohm*um from the kit model), about 1.45x at
+* Ron figures are at tt (626 ohm*um in the Ron table), 1.44x at
 * slow_hot. Gate feeds give R_G * C_gate = 1.9 ns at tt, 2.8 ns at slow_cold.
 .subckt dsa_att4 A B EN ENB VSS
 

@@ -42,3 +42,9 @@ def test_window_outside_the_run_fails():
     time, value = tone(1e-9, lambda t: 0.1 + 0 * t)
     with pytest.raises(MeasureError):
         envelope.tone_amplitude(time, value, TONE, 0.5e-9, 2e-9)
+
+
+def test_output_power_of_a_known_sine():
+    from skydsa.post import output_dbm
+    assert output_dbm(np.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-9)
+    assert output_dbm(1.0) == pytest.approx(10.0, abs=1e-9)

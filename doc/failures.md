@@ -1,15 +1,55 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. Figures are from the schematic
+netlists, from runs of `signoff sim` on the benches named.
 
-## 1. Quiescent-current measure printed twice
+## 1. Port B of the large cells was left unmatched
+The first cuts of dsa_att4, dsa_att8 and dsa_att16 were tuned on cell benches that drove
+port A only. The search made the two line inductors of each cell unequal, which matched
+port A and left port B at 18.5 dB (4 and 8 dB cells) and 10.9 dB (16 dB cell) of return
+loss in the reference state. In the cascade the 16 dB cell's port B faces the 2 dB
+cell, whose attenuated state reflects with |S11| near 0.22, and the two reflections
+added 0.34 dB to the 2 dB step at 10 GHz, fast_cold. The model counted 7 non-monotone
+code pairs at fast_cold (31 to 32 at -0.32 dB). The cell benches now drive both ports
+and report the worse one, and each cell has equal inductors on its two ports. The
+16 dB cell stays near 16 to 19 dB in reference, since the series resistance of its two
+through switches sets a floor. At fast_cold the worst step improved from -0.32 to
+-0.25 dB, still with 7 non-monotone pairs, which entry 2 removed.
+
+## 2. Shunt steps were centred on the wrong load
+The 1 and 2 dB cells were centred on their own 50 ohm benches. In the cascade their
+neighbours' reflections add a positive error that is largest at 10 GHz (+0.16 dB on
+the 1 dB bit and +0.32 dB on the 2 dB bit at tt), and the resistor corner spreads the
+2 dB cell by about 0.2 dB either way. Bits 0 to 4 then summed to more than the 16 dB bit
+at fast_cold. The branch resistors of the 1 and 2 dB cells were raised so that these
+bits read about 0.06 and 0.18 dB light on their own, and R_s of the 4, 8 and 16 dB
+cells was raised so that they read 0.03 to 0.15 dB heavy. The smallest step of the
+model is now +0.07 dB at fast_cold and +0.16 dB or more at the other corners, and the
+RMS amplitude error is at most 0.36 dB.
+
+## 3. The 2 dB shunt cell cannot hold its step over the resistor corner
+A shunt-only cell loses 20 log(1 + Z0 / 2R), so its step follows the absolute value of
+rppd and switch resistance, about 1.8 dB for each unit of relative change at 2 dB. On
+its own the cell spans -0.19 to +0.19 dB over the five corners, against the plan's
+per-bit 0.1 dB. Minimum-length rppd segments, whose head resistance does not follow the
+sheet corner, halve the spread that long resistors would give, and the cascade is
+centred as in entry 2. No fix within the technique removes the spread. The bit errors
+are printed by sp64 at every corner.
+
+## 4. Junction perimeters were written in two conventions
+The first cuts of the cells used perimeters without the gate edge, while the driver
+followed the kit. Every MOSFET now has AS, AD, PS and PD from the kit's own formula for
+an even finger count, the one the kit uses when no areas are given. The steps moved by
+under 0.01 dB.
+
+## 5. Quiescent-current measure printed twice
 The iq bench first computed the worst current with a `.meas ... param=` line. ngspice
-evaluated it once after the run and again at the end of the control block, and the second
-evaluation failed, so the figure read as missing. The measures now run inside the control
-block and the worst is taken with `vecmin` over a composed vector.
+evaluated it once after the run and again at the end of the control block, and the
+second evaluation failed, so the figure read as missing. The measures now run inside the
+control block, and the worst is taken with `vecmin` over a composed vector.
 
-## 2. Tone amplitude read 0.26 % low
-The first envelope detector interpolated the transient onto a uniform grid. At 2 ps steps a
-14 GHz tone has 36 points a period, and linear interpolation cut the peak by 0.26 %. The
-amplitude is now a least-squares fit of cosine, sine and offset to the simulator's own time
-points, which is exact for a pure tone.
+## 6. Tone amplitude read 0.26 % low
+The first envelope detector interpolated the transient onto a uniform grid. At 2 ps
+steps a 14 GHz tone has 36 points a period, and linear interpolation cut the peak by
+0.26 %. The amplitude is now a least-squares fit of cosine, sine and offset to the
+simulator's own time points, which is exact for a pure tone.
