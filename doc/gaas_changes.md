@@ -3,7 +3,7 @@
 SKYDSA takes its cell types and its 0.5, 1 and 2 dB technique from He et al., "A 10–20 GHz
 6-Bit High-Accuracy Digital Step Attenuator with Low Insertion Loss in 0.15 μm GaAs p-HEMT
 Technology" (Micromachines, 2024). Four things change on SG13G2. Figures below are from the
-schematic netlists, in the RUNREF, unless another source is named.
+schematic netlists, in the signoff run that .ci/run made on commit 14a1fd5 (README, Section 3), unless another source is named.
 
 ## 1. Gate polarity
 The pHEMT switch is a depletion device, on at 0 V and off at -5 V, so the original needs the
