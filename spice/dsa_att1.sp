@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
 * dsa_att1.sp  1 dB simplified T cell, two mirrored half branches
 * ----------------------------------------------------------------------------
+* Ron and Coff follow the Ron table at tt, about 0.65 kohm*um and 0.73 fF/um
+* with these fingers. R_G is sized for rhigh at slow_cold, 1.455 times typical.
 .subckt dsa_att1 A B EN VSS
 
 * ---- through line ----------------------------------------------------------

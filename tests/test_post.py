@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# test_post.py  worst picks of the transient reductions
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from skydsa import post
+
+TONE = 14e9
+
+
+def write_table(path, time, vectors):
+    names = ["time", *vectors]
+    rows = np.column_stack([time, *vectors.values()])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def held_tone(levels_db, hold):
+    time = np.linspace(0, hold * len(levels_db), int(round(hold * len(levels_db) / 2e-12)) + 1)
+    amplitude = 10 ** (np.array(levels_db)[np.minimum((time // hold).astype(int), len(levels_db) - 1)] / 20)
+    return time, amplitude * np.sin(2 * np.pi * TONE * time)
+
+
+@pytest.mark.parametrize("errors", [(0.1, -0.3, 0.2), (0.2, -0.3, 0.1)])
+def test_func_reports_the_worst_held_state_in_either_order(tmp_path, monkeypatch, capsys, errors):
+    codes = [0, 21, 42, 63]
+    levels = [-20.0] + [-20.0 - 0.5 * code - error for code, error in zip(codes[1:], errors)]
+    time, value = held_tone(levels, 5e-9)
+    write_table(tmp_path / "func.txt", time, {"v(rfout)": value})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["func", "--hold", "5e-9", "--window", "2e-9", "--codes", *map(str, codes)]) == 0
+    found = figures(capsys)
+    assert found["state_err_db"] == pytest.approx(0.3, abs=1e-3)
+    assert found["err_code21_db"] == pytest.approx(errors[0], abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.6), (0.6, 0.2)])
+def test_p1db_reports_the_more_compressed_state_in_either_order(tmp_path, monkeypatch, capsys, order):
+    time = np.linspace(0, 3e-9, 1501)
+    tone = np.sin(2 * np.pi * TONE * time)
+    low, high = -20.0, 5.0
+    vectors = {}
+    for state, compression in zip(("ref", "fs"), order):
+        vectors[f"v(out_{state}_low)"] = 10 ** ((low - 3) / 20) * tone
+        vectors[f"v(out_{state}_high)"] = 10 ** ((high - 3 - compression) / 20) * tone
+    write_table(tmp_path / "p1db.txt", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["p1db", "--low-dbm", str(low), "--high-dbm", str(high)]) == 0
+    found = figures(capsys)
+    assert found["comp_5dbm_db"] == pytest.approx(0.6, abs=1e-3)
+    assert found["comp_ref_db"] == pytest.approx(order[0], abs=1e-3)
+
+
+def test_func_fails_without_its_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["func", "--hold", "5e-9", "--codes", "0", "21"]) == 1
