@@ -49,18 +49,18 @@ while code < 64
   let b4 = rest - 2*floor(rest/2)
   let rest = floor(rest/2)
   let b5 = rest - 2*floor(rest/2)
-  let v0 = b0*level
-  let v1 = b1*level
-  let v2 = b2*level
-  let v3 = b3*level
-  let v4 = b4*level
-  let v5 = b5*level
-  alter vd0 dc = v0
-  alter vd1 dc = v1
-  alter vd2 dc = v2
-  alter vd3 dc = v3
-  alter vd4 dc = v4
-  alter vd5 dc = v5
+  let level0 = b0*level
+  let level1 = b1*level
+  let level2 = b2*level
+  let level3 = b3*level
+  let level4 = b4*level
+  let level5 = b5*level
+  alter vd0 dc = level0
+  alter vd1 dc = level1
+  alter vd2 dc = level2
+  alter vd3 dc = level3
+  alter vd4 dc = level4
+  alter vd5 dc = level5
   alter v1 ac = 1
   alter v2 ac = 0
   ac lin 17 10e9 18e9

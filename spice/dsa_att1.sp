@@ -13,8 +13,8 @@ xwb    B   VSS       cparasitic  c=3f
 * ---- half branch on A ------------------------------------------------------
 * R_sh is built from minimum-length segments, whose heads drift against the
 * sheet resistance and halve the corner spread of the step.
-xra1   A   ra   VSS  rppd        w=1.08u  l=0.5u  b=0 m=1       ; 2 x 184 ohm, 420 ohm with Ron
-xra2   ra  ma   VSS  rppd        w=1.08u  l=0.5u  b=0 m=1
+xra1   A   ra   VSS  rppd        w=1.09u  l=0.5u  b=0 m=1       ; 2 x 183 ohm, 417 ohm with Ron
+xra2   ra  ma   VSS  rppd        w=1.09u  l=0.5u  b=0 m=1
 xcba   ma  A         cap_cmim    w=2.95u  l=2.95u m=1           ; C_B 13 fF, sets the attenuated phase
 xcpa   A   VSS       cparasitic  c=1.3f                         ; C_B bottom plate
 xwma   ma  VSS       cparasitic  c=2f
@@ -22,8 +22,8 @@ xswa   ma  ga   VSS  VSS  sg13_lv_nmos w=12.6u l=0.13u ng=4 as=3.339p ad=2.394p 
 xrga   EN  ga   VSS  rhigh       w=0.5u   l=10u   b=0 m=1       ; 33 kohm, R_G C_gate 1 ns at slow_cold
 
 * ---- half branch on B ------------------------------------------------------
-xrb1   B   rb   VSS  rppd        w=1.08u  l=0.5u  b=0 m=1       ; 2 x 184 ohm, 420 ohm with Ron
-xrb2   rb  mb   VSS  rppd        w=1.08u  l=0.5u  b=0 m=1
+xrb1   B   rb   VSS  rppd        w=1.09u  l=0.5u  b=0 m=1       ; 2 x 183 ohm, 417 ohm with Ron
+xrb2   rb  mb   VSS  rppd        w=1.09u  l=0.5u  b=0 m=1
 xcbb   mb  B         cap_cmim    w=2.95u  l=2.95u m=1           ; C_B 13 fF
 xcpb   B   VSS       cparasitic  c=1.3f                         ; C_B bottom plate
 xwmb   mb  VSS       cparasitic  c=2f

@@ -37,4 +37,10 @@ xpgl    pil    gpgl   VSS    VSS  sg13_lv_nmos w=19.2u l=0.13u ng=4 as=5.088p ad
 xrgpgl  ENB    gpgl   VSS  rhigh w=0.5u l=19u b=0 m=1       $ 62 kohm
 xpgr    pir    gpgr   VSS    VSS  sg13_lv_nmos w=19.2u l=0.13u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 xrgpgr  ENB    gpgr   VSS  rhigh w=0.5u l=19u b=0 m=1
+* wire loads, estimated
+xwl     left   VSS    cparasitic c=5f
+xwr     right  VSS    cparasitic c=5f
+xwt     thru   VSS    cparasitic c=3f
+xwpl    pil    VSS    cparasitic c=3f
+xwpr    pir    VSS    cparasitic c=3f
 .ends dsa_att16

@@ -13,7 +13,7 @@ xwb    B   VSS       cparasitic  c=3f
 * ---- half branch on A ------------------------------------------------------
 * R_sh is one minimum-length segment, whose heads drift against the sheet
 * resistance and halve the corner spread of the step.
-xra    A   ma   VSS  rppd        w=1.12u  l=0.5u  b=0 m=1       ; 178 ohm, 205 ohm with Ron
+xra    A   ma   VSS  rppd        w=1.15u  l=0.5u  b=0 m=1       ; 173 ohm, 200 ohm with Ron
 xcba   ma  A         cap_cmim    w=3.67u  l=3.67u m=1           ; C_B 20 fF, sets the attenuated phase
 xcpa   A   VSS       cparasitic  c=2f                           ; C_B bottom plate
 xwma   ma  VSS       cparasitic  c=2f
@@ -21,7 +21,7 @@ xswa   ma  ga   VSS  VSS  sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=3
 xrga   EN  ga   VSS  rhigh       w=0.5u   l=10u   b=0 m=1       ; 33 kohm, R_G C_gate 1.9 ns at slow_cold
 
 * ---- half branch on B ------------------------------------------------------
-xrb    B   mb   VSS  rppd        w=1.12u  l=0.5u  b=0 m=1       ; 178 ohm, 205 ohm with Ron
+xrb    B   mb   VSS  rppd        w=1.15u  l=0.5u  b=0 m=1       ; 173 ohm, 200 ohm with Ron
 xcbb   mb  B         cap_cmim    w=3.67u  l=3.67u m=1           ; C_B 20 fF
 xcpb   B   VSS       cparasitic  c=2f                           ; C_B bottom plate
 xwmb   mb  VSS       cparasitic  c=2f

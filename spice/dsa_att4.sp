@@ -31,4 +31,10 @@ xrpr    legr   VSS    VSS  rppd w=2u l=1.23u b=0 m=1
 * line DC return at RFIN
 * The whole RF line floats without it when the source is AC coupled.
 xret    A      VSS    VSS  rhigh w=0.5u l=2.99u b=0 m=1     $ 10 kohm, 0.02 dB
+* wire loads, estimated
+xwl     left   VSS    cparasitic c=4f
+xwr     right  VSS    cparasitic c=4f
+xwm     mid    VSS    cparasitic c=2f
+xwll    legl   VSS    cparasitic c=1f
+xwlr    legr   VSS    cparasitic c=1f
 .ends dsa_att4

@@ -31,4 +31,10 @@ xshr    right  gshr   legr   VSS  sg13_lv_nmos w=27u l=0.13u ng=6 as=6.48p ad=5.
 xrgshr  EN     gshr   VSS  rhigh w=0.5u l=13.48u b=0 m=1
 xrpr    legr   VSS    VSS  rppd w=3u l=1u b=0 m=1
 xcpr    legr   VSS    cap_cmim w=3u l=3u m=1
+* wire loads, estimated
+xwl     left   VSS    cparasitic c=4f
+xwr     right  VSS    cparasitic c=4f
+xwm     mid    VSS    cparasitic c=2f
+xwll    legl   VSS    cparasitic c=1f
+xwlr    legr   VSS    cparasitic c=1f
 .ends dsa_att8
