@@ -12,7 +12,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation on concr
 cases, with no simulation. A second reading of the plan added the case R2-1. Each
 finding is listed with its failing case, its severity, the fix taken and the bench or
 test that now covers it. The status column is the result of the CI run named in the
-README (schematic netlists, five corners, signoff run of .ci/run on commit 14a1fd5).
+README (schematic netlists, five corners, signoff run of .ci/run on commit 487a89e).
 The crossing figures come from ``make crossings`` on the same circuit.
 
 2. Findings
@@ -39,7 +39,7 @@ The table below lists every finding.
        carry switch resistance. Signed per-bit budget of 0.1 dB.
      - sp64 bit errors at all corners, cell benches at slow_hot and fast_cold, model
        monotonic row
-     - rows met. The 0.1 dB per-bit budget is not held by the shunt cells (2 dB bit -0.50 dB at slow_hot), which is recorded in Design failures, entries 2 and 3
+     - rows met. The 0.1 dB per-bit budget is not held by the shunt cells (2 dB bit -0.54 dB at slow_hot), which is recorded in Design failures, entries 2 and 3
    * - DR-2
      - ngspice takes a resistor's noise at the circuit temperature, so a 50 ohm source
        at 105 C makes a true 7.5 dB noise figure read 6.58 dB.
@@ -47,7 +47,7 @@ The table below lists every finding.
      - Noiseless ports (noisy=0) and the source referred to 290 K in the reduction.
      - test ``test_nf_bench_reads_a_hot_pad_against_290_kelvin`` (3 dB pad at 105 C
        reads 3.61 dB), nf at slow_hot
-     - met. The pad test reads 3.61 dB, and nf reads 4.66 dB at slow_hot
+     - met. The pad test reads 3.61 dB, and nf reads 4.76 dB at slow_hot
    * - DR-3
      - With slow transistors against low-resistance passives at 105 C, the shunt cells
        deepen while the pi cells shrink, and the 15 to 16 step goes negative.
@@ -55,7 +55,7 @@ The table below lists every finding.
      - Corner cross_hot added to the limits. The opposite crossing is run once outside
        CI.
      - monotonic and rms_amp_err rows at cross_hot, tools/crossings.toml
-     - met. At cross_hot no step is lost and the RMS amplitude error is 0.357 dB. The three crossings outside CI keep every step above 0.17 dB
+     - met. At cross_hot no step is lost and the RMS amplitude error is 0.327 dB. The three crossings outside CI keep every step above 0.18 dB
    * - DR-4
      - Code 7 puts three shunt cells in the line. Their reflections add, and the
        spacing that helps return loss hurts the monotonic steps.
@@ -63,7 +63,7 @@ The table below lists every finding.
      - Return loss budgeted with phases at fast_cold. Large cells better than 26 dB in
        reference. The 2 dB cell is split into two half branches joined by an inductor.
      - sp64 prints rl_code4_db, rl_code7_db and rl_code39_db at every corner
-     - met. At fast_cold codes 4, 7 and 39 read 13.4, 17.0 and 16.2 dB, and the worst state 13.4 dB
+     - met. At fast_cold codes 4, 7 and 39 read 13.5, 17.0 and 16.1 dB, and the worst state 13.5 dB
    * - DR-5
      - Inductors, wire loads and DC returns placed at the top level would be missing
        from the model's cascade of cells.
@@ -77,25 +77,25 @@ The table below lists every finding.
      - serious
      - Signed per-bit budget, combined state by state.
      - rms_amp_err row at every corner
-     - met. Worst RMS amplitude error 0.358 dB (slow_hot)
+     - met. Worst RMS amplitude error 0.393 dB (slow_hot)
    * - DR-7
      - A phase budget of 2 degrees per cell sums to 6.5 degrees.
      - serious
      - 1.5 degrees per cell, 0.9 degrees for the stretch row.
      - rms_phase_err rows, dphi figures of each cell bench
-     - met. Worst RMS phase error 2.45 deg (cross_hot), so the stretch row holds too. The 16 dB cell alone reaches 1.51 deg at 18 GHz, slow_hot
+     - met. Worst RMS phase error 2.37 deg (cross_hot), so the stretch row holds too. The 16 dB cell alone reaches 0.91 deg at 18 GHz, slow_hot
    * - DR-8
      - rhigh at slow_cold is 1.455 times typical, which slows the gate feeds.
      - serious
      - Gate feeds and DC returns sized for 1.455 times typical.
      - settle at slow_cold
-     - met. 10.4 ns at slow_cold
+     - met. 10.5 ns at slow_cold
    * - DR-9
      - Gate-feed loss and inductor Q were missing from the noise budget.
      - serious
      - Both added as budget lines. Inductors are modelled with their estimated loss.
      - nf at slow_hot
-     - met. 4.66 dB at slow_hot
+     - met. 4.76 dB at slow_hot
    * - R2-1
      - The monotonic row comes from the model. If the model's block simulations used
        schematic small cells while the cascade used extracted ones, layout parasitics

@@ -12,7 +12,7 @@ cell, whose attenuated state reflects with |S11| near 0.22, and the two reflecti
 added 0.34 dB to the 2 dB step at 10 GHz, fast_cold. The model counted 7 non-monotone
 code pairs at fast_cold (31 to 32 at -0.32 dB). The cell benches now drive both ports
 and report the worse one, and each cell has equal inductors on its two ports. The
-16 dB cell stays near 16 to 19 dB in reference, since the series resistance of its two
+16 dB cell keeps 14 to 19 dB in reference, since the series resistance of its two
 through switches sets a floor. At fast_cold the worst step improved from -0.32 to
 -0.25 dB, still with 7 non-monotone pairs, which entry 2 removed.
 
@@ -21,11 +21,12 @@ The 1 and 2 dB cells were centred on their own 50 ohm benches. In the cascade th
 neighbours' reflections add a positive error that is largest at 10 GHz (+0.16 dB on
 the 1 dB bit and +0.32 dB on the 2 dB bit at tt), and the resistor corner spreads the
 2 dB cell by about 0.2 dB either way. Bits 0 to 4 then summed to more than the 16 dB bit
-at fast_cold. The branch resistors of the 1 and 2 dB cells were raised so that these
-bits read about 0.06 and 0.18 dB light on their own, and R_s of the 4, 8 and 16 dB
-cells was raised so that they read 0.03 to 0.15 dB heavy. The smallest step of the
-model is now +0.07 dB at fast_cold and +0.16 dB or more at the other corners, and the
-RMS amplitude error is at most 0.36 dB.
+at fast_cold. The branch resistors of the 1 and 2 dB cells were raised, and R_s of the
+4, 8 and 16 dB cells was raised, so that each step is centred on its cascade load rather
+than on 50 ohm. After the estimated wire loads of the large cells were added, the 1 and
+2 dB branches were trimmed once more. In the run named in the README the smallest step of
+the model is +0.10 dB at fast_cold and +0.16 dB or more at the other corners, and the
+RMS amplitude error is at most 0.39 dB (schematic).
 
 ## 3. The 2 dB shunt cell cannot hold its step over the resistor corner
 A shunt-only cell loses 20 log(1 + Z0 / 2R), so its step follows the absolute value of

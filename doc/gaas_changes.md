@@ -3,7 +3,8 @@
 SKYDSA takes its cell types and its 0.5, 1 and 2 dB technique from He et al., "A 10–20 GHz
 6-Bit High-Accuracy Digital Step Attenuator with Low Insertion Loss in 0.15 μm GaAs p-HEMT
 Technology" (Micromachines, 2024). Four things change on SG13G2. Figures below are from the
-schematic netlists, in the signoff run that .ci/run made on commit 14a1fd5 (README, Section 3), unless another source is named.
+schematic netlists, in the signoff run that .ci/run made on commit 487a89e (README,
+Section 3), unless another source is named.
 
 ## 1. Gate polarity
 The pHEMT switch is a depletion device, on at 0 V and off at -5 V, so the original needs the
@@ -11,7 +12,7 @@ level shifter of its Section 4.2 with a -5 V reference. The sg13_lv_nmos switch 
 VGS = VDD and off at VGS = 0 V. A plain two-inverter buffer (dsa_drv) drives each bit from
 its 1.2 V pin, and no negative rail exists. The price is headroom: an off shunt switch with
 its gate at 0 V starts to conduct when its drain swings below ground, which sets input
-P1dB near +9.7 dBm at tt and +8.1 dBm at slow_hot in the reference state (recorded sweep,
+P1dB near +9.9 dBm at tt and +8.7 dBm at slow_hot in the reference state (recorded sweep,
 Section 4 of the README).
 
 ## 2. Ron times Coff
@@ -20,7 +21,8 @@ drain and source junctions load the line with capacitance to the substrate rathe
 a neighbouring electrode. The 4, 8 and 16 dB cells are therefore short artificial lines:
 a spiral on each port absorbs the node capacitance (L = Z0² C). Series switch resistance
 also sets a floor on return loss, so the pi-cell bypass is 120 um wide (5.2 ohm) rather
-than the 3 ohm of the first plan, and the 16 dB through arm stays near 17 dB of return loss.
+than the 3 ohm of the first plan, and the 16 dB cell keeps 14 to 19 dB of return loss in
+reference (cell bench, slow_hot to fast_cold, commit 487a89e).
 The shunt cells run their switches at 13 to 15 % of the branch resistance instead of 5 %,
 because the off capacitance, not Ron, sets the reference loss.
 
@@ -30,13 +32,13 @@ conductive p-substrate. The schematic therefore carries junction areas and perim
 the finger geometry, estimated wire loads (cparasitic), the MIM bottom plate at 10 % of
 each capacitor, and a spiral model (dsa_ind) whose series resistance is the PCell's own
 estimate and whose oxide capacitance is 5 aF/um². The spirals reach Q 22 to 31 at 14 GHz.
-The reference loss is 2.95 dB at tt and 3.92 dB at cross_hot (4 to 5.3 dB in the
+The reference loss is 3.01 dB at tt and 4.00 dB at slow_hot (4 to 5.3 dB in the
 original's measurement).
 
 ## 4. Cascade order
 The order is att4, att1, att16, att2, att8, att05 from RFIN. Every shunt cell has a
 matched pi or switched-path cell on at least one side, so no two shunt reflections meet
-directly, and the worst return loss over 64 states is 13.4 dB. A study on the model, over
+directly, and the worst return loss over 64 states is 13.5 dB. A study on the model, over
 all 720 orders with the first cells of each corner, found orders that group the shunt cells at
 one port with 0.3 dB more step margin, but with return loss near 9 dB. The chosen order
 keeps return loss instead and recovers the step margin by centring each cell's step on its
