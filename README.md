@@ -98,9 +98,9 @@ The crossings that CI does not run were simulated once with `make crossings` (sc
 run on commit 487a89e): fast transistors against wcs passives at -40 C and 1.32 V, fast
 transistors at 105 C and 1.08 V, and slow transistors against bcs passives at -40 C. The
 whole circuit keeps every step above 0.18 dB (model), return loss of at least 14.3 dB and an
-RMS amplitude error of at most 0.33 dB. Every cell keeps its phase within 1.4 deg, and its step error within 0.37 dB (the 16 dB
-cell at the hot crossing). The driver leaks 338 nA with its test load at the hot crossing,
-which no row bounds outside tt.
+RMS amplitude error of at most 0.33 dB. Every cell keeps its phase within 1.4 deg and its
+step error within 0.37 dB (the 16 dB cell at the hot crossing). The driver leaks 338 nA
+with its test load at the hot crossing, which no row bounds outside tt.
 
 ## 5. Design
 
