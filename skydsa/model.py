@@ -9,7 +9,7 @@ cells are cascaded as transfer matrices in the order of the RF path.
 """
 import numpy as np
 
-from . import BITS, CODES, MeasureError
+from . import MeasureError
 from . import noise, sparams
 
 # RF path from RFIN to RFOUT, with the bit that each cell carries

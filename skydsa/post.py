@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CODES, STEP_DB, MeasureError
+from . import STEP_DB, MeasureError
 from . import envelope, noise, sparams
 from .wrdata import complex_columns, read_blocks, real_columns
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 import pytest
-import skrf
 
 from conftest import CASES
 from skydsa import MeasureError, sparams
