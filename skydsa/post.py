@@ -114,7 +114,7 @@ def p1db(arguments):
             name = f"v(out_{state}_{power})"
             if name not in vectors:
                 raise MeasureError(f"p1db: {name} missing")
-            levels.append(20 * np.log10(envelope.tone_amplitude(time, vectors[name], TONE_HZ, time[-1] - arguments.window, time[-1])))
+            levels.append(output_dbm(envelope.tone_amplitude(time, vectors[name], TONE_HZ, time[-1] - arguments.window, time[-1])))
         compression = (levels[0] - arguments.low_dbm) - (levels[1] - arguments.high_dbm)
         show(f"comp_{state}_db", compression)
         worst = max(worst, compression)

@@ -43,13 +43,14 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     note = f"schematic, {arguments.label}"
 
-    grid, s = states(arguments.run, "tt")
+    tables = {corner: states(arguments.run, corner) for corner in dict.fromkeys(["tt", *arguments.corners])}
+    grid, s = tables["tt"]
     figure, axes = plt.subplots(1, 2, figsize=(10, 4))
     for code in range(CODES):
         axes[0].plot(grid / 1e9, 20 * np.log10(np.abs(s[code, :, 1, 0])), lw=0.7)
     axes[0].set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title="all 64 states, tt")
     for index, corner in enumerate(arguments.corners):
-        grid, s = states(arguments.run, corner)
+        grid, s = tables[corner]
         colour = f"C{index}"
         axes[1].plot(grid / 1e9, sparams.rms_over_states(sparams.amplitude_error_db(s)), color=colour, label=f"amplitude (dB), {corner}")
         axes[1].plot(grid / 1e9, sparams.rms_over_states(sparams.phase_error_deg(s)) / 10, "--", color=colour, label=f"phase (deg/10), {corner}")
@@ -65,7 +66,7 @@ def main():
         frequency, gain = complex_columns(*read_blocks(folder / "nf_gain.txt")[-1])
         _, spectra = real_columns(*read_blocks(folder / "nf_noise.txt")[-1])
         axes[0].plot(frequency / 1e9, noise.noise_figure_db(spectra["onoise_spectrum"], gain["v(rfout)"]), label=corner)
-        grid, s = states(arguments.run, corner)
+        grid, s = tables[corner]
         axes[1].plot(grid / 1e9, np.min(sparams.return_loss_db(s), axis=(0, 2)), label=corner)
     axes[0].set(xlabel="frequency (GHz)", ylabel="NF (dB)", title="reference-state noise figure")
     axes[1].set(xlabel="frequency (GHz)", ylabel="return loss (dB)", title="worst return loss over 64 states")
