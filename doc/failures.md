@@ -1,7 +1,10 @@
 # Design failures
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic
-netlists, from runs of `signoff sim` on the benches named.
+netlists, from runs of `signoff sim` on the benches named. Entries 1 and 2 report runs of
+the first cuts made before commit 634af48, which holds the fixes, and entry 3 reports the
+2 dB cell of commit b8af67a on its own bench. Later figures are from the run named in the
+README.
 
 ## 1. Port B of the large cells was left unmatched
 The first cuts of dsa_att4, dsa_att8 and dsa_att16 were tuned on cell benches that drove
