@@ -2,6 +2,8 @@ cell_drv: bit driver edges, skew and rest current
 * ----------------------------------------------------------------------------
 * cell_drv.sp  bit driver edges, skew and rest current
 * ----------------------------------------------------------------------------
+.include ../spice/dsa_ind.sp
+.include ../spice/dsa_att16.sp
 .include ../spice/dsa_drv.sp
 .csparam vddc={vdd}
 
@@ -11,22 +13,13 @@ vd    dsrc 0     pulse(0 {vdd} 2n 0.2n 0.2n 100n 400n)
 rd    dsrc d     1k
 xdrv  d    en    enb   vdd 0 dsa_drv
 
-* loads: three gate feeds of rhigh 5 kohm into a 240 um switch
+* load: the 16 dB cell, whose feeds draw the most charge, between 50 ohm ports
 * The sense sources split the load current (switch gate tunnelling) from the driver's own.
 ven   en   enl   0
 venb  enb  enbl  0
-xra1  enl  ga1   0 rhigh w=1u l=3.27u b=0 m=1
-xra2  enl  ga2   0 rhigh w=1u l=3.27u b=0 m=1
-xra3  enl  ga3   0 rhigh w=1u l=3.27u b=0 m=1
-xsa1  0    ga1   0 0 sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
-xsa2  0    ga2   0 0 sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
-xsa3  0    ga3   0 0 sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
-xrb1  enbl gb1   0 rhigh w=1u l=3.27u b=0 m=1
-xrb2  enbl gb2   0 rhigh w=1u l=3.27u b=0 m=1
-xrb3  enbl gb3   0 rhigh w=1u l=3.27u b=0 m=1
-xsb1  0    gb1   0 0 sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
-xsb2  0    gb2   0 0 sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
-xsb3  0    gb3   0 0 sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.84u pd=258.24u
+xload a    b     enl   enbl  0  dsa_att16
+ra    a    0     50
+rb    b    0     50
 
 .control
 set num_threads=1

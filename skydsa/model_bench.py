@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 """Run as `python3 -m skydsa.model_bench` by the sign-off tool, once per corner.
 
-The cells come only from $SIGNOFF_NETLIST, the netlist that the transistor benches of the
-same run simulate, so a cell drawn and extracted there is extracted here too. A cell missing
-from it stops the bench rather than fall back to a schematic.
+The leaf cells come only from $SIGNOFF_NETLIST, the netlist that the transistor benches of
+the same run simulate, so a leaf drawn and extracted there is extracted here too. A leaf
+missing from it stops the bench rather than fall back to a schematic. The small cells are
+levels above their drawn branches and are read from spice/, as the decks include them.
 """
 import os
 import re
@@ -19,9 +20,10 @@ from . import MeasureError, model, sparams
 from .wrdata import complex_columns, read_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "spice" / "skydsa.sp"
+SPICE = ROOT / "spice"
+LEVELS = ["dsa_att05", "dsa_att1", "dsa_att2"]
 SWITCHED = {"dsa_att4", "dsa_att8", "dsa_att16"}
-NEEDED = [name for name, _ in model.CASCADE] + ["dsa_ind", "dsa_drv"]
+NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_att4", "dsa_att8", "dsa_att16", "dsa_ind", "dsa_drv"]
 FREQUENCIES = "lin 33 10e9 18e9"
 TONE_HZ = 14e9
 
@@ -37,18 +39,19 @@ def defined_cells(netlist):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
 
 
-def top_subcircuit():
-    """The top level's own subcircuit, without its includes, so that its cells come from the run's netlist."""
-    text = TOP.read_text()
-    found = re.search(r"(?ims)^\.subckt\s+skydsa\b.*?^\.ends\b[^\n]*", text)
+def own_subcircuit(name):
+    """One level's own subcircuit from spice/, without its includes, so that its leaves come from the run's netlist."""
+    path = SPICE / f"{name}.sp"
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", path.read_text())
     if not found:
-        raise MeasureError(f"{TOP}: no .subckt skydsa")
+        raise MeasureError(f"{path}: no .subckt {name}")
     return found[0]
 
 
 def cell_deck(header, netlist, vdd):
     """Each cell in both states as its own circuit, with 50 ohm ports and control through 1 kohm."""
-    lines = [f"* model bench block simulations", f'.include "{header}"', f'.include "{netlist}"', top_subcircuit()]
+    lines = [f"* model bench block simulations", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [own_subcircuit(name) for name in LEVELS + ["skydsa"]]
     probes, sources = [], []
     for name, _ in model.CASCADE:
         for state in (0, 1):

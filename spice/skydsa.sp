@@ -4,6 +4,9 @@
 * Cells and drivers only, so that the cascade of cells is the whole RF path.
 .include dsa_ind.sp
 .include dsa_drv.sp
+.include dsa_shunt05.sp
+.include dsa_shunt1.sp
+.include dsa_shunt2.sp
 .include dsa_att05.sp
 .include dsa_att1.sp
 .include dsa_att2.sp

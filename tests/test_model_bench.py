@@ -13,7 +13,7 @@ def netlist_without(tmp_path, absent):
     return path
 
 
-@pytest.mark.parametrize("absent", ["dsa_att05", "dsa_att1", "dsa_att2"])
+@pytest.mark.parametrize("absent", ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2"])
 def test_a_small_cell_missing_from_the_run_stops_the_bench(tmp_path, monkeypatch, absent):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_without(tmp_path, absent)))
@@ -32,8 +32,9 @@ def test_the_bench_needs_the_tool_environment(monkeypatch):
         model_bench.main()
 
 
-def test_the_top_level_brings_no_cells_of_its_own():
-    top = model_bench.top_subcircuit()
-    assert top.lower().startswith(".subckt skydsa")
-    assert ".include" not in top.lower()
-    assert top.lower().count(".subckt") == 1
+@pytest.mark.parametrize("level", model_bench.LEVELS + ["skydsa"])
+def test_a_level_brings_no_leaves_of_its_own(level):
+    text = model_bench.own_subcircuit(level).lower()
+    assert text.startswith(f".subckt {level}")
+    assert ".include" not in text
+    assert text.count(".subckt") == 1
