@@ -16,17 +16,17 @@ xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.96u b=0 m=1     $ 9.9 kohm
 * series branch
 xser    left   gser   mid    VSS  sg13_lv_nmos w=50u l=0.13u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u   $ Ron 12 ohm, step tracks bypass Ron over corners
 xrgser  EN     gser   VSS  rhigh w=0.5u l=7.24u b=0 m=1     $ 24 kohm
-xrser   mid    right  VSS  rppd w=20u l=1.22u b=0 m=1       $ 19.4 ohm, Ron 12 ohm on top
+xrser   mid    right  VSS  rppd w=25.1u l=1.6u b=0 m=1       $ 19.4 ohm, Ron 12 ohm on top
 xcser   mid    right  cap_cmim w=3.2u l=3.2u m=1            $ 15 fF, phase trim
 xwser   right  VSS    cparasitic c=1.5f                     $ MIM bottom plate
 
 * shunt legs, switch on the line side
 xshl    left   gshl   legl   VSS  sg13_lv_nmos w=13.6u l=0.13u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u   $ Ron 46 ohm; small Coff keeps the off leg lossless
 xrgshl  EN     gshl   VSS  rhigh w=0.5u l=26.87u b=0 m=1    $ 87 kohm
-xrpl    legl   VSS    VSS  rppd w=2u l=1.23u b=0 m=1        $ 194 ohm
+xrpl    legl   VSS    VSS  rppd w=2.5u l=1.6u b=0 m=1        $ 194 ohm
 xshr    right  gshr   legr   VSS  sg13_lv_nmos w=13.6u l=0.13u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
 xrgshr  EN     gshr   VSS  rhigh w=0.5u l=26.87u b=0 m=1
-xrpr    legr   VSS    VSS  rppd w=2u l=1.23u b=0 m=1
+xrpr    legr   VSS    VSS  rppd w=2.5u l=1.6u b=0 m=1
 
 * line DC return at RFIN
 * The whole RF line floats without it when the source is AC coupled.

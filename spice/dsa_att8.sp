@@ -18,18 +18,18 @@ xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.96u b=0 m=1     $ 9.9 kohm
 xser    left   gser   mid    VSS  sg13_lv_nmos w=35.2u l=0.13u ng=8 as=8.008p ad=6.688p ps=47.64u pd=38.24u   $ Ron 18 ohm, step tracks bypass Ron over corners
 xrgser  EN     gser   VSS  rhigh w=0.5u l=10.32u b=0 m=1    $ 34 kohm
 xlser   mid    tap    VSS  dsa_ind w=3u d=23.4u             $ 50 pH, phase trim
-xrser   tap    right  VSS  rppd w=8u l=1.24u b=0 m=1        $ 49 ohm, Ron 18 ohm on top
+xrser   tap    right  VSS  rppd w=9.91u l=1.6u b=0 m=1        $ 49 ohm, Ron 18 ohm on top
 xcser   mid    right  cap_cmim w=3.55u l=3.55u m=1          $ 19 fF, flattens the step over the band
 xwser   right  VSS    cparasitic c=1.9f                     $ MIM bottom plate
 
 * shunt legs, switch on the line side
 xshl    left   gshl   legl   VSS  sg13_lv_nmos w=27u l=0.13u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u   $ Ron 23 ohm, 20 % of the leg
 xrgshl  EN     gshl   VSS  rhigh w=0.5u l=13.48u b=0 m=1    $ 44 kohm
-xrpl    legl   VSS    VSS  rppd w=3u l=1u b=0 m=1           $ 110 ohm
+xrpl    legl   VSS    VSS  rppd w=4.42u l=1.6u b=0 m=1           $ 110 ohm
 xcpl    legl   VSS    cap_cmim w=3u l=3u m=1                $ 14 fF, phase trim
 xshr    right  gshr   legr   VSS  sg13_lv_nmos w=27u l=0.13u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u
 xrgshr  EN     gshr   VSS  rhigh w=0.5u l=13.48u b=0 m=1
-xrpr    legr   VSS    VSS  rppd w=3u l=1u b=0 m=1
+xrpr    legr   VSS    VSS  rppd w=4.42u l=1.6u b=0 m=1
 xcpr    legr   VSS    cap_cmim w=3u l=3u m=1
 * wire loads, estimated
 xwl     left   VSS    cparasitic c=4f
