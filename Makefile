@@ -2,21 +2,29 @@
 # Makefile  SKYDSA tests, benches and tables
 # ----------------------------------------------------------------------------
 CONFIG    := signoff/skydsa.toml
+LEAVES    := dsa_shunt05 dsa_shunt1 dsa_shunt2 dsa_drv
 CROSSINGS := tools/crossings.toml
 CORNER    ?= tt
+SMALLEST  ?= fast_cold
 BENCHES   := sp64 nf settle iq func p1db model \
-             cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
+             cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv \
+             leaf_shunt05 leaf_shunt1 leaf_shunt2
 CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 
-.PHONY: test pytest signoff tables plots p1db_sweep crossings $(BENCHES)
+.PHONY: test pytest gds signoff tables plots p1db_sweep crossings model_mismatch $(BENCHES)
 
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+gds:
+	python3 tools/layout.py
+
+# every configuration in signoff/, the whole circuit first
+signoff: gds
 	signoff run $(CONFIG)
+	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || exit 1; done
 
 # one bench at one corner, e.g. make sp64 CORNER=fast_cold
 $(BENCHES):
@@ -25,6 +33,10 @@ $(BENCHES):
 # recorded compression sweep, no row
 p1db_sweep:
 	signoff sim $(CONFIG) p1db_sweep --corner tt,slow_hot --out build/signoff/p1db_sweep
+
+# recorded mismatch run of the model at the corner of its smallest step
+model_mismatch:
+	signoff sim $(CONFIG) model --corner $(SMALLEST) --samples 20 --out build/signoff/model_mismatch
 
 # corner crossings outside CI
 crossings:
