@@ -8,7 +8,7 @@ BENCHES   := sp64 nf settle iq func p1db model \
              cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 
-.PHONY: test pytest signoff tables plots p1db_sweep crossings $(BENCHES)
+.PHONY: test pytest signoff tables plots p1db_sweep crossings gds layout_plots $(BENCHES)
 
 test: pytest signoff
 
@@ -36,3 +36,10 @@ tables:
 # datasheet curves from the last signoff run
 plots:
 	python3 tools/plots.py --label "$(LABEL)"
+
+# drawn leaf cells into build/gds
+gds:
+	python3 tools/layout.py
+
+layout_plots: gds
+	python3 tools/layout_plot.py
