@@ -11,13 +11,14 @@ BENCHES   := sp64 nf settle iq func p1db model \
              leaf_shunt05 leaf_shunt1 leaf_shunt2
 CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 
-.PHONY: test pytest gds signoff tables plots p1db_sweep crossings model_mismatch $(BENCHES)
+.PHONY: test pytest gds signoff tables plots layout_plots p1db_sweep crossings model_mismatch $(BENCHES)
 
 test: pytest gds signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# drawn leaf cells into build/gds
 gds:
 	python3 tools/layout.py
 
@@ -48,3 +49,6 @@ tables:
 # datasheet curves from the last signoff run
 plots:
 	python3 tools/plots.py --label "$(LABEL)"
+
+layout_plots: gds
+	python3 tools/layout_plot.py
