@@ -39,6 +39,12 @@ def defined_cells(netlist):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
 
 
+def netlist_sources(netlist):
+    """Where each leaf of the run's netlist came from, from the tool's comment above it."""
+    found = dict(re.findall(r"(?im)^\*\s*(\S+),\s*(extracted by .+?)\s*$", Path(netlist).read_text()))
+    return {name: found.get(name, "schematic") for name in NEEDED}
+
+
 def own_subcircuit(name):
     """One level's own subcircuit from spice/, without its includes, so that its leaves come from the run's netlist."""
     path = SPICE / f"{name}.sp"
@@ -102,6 +108,8 @@ def main():
     missing = [name for name in NEEDED if name not in defined_cells(netlist)]
     if missing:
         raise MeasureError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}, so the model would not be this run's circuit")
+    for name, source in netlist_sources(netlist).items():
+        print(f"leaf {name}: {source}")
     blocks = simulate(folder, cell_deck(header, netlist, float(environment("SIGNOFF_VDD"))))
     if len(blocks) != 2:
         raise MeasureError(f"model.txt holds {len(blocks)} tables, expected 2")

@@ -38,3 +38,13 @@ def test_a_level_brings_no_leaves_of_its_own(level):
     assert text.startswith(f".subckt {level}")
     assert ".include" not in text
     assert text.count(".subckt") == 1
+
+
+def test_the_log_names_each_leaf_source(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* dsa_shunt1, extracted by Magic\n.subckt dsa_shunt1 A EN VSS\n.ends\n"
+                    "* dsa_att4\n.subckt dsa_att4 A B EN ENB VSS\n.ends\n")
+    sources = model_bench.netlist_sources(path)
+    assert sources["dsa_shunt1"] == "extracted by Magic"
+    assert sources["dsa_att4"] == "schematic"
+    assert sources["dsa_shunt2"] == "schematic"
