@@ -24,7 +24,7 @@ xrgpil  EN     gpil   VSS  rhigh w=0.5u l=5.51u b=0 m=1     $ 18 kohm
 xpir    right  gpir   pir    VSS  sg13_lv_nmos w=65.38u l=0.13u ng=14 as=13.82p ad=12.42p ps=80.64u pd=70.7u
 xrgpir  EN     gpir   VSS  rhigh w=0.5u l=5.51u b=0 m=1
 xlpi    pil    tap    VSS  dsa_ind w=3u d=24.4u             $ 53 pH, delays the pi arm
-xrser   tap    pir    VSS  rppd w=2.73u l=1.6u b=0 m=1        $ 178 ohm
+xrser   tap    pir    VSS  rppd w=2.68u l=1.6u b=0 m=1        $ 178 ohm
 xcser   pil    pir    cap_cmim w=1.83u l=1.83u m=1          $ 5 fF, phase trim
 xwser   pir    VSS    cparasitic c=0.5f                     $ MIM bottom plate
 xrpl    pil    VSS    VSS  rppd w=5.89u l=1.6u b=0 m=1           $ 82 ohm
