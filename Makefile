@@ -28,19 +28,19 @@ signoff: gds
 	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || exit 1; done
 
 # one bench at one corner, e.g. make sp64 CORNER=fast_cold
-$(BENCHES):
+$(BENCHES): gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # recorded compression sweep, no row
-p1db_sweep:
+p1db_sweep: gds
 	signoff sim $(CONFIG) p1db_sweep --corner tt,slow_hot --out build/signoff/p1db_sweep
 
 # recorded mismatch run of the model at the corner of its smallest step
-model_mismatch:
+model_mismatch: gds
 	signoff sim $(CONFIG) model --corner $(SMALLEST) --samples 20 --out build/signoff/model_mismatch
 
 # corner crossings outside CI
-crossings:
+crossings: gds
 	signoff sim $(CROSSINGS) $(CELLS) sp64 model --corner fast_cold_wcs,fast_hot_low,slow_cold_bcs
 
 tables:
