@@ -3,44 +3,69 @@
 * ----------------------------------------------------------------------------
 * Ron figures are at tt (626 ohm*um in the Ron table), 1.44x at
 * slow_hot. Gate feeds give R_G * C_gate = 1.9 ns at tt, 2.8 ns at slow_cold.
+* Each arm is a two-section lumped line on four equal 352 pH spirals. In the
+* through arm the line holds the two Ron far enough apart that their
+* reflections largely cancel, and the pi arm carries the same delay.
+* The cell delay (about 23 ps) is part of the tuning. It sets the phase at
+* which the 1 and 4 dB cells' reflections meet the 2 dB cell, so a change of
+* the spirals must be checked on the cascade, not on the cell bench alone.
 .subckt dsa_att16 A B EN ENB VSS
 
 * line inductors
-xlinl   A      left   VSS  dsa_ind w=8u d=118u      $ 282 pH, Q 24 at 14 GHz, absorbs the SPDT common
-xlinr   right  B      VSS  dsa_ind w=8u d=118u      $ as xlinl, the cell is symmetric
+xlinl   A      left   VSS  dsa_ind w=5.5u d=85.3u     $ 206 pH, absorbs the SPDT common
+xlinr   right  B      VSS  dsa_ind w=5.5u d=85.3u     $ as xlinl, the cell is symmetric
 
 * through arm, on in reference
-xthl    left   gthl   thru   VSS  sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u   $ Ron 7.8 ohm, two in series set the reference loss
-xrgthl  ENB    gthl   VSS  rhigh w=0.5u l=4.49u b=0 m=1     $ 15 kohm
-xthr    right  gthr   thru   VSS  sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xrgthr  ENB    gthr   VSS  rhigh w=0.5u l=4.49u b=0 m=1
-xthg    thru   gthg   VSS    VSS  sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u   $ Ron 21 ohm, grounds the idle arm for isolation
-xrgthg  EN     gthg   VSS  rhigh w=0.5u l=12.13u b=0 m=1    $ 40 kohm
-xret    thru   VSS    VSS  rhigh w=0.5u l=6.08u b=0 m=1     $ 20 kohm DC return, 0.02 dB
+xthl    left   gthl   thl    VSS  sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u   $ Ron 5.7 ohm, sets most of the reference loss
+xrgthl  ENB    gthl   VSS  rhigh w=0.5u l=3.23u b=0 m=1     $ 11 kohm, same R_G * W as every feed
+xthr    right  gthr   thr    VSS  sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u
+xrgthr  ENB    gthr   VSS  rhigh w=0.5u l=3.23u b=0 m=1
+xlthl   thl    thru   VSS  dsa_ind w=18u d=160.3u     $ 352 pH, Q 47 at 14 GHz
+xlthr   thru   thr    VSS  dsa_ind w=18u d=160.3u
+xcthl   thl    VSS    cap_cmim w=2.34u l=2.34u m=1          $ 8.6 fF, trims the through delay
+xcthr   thr    VSS    cap_cmim w=2.34u l=2.34u m=1
+xcthc   thru   VSS    cap_cmim w=3.72u l=3.72u m=1          $ 21 fF, middle shunt C of the line
+xret    thru   VSS    VSS  rhigh w=0.5u l=6.08u b=0 m=1     $ 20 kohm DC return for the whole arm
+
+* through arm grounding when attenuating
+xthgc   thru   gthgc  VSS    VSS  sg13_lv_nmos w=70u l=0.13u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u   $ Ron 8.9 ohm, grounds the idle arm at its middle
+xrgthgc EN     gthgc  VSS  rhigh w=0.5u l=5.14u b=0 m=1     $ 17 kohm
+xthgl   thl    gthgl  VSS    VSS  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ Ron 63 ohm, damps the open switch ends
+xrgthgl EN     gthgl  VSS  rhigh w=0.5u l=36.63u b=0 m=1    $ 120 kohm
+xthgr   thr    gthgr  VSS    VSS  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrgthgr EN     gthgr  VSS  rhigh w=0.5u l=36.63u b=0 m=1
 
 * pi arm, on when attenuating
-xpil    left   gpil   pil    VSS  sg13_lv_nmos w=65.38u l=0.13u ng=14 as=13.82p ad=12.42p ps=80.64u pd=70.7u   $ Ron 9.5 ohm, near the through arm so the step tracks
-xrgpil  EN     gpil   VSS  rhigh w=0.5u l=5.51u b=0 m=1     $ 18 kohm
-xpir    right  gpir   pir    VSS  sg13_lv_nmos w=65.38u l=0.13u ng=14 as=13.82p ad=12.42p ps=80.64u pd=70.7u
-xrgpir  EN     gpir   VSS  rhigh w=0.5u l=5.51u b=0 m=1
-xlpi    pil    tap    VSS  dsa_ind w=3u d=24.4u             $ 53 pH, delays the pi arm
-xrser   tap    pir    VSS  rppd w=2.73u l=1.6u b=0 m=1        $ 178 ohm
-xcser   pil    pir    cap_cmim w=1.83u l=1.83u m=1          $ 5 fF, phase trim
-xwser   pir    VSS    cparasitic c=0.5f                     $ MIM bottom plate
-xrpl    pil    VSS    VSS  rppd w=5.89u l=1.6u b=0 m=1           $ 82 ohm
-xrpr    pir    VSS    VSS  rppd w=5.89u l=1.6u b=0 m=1
-xcpl    pil    VSS    cap_cmim w=1.83u l=1.83u m=1          $ 5 fF, phase trim
-xcpr    pir    VSS    cap_cmim w=1.83u l=1.83u m=1
+xpil    left   gpil   pil    VSS  sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u   $ equal to the through switches, so the SPDT common sees one C in both states
+xrgpil  EN     gpil   VSS  rhigh w=0.5u l=3.23u b=0 m=1
+xpir    right  gpir   pir    VSS  sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u
+xrgpir  EN     gpir   VSS  rhigh w=0.5u l=3.23u b=0 m=1
+xlpil   pil    padl   VSS  dsa_ind w=18u d=160.3u     $ as xlthl, matches the through delay
+xlpir   padr   pir    VSS  dsa_ind w=18u d=160.3u
+xrser   padl   padr   VSS  rppd w=3.59u l=1.6u b=0 m=1      $ 135 ohm, sets the step
+xcser   padl   padr   cap_cmim w=2.93u l=2.93u m=1          $ 13 fF, phase trim
+xwser   padr   VSS    cparasitic c=1.3f                     $ MIM bottom plate
+xrpl    padl   VSS    VSS  rppd w=8.09u l=1.6u b=0 m=1      $ 60 ohm, matched with the Ron ahead of it
+xrpr    padr   VSS    VSS  rppd w=8.09u l=1.6u b=0 m=1
+xcpadl  padl   VSS    cap_cmim w=5.91u l=5.91u m=1          $ 53 fF, line C at the pad
+xcpadr  padr   VSS    cap_cmim w=5.91u l=5.91u m=1
+xcpil   pil    VSS    cap_cmim w=1.37u l=1.37u m=1          $ 3 fF, phase trim
+xcpir   pir    VSS    cap_cmim w=1.37u l=1.37u m=1
 
 * pi arm grounding in reference
-xpgl    pil    gpgl   VSS    VSS  sg13_lv_nmos w=19.2u l=0.13u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u   $ Ron 32 ohm, shorts R_p so Coff of the open arm sheds no loss
-xrgpgl  ENB    gpgl   VSS  rhigh w=0.5u l=19u b=0 m=1       $ 62 kohm
-xpgr    pir    gpgr   VSS    VSS  sg13_lv_nmos w=19.2u l=0.13u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
-xrgpgr  ENB    gpgr   VSS  rhigh w=0.5u l=19u b=0 m=1
+xpgl    pil    gpgl   VSS    VSS  sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ Ron 31 ohm, grounds the idle pi arm behind its Coff
+xrgpgl  ENB    gpgl   VSS  rhigh w=0.5u l=18.26u b=0 m=1    $ 59 kohm
+xpgr    pir    gpgr   VSS    VSS  sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xrgpgr  ENB    gpgr   VSS  rhigh w=0.5u l=18.26u b=0 m=1
+
 * wire loads, estimated
 xwl     left   VSS    cparasitic c=5f
 xwr     right  VSS    cparasitic c=5f
-xwt     thru   VSS    cparasitic c=3f
+xwthl   thl    VSS    cparasitic c=3f
+xwthr   thr    VSS    cparasitic c=3f
+xwthc   thru   VSS    cparasitic c=3f
 xwpl    pil    VSS    cparasitic c=3f
 xwpr    pir    VSS    cparasitic c=3f
+xwpadl  padl   VSS    cparasitic c=3f
+xwpadr  padr   VSS    cparasitic c=3f
 .ends dsa_att16

@@ -115,7 +115,7 @@ against load.
 | dsa_att2 | two mirrored half branches (173 ohm, 20 fF C_B, 24 um switch) joined by a 44 pH spiral |
 | dsa_att4 | 120 um bypass, 50 um series switch with 19.4 ohm R_s and 15 fF across, shunt legs of 194 ohm, 205 and 217 pH port spirals |
 | dsa_att8 | 120 um bypass, 35 um series switch with 49 ohm R_s, 50 pH trim spiral and 19 fF across, shunt legs of 110 ohm, two 205 pH port spirals |
-| dsa_att16 | through arm of two 80 um switches, pi arm of 178 ohm and 82 ohm with 65 um switches, idle-arm grounding, two 282 pH port spirals |
+| dsa_att16 | through and pi arms with 110 um switches, each arm a two-section line on two 352 pH spirals, pi pad of 135 ohm and 60 ohm, idle-arm grounding, two 206 pH port spirals |
 | dsa_ind | lumped inductor2 model, L and R scaled to the PCell's own estimate (an estimate, since the kit has no inductor model) |
 | dsa_drv | two inverters, D to ENB to EN, nmos 16 um and pmos 32 um |
 

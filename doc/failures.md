@@ -57,3 +57,27 @@ The first envelope detector interpolated the transient onto a uniform grid. At 2
 steps a 14 GHz tone has 36 points a period, and linear interpolation cut the peak by
 0.26 %. The amplitude is now a least-squares fit of cosine, sine and offset to the
 simulator's own time points, which is exact for a pure tone.
+
+## 7. The 16 dB cell tilted the 1 and 2 dB steps
+The 16 dB cell had one L-C-L section on each port and its two 80 um through switches
+(7.8 ohm each at tt) in series at its middle. The series resistance held its return loss
+to 14.1 to 19.2 dB in reference and 15.2 to 24.0 dB attenuated over the five corners
+(cell_att16). Its reflection met the attenuated 2 dB cell and tilted the 2 dB step by
+0.40 to 0.51 dB across the band, and the 1 dB step by 0.20 to 0.26 dB (sp64).
+
+Each arm of the cell is now a two-section lumped line on two equal 352 pH spirals. The
+110 um through switches sit at the two ends of the line, far enough apart that their
+reflections largely cancel. The pi arm carries the same spirals between its switches with
+the 16 dB pad in the middle, so both arms have the same delay and the step keeps its phase.
+The cell bench gives at least 20.0 dB of return loss in both states at every corner and
+22.5 dB at tt, with the reference loss at 18 GHz down from 1.36 to 1.26 dB at tt.
+
+The delay of the cell turned out to matter as much as its match. The reflections of the
+1 and 4 dB cells reach the 2 dB cell through the 16 dB cell, at a phase set by its delay.
+A study on the cascade model showed that an ideally matched 16 dB cell of 30 ps still
+tilts the 2 dB step by 0.3 dB at tt, while one of 15 to 20 ps leaves under 0.1 dB. A first
+version of the new cell, with 30 ps and 22 to 25 dB of return loss, halved the tilt and no
+more. The cell was then tuned against the cascade model as well as its bench, to about
+23 ps. The 2 dB step now tilts by 0.05 to 0.15 dB and the 1 dB step by 0.03 to 0.07 dB
+(sp64, schematic, five corners). Any later change to the spirals of this cell must be
+checked on the cascade.

@@ -21,8 +21,8 @@ drain and source junctions load the line with capacitance to the substrate rathe
 a neighbouring electrode. The 4, 8 and 16 dB cells are therefore short artificial lines:
 a spiral on each port absorbs the node capacitance (L = Z0² C). Series switch resistance
 also sets a floor on return loss, so the pi-cell bypass is 120 um wide (5.2 ohm) rather
-than the 3 ohm of the first plan, and the 16 dB cell keeps 14 to 19 dB of return loss in
-reference (cell bench, slow_hot to fast_cold, commit 487a89e).
+than the 3 ohm of the first plan, and the 16 dB cell holds its two through switches apart on a
+lumped line so that their reflections largely cancel (Design failures, entry 7).
 The shunt cells run their switches at 13 to 15 % of the branch resistance instead of 5 %,
 because the off capacitance, not Ron, sets the reference loss.
 
