@@ -4,8 +4,8 @@
 .subckt dsa_shunt05 A EN VSS
 
 * shunt branch
-xrsh   A   m    VSS  rppd          w=1.04u  l=1.6u  b=0 m=1       $ 346 ohm, heads 14 %
-xcb    m   A         cap_cmim      w=3.06u    l=3.06u    m=1           $ C_B 13.5 fF, sets the attenuated phase
+xrsh   A   m    VSS  rppd          w=1.08u  l=1.6u  b=0 m=1       $ 346 ohm, heads 14 %
+xcb    m   A         cap_cmim      w=3.1u    l=3.1u    m=1           $ C_B 13.5 fF, sets the attenuated phase
 xsw    m   g    VSS  VSS  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u  $ Ron 39 ohm, Coff 11.6 fF
 xrg    EN  g    VSS  rhigh         w=0.5u  l=10u   b=0 m=1       $ 33 kohm, R_G C_gate 1.4 ns at slow_cold
 
