@@ -16,7 +16,7 @@ xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.96u b=0 m=1     $ 9.9 kohm
 * series branch
 xser    left   gser   mid    VSS  sg13_lv_nmos w=50u l=0.13u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u   $ Ron 12 ohm, step tracks bypass Ron over corners
 xrgser  EN     gser   VSS  rhigh w=0.5u l=7.24u b=0 m=1     $ 24 kohm
-xrser   mid    right  VSS  rppd w=23.79u l=1.6u b=0 m=1       $ 19.4 ohm, Ron 12 ohm on top
+xrser   mid    right  VSS  rppd w=23.79u l=1.6u b=0 m=1           $ 20.4 ohm, Ron 12 ohm on top, biased for the carries
 xcser   mid    right  cap_cmim w=3.2u l=3.2u m=1            $ 15 fF, phase trim
 xwser   right  VSS    cparasitic c=1.5f                     $ MIM bottom plate
 

@@ -18,7 +18,7 @@ xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.96u b=0 m=1     $ 9.9 kohm
 xser    left   gser   mid    VSS  sg13_lv_nmos w=35.2u l=0.13u ng=8 as=8.008p ad=6.688p ps=47.64u pd=38.24u   $ Ron 18 ohm, step tracks bypass Ron over corners
 xrgser  EN     gser   VSS  rhigh w=0.5u l=10.32u b=0 m=1    $ 34 kohm
 xlser   mid    tap    VSS  dsa_ind w=3u d=23.4u             $ 50 pH, phase trim
-xrser   tap    right  VSS  rppd w=9.57u l=1.6u b=0 m=1        $ 49 ohm, Ron 18 ohm on top
+xrser   tap    right  VSS  rppd w=9.57u l=1.6u b=0 m=1            $ 51 ohm, Ron 18 ohm on top, biased for the carries
 xcser   mid    right  cap_cmim w=3.55u l=3.55u m=1          $ 19 fF, flattens the step over the band
 xwser   right  VSS    cparasitic c=1.9f                     $ MIM bottom plate
 

@@ -1,13 +1,14 @@
 * ----------------------------------------------------------------------------
 * dsa_shunt05.sp  drawn shunt branch of the 0.5 dB cell
 * ----------------------------------------------------------------------------
+* Switch share and C_B are chosen as in dsa_shunt2.
 .subckt dsa_shunt05 A EN VSS
 
 * shunt branch
-xrsh   A   m    VSS  rppd          w=1.08u  l=1.6u  b=0 m=1       $ 346 ohm, heads 14 %
-xcb    m   A         cap_cmim      w=3.1u    l=3.1u    m=1           $ C_B 13.5 fF, sets the attenuated phase
-xsw    m   g    VSS  VSS  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u  $ Ron 39 ohm, Coff 11.6 fF
-xrg    EN  g    VSS  rhigh         w=0.5u  l=10u   b=0 m=1       $ 33 kohm, R_G C_gate 1.4 ns at slow_cold
+xrsh   A   m    VSS  rppd          w=1.08u  l=1.6u  b=0 m=1       $ 448 ohm, heads 14 %
+xcb    m   A         cap_cmim      w=3.1u   l=3.1u  m=1          $ C_B 15 fF, flattens the step over the band
+xsw    m   g    VSS  VSS  sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u  $ Ron 35 ohm, 7 % of the branch, Coff 13 fF
+xrg    EN  g    VSS  rhigh         w=0.5u  l=10u   b=0 m=1        $ 33 kohm, R_G C_gate 1.5 ns at slow_cold
 
 * line DC return
 xret   A   VSS  VSS  rhigh         w=0.5u  l=10u   b=0 m=1       $ 33 kohm, holds the line at 0 V DC

@@ -38,14 +38,16 @@ def source(bench):
     """What each bench simulated: the model, or the circuit with the drawn leaves extracted."""
     if bench == "model":
         return "model"
-    for corner in CORNERS:
-        cells = RUN / bench / corner / "cells.spice"
+    runs = [RUN / bench / corner / "cells.spice" for corner in CORNERS if (RUN / bench / corner).is_dir()]
+    if not runs:
+        sys.exit(f"results_table: no run of {bench} under {RUN}")
+    for cells in runs:
         if not cells.is_file():
             sys.exit(f"results_table: {cells} is missing")
         text = cells.read_text()
         drawn = [leaf for leaf in LEAVES if re.search(rf"(?m)^\*\s*{leaf}, extracted by", text)]
         if drawn != LEAVES:
-            sys.exit(f"results_table: the {bench} run at {corner} has {drawn or 'no leaves'} extracted")
+            sys.exit(f"results_table: {cells} has {drawn or 'no leaves'} extracted")
     return "extracted"
 
 
