@@ -5,7 +5,7 @@ CONFIG    := signoff/skydsa.toml
 LEAVES    := dsa_shunt05 dsa_shunt1 dsa_shunt2 dsa_drv
 CROSSINGS := tools/crossings.toml
 CORNER    ?= tt
-SMALLEST  ?= fast_cold
+SMALLEST  ?= slow_hot
 BENCHES   := sp64 nf settle iq func p1db model \
              cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv \
              leaf_shunt05 leaf_shunt1 leaf_shunt2

@@ -41,7 +41,7 @@ def main():
     arguments = parser.parse_args()
     out = ROOT / "doc" / "plots"
     out.mkdir(parents=True, exist_ok=True)
-    note = f"schematic, {arguments.label}"
+    note = f"small leaves extracted, spirals and large cells schematic estimates, {arguments.label}"
 
     tables = {corner: states(arguments.run, corner) for corner in dict.fromkeys(["tt", *arguments.corners])}
     grid, s = tables["tt"]
