@@ -79,5 +79,31 @@ tilts the 2 dB step by 0.3 dB at tt, while one of 15 to 20 ps leaves under 0.1 d
 version of the new cell, with 30 ps and 22 to 25 dB of return loss, halved the tilt and no
 more. The cell was then tuned against the cascade model as well as its bench, to about
 23 ps. The 2 dB step now tilts by 0.05 to 0.15 dB and the 1 dB step by 0.03 to 0.07 dB
-(sp64, schematic, five corners). Any later change to the spirals of this cell must be
+(sp64 at five corners, schematic, with the small cells as they stood before entry 9). Any later change to the spirals of this cell must be
 checked on the cascade.
+
+## 8. The heads rule unbalanced the steps
+Every rppd was moved to a length of 1.6 um, so that its two heads are under 15 % of its
+value and the corners move it as far as silicon will. With the steps as centred before,
+the model found 6 non-monotone code pairs at fast_cold, the smallest step -0.147 dB at
+the 7 to 8 carry, and an RMS amplitude error of 0.444 dB (model bench, schematic, on
+commit e334991 with the large cells' resistors resized). The short resistors had hidden
+half of the sheet spread. The fix is the biasing of entry 9.
+
+## 9. Biases alone could not hold both rows beside the old 16 dB cell
+The steps were biased by a search over the shunt-leaf sizes, the spirals of the small
+cells and R_s of the large cells, run on the cascade model at five corners. With the old
+16 dB cell it reached a smallest step of 0.28 dB but an RMS amplitude error of 0.48 to
+0.50 dB at slow_hot (schematic leaves). With the leaves drawn and extracted and C_B free
+to grow, it reached 0.30 dB and 0.393 dB, 0.418 dB in the worst mismatch sample at
+slow_hot (commit dcc8367). The cause was the tilt of entry 7, which the biases can only
+share between the corners. With the rebuilt 16 dB cell the same search gave a smallest
+step of 0.29 dB and a worst RMS error of 0.366 dB, and 0.406 dB with mismatch, which is
+the design of the CI run named in the README.
+
+## 10. The driver was too weak for the rebuilt 16 dB cell
+The driver had been cut to 2 um NMOS and 4 um PMOS, sized from the gate feeds of the first
+cells. The rebuilt 16 dB cell has wider switches and lower feeds, which draw 0.31 mA from
+EN at an edge. Its EN edge then took 0.92 ns at slow_hot and the skew reached 54 ps, over
+the 50 ps of the driver_skew row (cell_drv, extracted driver). The devices are now 4 um
+and 8 um, which give 38 ps of skew and 0.11 ns edges at slow_hot.
