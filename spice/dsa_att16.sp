@@ -42,7 +42,7 @@ xpir    right  gpir   pir    VSS  sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=
 xrgpir  EN     gpir   VSS  rhigh w=0.5u l=3.23u b=0 m=1
 xlpil   pil    padl   VSS  dsa_ind w=18u d=160.3u     $ as xlthl, matches the through delay
 xlpir   padr   pir    VSS  dsa_ind w=18u d=160.3u
-xrser   padl   padr   VSS  rppd w=3.52u l=1.6u b=0 m=1      $ 138 ohm, sets the step, biased for the carry
+xrser   padl   padr   VSS  rppd w=3.46u l=1.6u b=0 m=1      $ 140 ohm, sets the step, biased for the carry
 xcser   padl   padr   cap_cmim w=2.93u l=2.93u m=1          $ 13 fF, phase trim
 xwser   padr   VSS    cparasitic c=1.3f                     $ MIM bottom plate
 xrpl    padl   VSS    VSS  rppd w=8.09u l=1.6u b=0 m=1      $ 60 ohm, matched with the Ron ahead of it

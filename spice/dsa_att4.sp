@@ -6,27 +6,29 @@
 .subckt dsa_att4 A B EN ENB VSS
 
 * line inductors
-xlinl   A      left   VSS  dsa_ind w=8u d=90u      $ 205 pH, Q 22 at 14 GHz, absorbs left node
-xlinr   right  B      VSS  dsa_ind w=12u d=100u    $ 217 pH, Q 31, both ports near 22 dB in reference
+xlinl   A      left   VSS  dsa_ind w=7.8u d=89.8u    $ 205 pH, Q 22 at 14 GHz, absorbs left node
+xlinr   right  B      VSS  dsa_ind w=7.8u d=89.8u    $ as xlinl
 
 * bypass, on in reference
-xbyp    left   gbyp   right  VSS  sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u   $ Ron 5.2 ohm, 31 fF per side; wider costs RL
-xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.96u b=0 m=1     $ 9.9 kohm
+xbyp    left   gbyp   right  VSS  sg13_lv_nmos w=125.7u l=0.13u ng=26 as=25.33p ad=23.88p ps=145.8u pd=135.6u   $ Ron 5.0 ohm, 32 fF per side, wider costs RL
+xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.82u b=0 m=1     $ 9.5 kohm
 
 * series branch
-xser    left   gser   mid    VSS  sg13_lv_nmos w=50u l=0.13u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u   $ Ron 12 ohm, step tracks bypass Ron over corners
-xrgser  EN     gser   VSS  rhigh w=0.5u l=7.24u b=0 m=1     $ 24 kohm
-xrser   mid    right  VSS  rppd w=23.79u l=1.6u b=0 m=1           $ 20.4 ohm, Ron 12 ohm on top, biased for the carries
-xcser   mid    right  cap_cmim w=3.2u l=3.2u m=1            $ 15 fF, phase trim
-xwser   right  VSS    cparasitic c=1.5f                     $ MIM bottom plate
+xser    left   gser   mid    VSS  sg13_lv_nmos w=48.5u l=0.13u ng=10 as=10.67p ad=9.215p ps=62.6u pd=52.3u   $ Ron 12.9 ohm, step tracks bypass Ron over corners
+xrgser  EN     gser   VSS  rhigh w=0.5u l=7.48u b=0 m=1     $ 25 kohm
+xrser   mid    right  VSS  rppd w=27.29u l=1.6u b=0 m=1      $ 17.8 ohm, Ron 12.9 ohm on top, biased for the carries
+xcser   mid    right  cap_cmim w=1.2u l=1.2u m=1            $ 2.4 fF, phase trim, near the smallest MIM
+xwser   right  VSS    cparasitic c=0.2f                     $ MIM bottom plate
 
 * shunt legs, switch on the line side
-xshl    left   gshl   legl   VSS  sg13_lv_nmos w=13.6u l=0.13u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u   $ Ron 46 ohm; small Coff keeps the off leg lossless
-xrgshl  EN     gshl   VSS  rhigh w=0.5u l=26.87u b=0 m=1    $ 87 kohm
-xrpl    legl   VSS    VSS  rppd w=2.5u l=1.6u b=0 m=1        $ 194 ohm
-xshr    right  gshr   legr   VSS  sg13_lv_nmos w=13.6u l=0.13u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-xrgshr  EN     gshr   VSS  rhigh w=0.5u l=26.87u b=0 m=1
-xrpr    legr   VSS    VSS  rppd w=2.5u l=1.6u b=0 m=1
+* The series switch already loads the left node, so the left leg takes the
+* smaller switch. R_p brings the two legs close to the same resistance.
+xshl    left   gshl   legl   VSS  sg13_lv_nmos w=8.3u l=0.13u ng=2 as=2.822p ad=1.577p ps=17.96u pd=9.06u   $ Ron 75 ohm, small Coff keeps the off leg lossless
+xrgshl  EN     gshl   VSS  rhigh w=0.5u l=44.18u b=0 m=1    $ 143 kohm
+xrpl    legl   VSS    VSS  rppd w=3.13u l=1.6u b=0 m=1       $ 155 ohm, leg 230 ohm
+xshr    right  gshr   legr   VSS  sg13_lv_nmos w=18.7u l=0.13u ng=4 as=4.955p ad=3.553p ps=30.17u pd=20.22u   $ Ron 33 ohm
+xrgshr  EN     gshr   VSS  rhigh w=0.5u l=19.55u b=0 m=1    $ 64 kohm
+xrpr    legr   VSS    VSS  rppd w=2.33u l=1.6u b=0 m=1       $ 208 ohm, leg 241 ohm
 
 * line DC return at RFIN
 * The whole RF line floats without it when the source is AC coupled.

@@ -13,17 +13,17 @@ OUT = ROOT / "build" / "gds"
 # ---- device sizes (um), as in spice/{cell}.sp ------------------------------
 #   cell            device  w       l       ng
 SIZES = {
-    ("dsa_shunt05", "xrsh"): (1.08,   1.60,   1),
-    ("dsa_shunt05", "xcb"):  (3.10,   3.10,   1),
+    ("dsa_shunt05", "xrsh"): (1.07,   1.60,   1),
+    ("dsa_shunt05", "xcb"):  (3.15,   3.15,   1),
     ("dsa_shunt05", "xsw"):  (18.0,   0.13,   4),
     ("dsa_shunt05", "xrg"):  (0.50,   10.0,   1),
     ("dsa_shunt05", "xret"): (0.50,   10.0,   1),
-    ("dsa_shunt1",  "xrsh"): (1.18,   1.60,   1),
-    ("dsa_shunt1",  "xcb"):  (3.47,   3.47,   1),
+    ("dsa_shunt1",  "xrsh"): (1.17,   1.60,   1),
+    ("dsa_shunt1",  "xcb"):  (3.53,   3.53,   1),
     ("dsa_shunt1",  "xsw"):  (14.8,   0.13,   4),
     ("dsa_shunt1",  "xrg"):  (0.50,   10.0,   1),
     ("dsa_shunt2",  "xrsh"): (2.70,   1.60,   1),
-    ("dsa_shunt2",  "xcb"):  (4.71,   4.71,   1),
+    ("dsa_shunt2",  "xcb"):  (4.85,   4.85,   1),
     ("dsa_shunt2",  "xsw"):  (28.0,   0.13,   8),
     ("dsa_shunt2",  "xrg"):  (0.50,   10.0,   1),
     ("dsa_drv",     "xn1"):  (4.00,   0.13,   4),
