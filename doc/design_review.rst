@@ -42,7 +42,7 @@ The table below lists every finding.
        carry switch resistance. Signed per-bit budget of 0.1 dB.
      - sp64 bit errors at all corners, cell benches at slow_hot and fast_cold, model
        monotonic row
-     - rows met. The 0.1 dB per-bit budget is not held: the steps are biased instead (Section 6), with bit errors from -0.35 dB (2 dB bit, slow_hot) to +0.31 dB (16 dB bit, fast_cold)
+     - rows met. The 0.1 dB per-bit budget is not held: the steps are biased instead (Section 6), with bit errors from -0.35 dB (2 dB bit, slow_hot) to +0.41 dB (16 dB bit, fast_cold)
    * - DR-2
      - ngspice takes a resistor's noise at the circuit temperature, so a 50 ohm source
        at 105 C makes a true 7.5 dB noise figure read 6.58 dB.
@@ -50,7 +50,7 @@ The table below lists every finding.
      - Noiseless ports (noisy=0) and the source referred to 290 K in the reduction.
      - test ``test_nf_bench_reads_a_hot_pad_against_290_kelvin`` (3 dB pad at 105 C
        reads 3.61 dB), nf at slow_hot
-     - met. The pad test reads 3.61 dB, and nf reads 4.61 dB at slow_hot
+     - met. The pad test reads 3.61 dB, and nf reads 4.56 dB at slow_hot
    * - DR-3
      - With slow transistors against low-resistance passives at 105 C, the shunt cells
        deepen while the pi cells shrink, and the 15 to 16 step goes negative.
@@ -58,7 +58,7 @@ The table below lists every finding.
      - Corner cross_hot added to the limits. The opposite crossing is run once outside
        CI.
      - monotonic and rms_amp_err rows at cross_hot, tools/crossings.toml
-     - met. At cross_hot the smallest step is 0.33 dB and the RMS amplitude error 0.266 dB. The three crossings outside CI keep every step above 0.31 dB
+     - met. At cross_hot the smallest step is 0.325 dB and the RMS amplitude error 0.261 dB. The three crossings outside CI keep every step above 0.30 dB
    * - DR-4
      - Code 7 puts three shunt cells in the line. Their reflections add, and the
        spacing that helps return loss hurts the monotonic steps.
@@ -66,27 +66,27 @@ The table below lists every finding.
      - Return loss budgeted with phases at fast_cold. Large cells better than 26 dB in
        reference. The 2 dB cell is split into two half branches joined by an inductor.
      - sp64 prints rl_code4_db, rl_code7_db and rl_code39_db at every corner
-     - met. At fast_cold codes 4, 7 and 39 read 14.4, 14.4 and 16.0 dB, and the worst state 13.0 dB
+     - met. At fast_cold codes 4, 7 and 39 read 14.2, 14.1 and 16.2 dB, and the worst state 13.2 dB
    * - DR-5
      - Inductors, wire loads and DC returns placed at the top level would be missing
        from the model's cascade of cells.
      - serious
      - Every RF element lives inside a cell. The top level holds cells and drivers only.
      - model_agreement row
-     - met. The model is within 0.018 dB of the transistors
+     - met. The model is within 0.019 dB of the transistors
    * - DR-6
      - Six equal per-cell errors give 3.27 times that error as RMS over 63 states, so
        a root-sum-square budget was too optimistic.
      - serious
      - Signed per-bit budget, combined state by state.
      - rms_amp_err row at every corner
-     - met. Worst RMS amplitude error 0.369 dB (fast_cold)
+     - met. Worst RMS amplitude error 0.352 dB (fast_cold)
    * - DR-7
      - A phase budget of 2 degrees per cell sums to 6.5 degrees.
      - serious
      - 1.5 degrees per cell, 0.9 degrees for the stretch row.
      - rms_phase_err rows, dphi figures of each cell bench
-     - met. Worst RMS phase error 2.85 deg (fast_cold), so the stretch row holds too. The crossing fast_cold_wcs reads 3.55 deg, over the stretch bar
+     - met. Worst RMS phase error 2.84 deg (fast_cold), so the stretch row holds too. The crossing fast_cold_wcs reads 3.89 deg, over the stretch bar
    * - DR-8
      - rhigh at slow_cold is 1.455 times typical, which slows the gate feeds.
      - serious
@@ -98,7 +98,7 @@ The table below lists every finding.
      - serious
      - Both added as budget lines. Inductors are modelled with their estimated loss.
      - nf at slow_hot
-     - met. 4.61 dB at slow_hot and 4.70 dB at cross_hot
+     - met. 4.56 dB at slow_hot and 4.66 dB at cross_hot
    * - R2-1
      - The monotonic row comes from the model. If the model's block simulations used
        schematic small cells while the cascade used extracted ones, layout parasitics
@@ -154,18 +154,19 @@ The table below lists the findings of the review of the first whole circuit.
      - serious
      - The locked row runs its 20 samples at every corner.
      - rms_amp_err_mismatch
-     - met. Worst 0.406 dB (fast_cold, sample 12) and 0.393 dB at slow_hot
+     - met. Worst 0.388 dB (fast_cold, sample 12) and 0.378 dB at slow_hot
    * - R3-3
      - The smallest step of the model was 0.097 dB at fast_cold and 0.047 dB in the
        worst mismatch sample. The 2 dB bit spanned -0.54 to +0.28 dB in the cascade,
        mostly a tilt over the band from the 16 dB cell's 14 dB reference match.
      - serious
      - The 16 dB cell was rebuilt as two-section lines, matched to 20 dB or better and
-       tuned for its delay (Design failures, entry 7). The steps were biased so that
-       the smallest step is at least 0.2 dB at every corner with the leaves extracted.
+       tuned for its delay (Design failures, entry 7), and the 4 and 8 dB cells were
+       rematched over the corners. The steps were biased so that the smallest step is at
+       least 0.2 dB at every corner with the leaves extracted.
      - monotonic row, model_min_step_db at every corner, ``make model_mismatch``
-     - met. Smallest step 0.292 dB (slow_hot) to 0.332 dB (fast_cold). 20 samples at
-       slow_hot keep 0.284 dB
+     - met. Smallest step 0.290 dB (slow_hot) to 0.325 dB (cross_hot). 20 samples at
+       slow_hot keep 0.282 dB
    * - R3-4
      - A drawn small cell with its 30 to 44 pH spiral inside would extract the spiral as
        a wire joining A to B and fail LVS.
@@ -181,7 +182,7 @@ The table below lists the findings of the review of the first whole circuit.
      - With the switch at 14 % of each branch and the heads at 15 %, a design centred
        at tt lost the 31 to 32, 15 to 16 and 7 to 8 steps at fast_cold.
      - serious
-     - The switch share is 7 to 11 % (Ron 35, 42 and 22 ohm against 448, 410 and
+     - The switch share is 7 to 11 % (Ron 35, 42 and 22 ohm against 452, 414 and
        180 ohm). C_B is larger than the phase needs, so that each branch moves less
        with the passive corner and its step rises with frequency. The biases were
        chosen from the signed bit errors at fast_cold and slow_hot (Section 6).
@@ -234,29 +235,29 @@ column is a bound, not the model's step.
      - fast_cold (dB)
      - slow_hot (dB)
    * - 0.5 dB
-     - -0.112
+     - -0.113
      - -0.200
    * - 1 dB
-     - +0.052
-     - -0.204
+     - +0.062
+     - -0.200
    * - 2 dB
-     - +0.145
+     - +0.136
      - -0.345
    * - 4 dB
-     - +0.119
-     - +0.169
+     - +0.043
+     - +0.051
    * - 8 dB
-     - +0.214
-     - +0.252
+     - +0.108
+     - +0.149
    * - 16 dB
-     - +0.311
-     - +0.228
+     - +0.413
+     - +0.337
    * - carry to 4 dB (0.5 dB, plus the 4 dB error, less the bits below)
-     - +0.534
-     - +1.418
+     - +0.458
+     - +1.296
    * - carry to 8 dB
-     - +0.510
-     - +1.332
+     - +0.479
+     - +1.343
    * - carry to 16 dB
-     - +0.393
-     - +1.056
+     - +0.676
+     - +1.381

@@ -1,10 +1,10 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Figures are from the schematic
-netlists, from runs of `signoff sim` on the benches named. Entries 1 and 2 report runs of
-the first cuts made before commit 634af48, which holds the fixes, and entry 3 reports the
-2 dB cell of commit b8af67a on its own bench. Later figures are from the run named in the
-README.
+Each entry gives what failed, its cause and the fix. Figures are from runs of
+`signoff sim` on the benches named, on the schematic netlists unless an entry says that
+the leaves were extracted. Entries 1 and 2 report runs of the first cuts made before
+commit 634af48, which holds the fixes, and entry 3 reports the 2 dB cell of commit
+b8af67a on its own bench. From entry 7 on, each entry names the commit of its figures.
 
 ## 1. Port B of the large cells was left unmatched
 The first cuts of dsa_att4, dsa_att8 and dsa_att16 were tuned on cell benches that drove
@@ -27,7 +27,7 @@ the 1 dB bit and +0.32 dB on the 2 dB bit at tt), and the resistor corner spread
 at fast_cold. The branch resistors of the 1 and 2 dB cells were raised, and R_s of the
 4, 8 and 16 dB cells was raised, so that each step is centred on its cascade load rather
 than on 50 ohm. After the estimated wire loads of the large cells were added, the 1 and
-2 dB branches were trimmed once more. In the run named in the README the smallest step of
+2 dB branches were trimmed once more. In the CI run on commit 487a89e the smallest step of
 the model is +0.10 dB at fast_cold and +0.16 dB or more at the other corners, and the
 RMS amplitude error is at most 0.39 dB (schematic).
 
@@ -79,7 +79,8 @@ tilts the 2 dB step by 0.3 dB at tt, while one of 15 to 20 ps leaves under 0.1 d
 version of the new cell, with 30 ps and 22 to 25 dB of return loss, halved the tilt and no
 more. The cell was then tuned against the cascade model as well as its bench, to about
 23 ps. The 2 dB step now tilts by 0.05 to 0.15 dB and the 1 dB step by 0.03 to 0.07 dB
-(sp64 at five corners, schematic, with the small cells as they stood before entry 9). Any later change to the spirals of this cell must be
+(sp64 at five corners, schematic, commit 2a0a162, with the small cells as they stood
+before entry 9). Any later change to the spirals of this cell must be
 checked on the cascade.
 
 ## 8. The heads rule unbalanced the steps
@@ -98,12 +99,14 @@ cells and R_s of the large cells, run on the cascade model at five corners. With
 to grow, it reached 0.30 dB and 0.393 dB, 0.418 dB in the worst mismatch sample at
 slow_hot (commit dcc8367). The cause was the tilt of entry 7, which the biases can only
 share between the corners. With the rebuilt 16 dB cell the same search gave a smallest
-step of 0.29 dB and a worst RMS error of 0.366 dB, and 0.406 dB with mismatch, which is
-the design of the CI run named in the README.
+step of 0.29 dB and a worst RMS error of 0.366 dB, and 0.406 dB with mismatch (CI run on
+commit a7454cf). The 4 and 8 dB cells were then rematched over the corners, to at least
+19.3 dB of return loss in both states at every corner (cell benches), and the search was
+run once more. That is the design of the CI run named in the README.
 
 ## 10. The driver was too weak for the rebuilt 16 dB cell
 The driver had been cut to 2 um NMOS and 4 um PMOS, sized from the gate feeds of the first
 cells. The rebuilt 16 dB cell has wider switches and lower feeds, which draw 0.31 mA from
 EN at an edge. Its EN edge then took 0.92 ns at slow_hot and the skew reached 54 ps, over
-the 50 ps of the driver_skew row (cell_drv, extracted driver). The devices are now 4 um
+the 50 ps of the driver_skew row (cell_drv, extracted driver, commit 3b728a1). The devices are now 4 um
 and 8 um, which give 38 ps of skew and 0.11 ns edges at slow_hot.

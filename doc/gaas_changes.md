@@ -13,7 +13,7 @@ level shifter of its Section 4.2 with a -5 V reference. The sg13_lv_nmos switch 
 VGS = VDD and off at VGS = 0 V. A plain two-inverter buffer (dsa_drv) drives each bit from
 its 1.2 V pin, and no negative rail exists. The price is headroom: an off shunt switch with
 its gate at 0 V starts to conduct when its drain swings below ground, which sets input
-P1dB near +9.8 dBm at tt and +7.7 dBm at slow_hot in the reference state (recorded sweep,
+P1dB near +9.7 dBm at tt and +7.7 dBm at slow_hot in the reference state (recorded sweep,
 Section 4 of the README).
 
 ## 2. Ron times Coff
@@ -21,7 +21,7 @@ The kit's switch gives 626 ohm·um and 0.73 fF/um at tt (Ron table), about 455 f
 drain and source junctions load the line with capacitance to the substrate rather than to
 a neighbouring electrode. The 4, 8 and 16 dB cells are therefore short artificial lines:
 a spiral on each port absorbs the node capacitance (L = Z0² C). Series switch resistance
-also sets a floor on return loss, so the pi-cell bypass is 120 um wide (5.2 ohm) rather
+also sets a floor on return loss, so the pi-cell bypass is 125 um wide (5.0 ohm) rather
 than the 3 ohm of the first plan, and the 16 dB cell holds its two through switches apart on a
 lumped line so that their reflections largely cancel (Design failures, entry 7).
 The shunt cells run their switches at 7 to 11 % of the branch resistance instead of 5 %,
@@ -34,8 +34,8 @@ carries the junctions, the MIM bottom plates and the wiring to the substrate. Th
 cells carry junction areas and perimeters from the finger geometry, estimated wire loads
 (cparasitic) and the MIM bottom plate at 10 % of each capacitor. Every spiral is a model
 (dsa_ind) whose series resistance is the PCell's own estimate and whose oxide capacitance
-is 5 aF/um². The spirals reach Q 14 to 47 at 14 GHz. The reference loss is 3.09 dB at tt
-and 3.98 dB at slow_hot (4 to 5.3 dB in the original's measurement).
+is 5 aF/um². The spirals reach Q 14 to 47 at 14 GHz. The reference loss is 3.08 dB at tt
+and 3.95 dB at slow_hot (4 to 5.3 dB in the original's measurement).
 
 ## 4. Cascade order
 The order is att4, att1, att16, att2, att8, att05 from RFIN. Every shunt cell has a
