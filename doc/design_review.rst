@@ -238,7 +238,7 @@ column is a bound, not the model's step.
      - -0.113
      - -0.200
    * - 1 dB
-     - +0.062
+     - +0.063
      - -0.200
    * - 2 dB
      - +0.136
@@ -256,8 +256,8 @@ column is a bound, not the model's step.
      - +0.458
      - +1.296
    * - carry to 8 dB
-     - +0.479
-     - +1.343
+     - +0.480
+     - +1.342
    * - carry to 16 dB
-     - +0.676
+     - +0.678
      - +1.381

@@ -8,6 +8,7 @@ import csv
 import re
 import sys
 import tomllib
+from functools import cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,6 +35,7 @@ def number(text):
     return f"{float(text):.3g}"
 
 
+@cache
 def source(bench):
     """What each bench simulated: the model, or the circuit with the drawn leaves extracted."""
     if bench == "model":
@@ -56,13 +58,13 @@ def log_figure(bench, name, corner):
     found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", logs)
     if not found:
         sys.exit(f"results_table: {name} missing from the {bench} run at {corner}")
-    return number(found[1])
+    return float(found[1])
 
 
 def bit_sums():
     """Signed bit errors at the two ends of the resistor spread, and the carries they imply."""
     corners = ["fast_cold", "slow_hot"]
-    errors = {corner: [float(log_figure("sp64", f"bit{bit}_err_db", corner)) for bit in range(6)] for corner in corners}
+    errors = {corner: [log_figure("sp64", f"bit{bit}_err_db", corner) for bit in range(6)] for corner in corners}
     print("| bit | " + " | ".join(corners) + " |")
     print("|---|" + "---|" * len(corners))
     for bit in range(6):
@@ -100,7 +102,7 @@ def main():
     print("| figure | unit | source | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
     for bench, name, words, unit in EXTRA:
-        cells = [log_figure(bench, name, corner) for corner in CORNERS]
+        cells = [number(log_figure(bench, name, corner)) for corner in CORNERS]
         print(f"| {words} | {unit} | {source(bench)} | " + " | ".join(cells) + " |")
 
 
