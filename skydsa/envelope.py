@@ -56,3 +56,12 @@ def settling_time(centres, level_db, edge, tolerance_db, final_window):
     if settled >= centres[-1] - final_window:
         raise MeasureError("the level has not settled before the final window, so the run is too short")
     return float(settled - edge), final
+
+
+def excursion(centres, level_db, edge, final):
+    """Signed largest departure of the level from its final value after the edge, in dB."""
+    centres, level_db = np.asarray(centres), np.asarray(level_db)
+    after = level_db[centres > edge] - final
+    if not len(after):
+        raise MeasureError("no level after the edge")
+    return float(after[np.argmax(np.abs(after))])

@@ -80,6 +80,7 @@ def settle(arguments):
     before = envelope.tone_amplitude(time, vectors["v(rfout)"], TONE_HZ, arguments.edge - 1.5e-9, arguments.edge - 0.1e-9)
     show("settle_ns", settled * 1e9)
     show("step_31_32_db", 20 * np.log10(before) - final)
+    show("excursion_31_32_db", envelope.excursion(centres, 20 * np.log10(amplitude), arguments.edge, final))
 
 
 def output_dbm(amplitude, ohms=50.0):

@@ -48,3 +48,19 @@ def test_output_power_of_a_known_sine():
     from skydsa.post import output_dbm
     assert output_dbm(np.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-9)
     assert output_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("dip, peak", [(-3.0, 1.0), (-1.0, 3.0)])
+def test_excursion_keeps_the_larger_side_with_its_sign(dip, peak):
+    centres = np.linspace(0, 20e-9, 201)
+    level = np.full_like(centres, -10.0)
+    level[60] += dip
+    level[70] += peak
+    level[20] += 9.0
+    expected = dip if abs(dip) > abs(peak) else peak
+    assert envelope.excursion(centres, level, 5e-9, -10.0) == pytest.approx(expected, abs=1e-12)
+
+
+def test_excursion_needs_a_level_after_the_edge():
+    with pytest.raises(MeasureError):
+        envelope.excursion([1e-9, 2e-9], [-10.0, -10.0], 5e-9, -10.0)
