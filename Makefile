@@ -6,12 +6,13 @@ LEAVES    := dsa_shunt05 dsa_shunt1 dsa_shunt2 dsa_drv
 CROSSINGS := tools/crossings.toml
 CORNER    ?= tt
 SMALLEST  ?= slow_hot
+MODEL_RUN ?= build/signoff/skydsa/spec/model
 BENCHES   := sp64 nf settle iq func p1db model \
              cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv \
              leaf_shunt05 leaf_shunt1 leaf_shunt2
 CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 
-.PHONY: test pytest gds signoff tables plots layout_plots p1db_sweep crossings model_mismatch $(BENCHES)
+.PHONY: test pytest gds signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states $(BENCHES)
 
 test: pytest gds signoff
 
@@ -38,6 +39,10 @@ p1db_sweep: gds
 # recorded mismatch run of the model at the corner of its smallest step
 model_mismatch: gds
 	signoff sim $(CONFIG) model --corner $(SMALLEST) --samples 20 --out build/signoff/model_mismatch
+
+# the cascade model's 64 states at one corner from the cells of the last signoff run, into build/model/$(CORNER)
+model_states:
+	python3 -m skydsa.model --corner $(CORNER) --run $(MODEL_RUN)
 
 # corner crossings outside CI
 crossings: gds

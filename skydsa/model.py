@@ -6,7 +6,11 @@ cells are cascaded as transfer matrices in the order of the RF path.
 
     T = [[-det(S) / S21, S11 / S21], [-S22 / S21, 1 / S21]],   T_total = T_1 T_2 ... T_6
     S11 = T12 / T22,  S12 = det(T) / T22,  S21 = 1 / T22,  S22 = -T21 / T22
+
+`python3 -m skydsa.model --corner NAME` cascades the cells that a run left (model_states.py).
 """
+import sys
+
 import numpy as np
 
 from . import MeasureError
@@ -71,3 +75,8 @@ def figures(s, kelvin):
         "model_nf_max_db": float(np.max(noise.passive_noise_figure_db(s[0], kelvin))),
         "model_min_step_db": float(np.min(np.diff(attenuation, axis=0))),
     }
+
+
+if __name__ == "__main__":
+    from .model_states import main
+    sys.exit(main())

@@ -7,6 +7,11 @@ The leaf cells come only from $SIGNOFF_NETLIST, the netlist that the transistor 
 the same run simulate, so a leaf drawn and extracted there is extracted here too. A leaf
 missing from it stops the bench rather than fall back to a schematic. The small cells are
 levels above their drawn branches and are read from spice/, as the decks include them.
+
+Besides its figures the bench leaves what it measured in $SIGNOFF_DIR/cells/: each cell's
+reference state NAME_0.s2p and attenuated state NAME_1.s2p, the whole circuit's reference
+state skydsa_ref.s2p from the same AC runs, and corner.txt with the temperature in kelvin
+and the source of each leaf. `python3 -m skydsa.model` cascades them again.
 """
 import os
 import re
@@ -26,6 +31,14 @@ SWITCHED = {"dsa_att4", "dsa_att8", "dsa_att16"}
 NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_att4", "dsa_att8", "dsa_att16", "dsa_ind", "dsa_drv"]
 FREQUENCIES = "lin 33 10e9 18e9"
 TONE_HZ = 14e9
+CELLS = "cells"
+CORNER_FILE = "corner.txt"
+WHOLE = "skydsa_ref"
+
+
+def cell_file(name, state):
+    """A cell's state as a Touchstone file name, state 0 the reference."""
+    return f"{name}_{state}.s2p"
 
 
 def environment(name):
@@ -101,6 +114,21 @@ def two_port(blocks, port1, port2):
     return frequency, sparams.from_port_voltages((forward[port1], forward[port2]), (reverse[port1], reverse[port2]))
 
 
+def save_cells(folder, frequency, cells, whole, kelvin, sources):
+    """Write each cell's two states, the whole circuit's reference state and the corner into folder/cells/.
+
+    cells maps a cell name to its S (state, frequency, 2, 2), whole is the circuit's S at code 0.
+    """
+    target = Path(folder) / CELLS
+    networks = [sparams.network(frequency, cells[name][state], cell_file(name, state)[:-4])
+                for name, _ in model.CASCADE for state in (0, 1)]
+    networks.append(sparams.network(frequency, whole, WHOLE))
+    paths = sparams.write_touchstone(networks, target)
+    lines = [f"kelvin = {float(kelvin)!r}"] + [f"leaf {name} = {source}" for name, source in sources.items()]
+    (target / CORNER_FILE).write_text("\n".join(lines) + "\n")
+    return paths + [target / CORNER_FILE]
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     netlist, header = environment("SIGNOFF_NETLIST"), environment("SIGNOFF_HEADER")
@@ -108,7 +136,8 @@ def main():
     missing = [name for name in NEEDED if name not in defined_cells(netlist)]
     if missing:
         raise MeasureError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}, so the model would not be this run's circuit")
-    for name, source in netlist_sources(netlist).items():
+    sources = netlist_sources(netlist)
+    for name, source in sources.items():
         print(f"leaf {name}: {source}")
     blocks = simulate(folder, cell_deck(header, netlist, float(environment("SIGNOFF_VDD"))))
     if len(blocks) != 2:
@@ -120,6 +149,7 @@ def main():
         frequency = parts[0][0]
         cells[name] = np.stack([s for _, s in parts])
     frequency, transistor = two_port(blocks, "v(rfin)", "v(rfout)")
+    save_cells(folder, frequency, cells, transistor, kelvin, sources)
 
     s = model.states(cells)
     tone = int(np.argmin(np.abs(frequency - TONE_HZ)))

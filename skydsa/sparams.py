@@ -38,8 +38,13 @@ def read_states(path, port1="v(rfin)", port2="v(rfout)", states=CODES):
         if not np.array_equal(f1, f2):
             raise MeasureError(f"{path}: state {state} has unequal frequency grids")
         s = from_port_voltages((forward[port1], forward[port2]), (reverse[port1], reverse[port2]))
-        networks.append(skrf.Network(frequency=skrf.Frequency.from_f(f1, unit="hz"), s=s, z0=Z0, name=f"code{state:02d}"))
+        networks.append(network(f1, s, f"code{state:02d}"))
     return networks
+
+
+def network(frequency, s, name):
+    """A named two-port of S (frequency, 2, 2) on a grid in Hz, referred to Z0."""
+    return skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(frequency, float), unit="hz"), s=s, z0=Z0, name=name)
 
 
 def write_touchstone(networks, folder):

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_model_bench.py  the model bench takes its cells from the run
 # ----------------------------------------------------------------------------
+import numpy as np
 import pytest
 
-from skydsa import MeasureError, model_bench
+from skydsa import MeasureError, model, model_bench, model_states, sparams
 
 
 def netlist_without(tmp_path, absent):
@@ -48,3 +49,23 @@ def test_the_log_names_each_leaf_source(tmp_path):
     assert sources["dsa_shunt1"] == "extracted by Magic"
     assert sources["dsa_att4"] == "schematic"
     assert sources["dsa_shunt2"] == "schematic"
+
+
+def test_the_bench_saves_each_cell_state_and_the_corner(tmp_path):
+    frequency = np.linspace(10e9, 18e9, 5)
+    rng = np.random.default_rng(3)
+    cells = {name: 0.3 * (rng.normal(size=(2, 5, 2, 2)) + 1j * rng.normal(size=(2, 5, 2, 2))) for name, _ in model.CASCADE}
+    whole = model.states(cells)[0]
+    sources = {"dsa_shunt1": "extracted by Magic", "dsa_att4": "schematic"}
+    paths = model_bench.save_cells(tmp_path, frequency, cells, whole, 378.15, sources)
+    folder = tmp_path / "cells"
+    assert sorted(path.name for path in paths) == sorted(
+        [f"{name}_{state}.s2p" for name, _ in model.CASCADE for state in (0, 1)] + ["skydsa_ref.s2p", "corner.txt"])
+    for name, _ in model.CASCADE:
+        for state in (0, 1):
+            (network,) = sparams.read_touchstone([folder / f"{name}_{state}.s2p"])
+            assert np.array_equal(network.f, frequency)
+            assert np.array_equal(network.s, cells[name][state])
+    (network,) = sparams.read_touchstone([folder / "skydsa_ref.s2p"])
+    assert np.array_equal(network.s, whole)
+    assert model_states.read_corner(tmp_path) == (378.15, sources)

@@ -223,3 +223,17 @@ which .ci/run installs. Other targets are a bench at one corner (`make sp64
 CORNER=fast_cold`), `make p1db_sweep`, `make crossings`, `make model_mismatch` (the model
 bench with 20 mismatch samples at the corner of its smallest step, slow_hot by default),
 `make tables`, `make layout_plots` and `make plots LABEL="..."`.
+
+The model bench also leaves what it measured in cells/ of its folder at each corner
+(build/signoff/skydsa/spec/model/CORNER/cells/ after `make signoff`): each cell's reference
+and attenuated state as NAME_0.s2p and NAME_1.s2p, the whole circuit's reference state as
+skydsa_ref.s2p, and corner.txt with the temperature in kelvin and the source of each leaf.
+
+    python3 -m skydsa.model --corner slow_hot [--run build/signoff/skydsa/spec/model] [--out build/model]
+
+cascades those 12 cell files again (`make model_states CORNER=slow_hot`) and writes
+OUT/CORNER/code00.s2p to code63.s2p and OUT/CORNER/table.txt, the attenuation and
+insertion phase against code 0 and the worse return loss of both ports of every code at 10,
+14 and 18 GHz, and prints the model's figures. A bench run by `signoff sim` sits in
+build/signoff/skydsa.sim.model/spec/model, which --run (or MODEL_RUN) takes. A missing or
+garbled file stops the command with one message and leaves any earlier OUT/CORNER as it was.
