@@ -7,11 +7,7 @@ The leaf cells come only from $SIGNOFF_NETLIST, the netlist that the transistor 
 the same run simulate, so a leaf drawn and extracted there is extracted here too. A leaf
 missing from it stops the bench rather than fall back to a schematic. The small cells are
 levels above their drawn branches and are read from spice/, as the decks include them.
-
-Besides its figures the bench leaves what it measured in $SIGNOFF_DIR/cells/: each cell's
-reference state NAME_0.s2p and attenuated state NAME_1.s2p, the whole circuit's reference
-state skydsa_ref.s2p from the same AC runs, and corner.txt with the temperature in kelvin
-and the source of each leaf. `python3 -m skydsa.model` cascades them again.
+The cells' S-parameters are left in cells/ for `python3 -m skydsa.model`.
 """
 import os
 import re

@@ -3,13 +3,8 @@
 # ----------------------------------------------------------------------------
 """Run as `python3 -m skydsa.model --corner slow_hot [--run RUN] [--out OUT]`.
 
-Reads RUN/CORNER/cells/, which the model bench leaves at each corner: the 12 cell files
-NAME_0.s2p and NAME_1.s2p and corner.txt with the temperature. Cascades them with
-model.states() and writes OUT/CORNER/code00.s2p .. code63.s2p and OUT/CORNER/table.txt,
-the attenuation and insertion phase against code 0 and the worse return loss of both ports
-at 10, 14 and 18 GHz. The output is built in a temporary folder beside OUT/CORNER and
-renamed into place only when complete, so a run that fails leaves no OUT/CORNER of its own
-and an earlier complete one as it was.
+The output is built in a temporary folder and renamed into place when complete, so a
+failed run leaves no partial OUT/CORNER and keeps an earlier complete one.
 """
 import argparse
 import math

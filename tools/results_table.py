@@ -11,24 +11,49 @@ import tomllib
 from functools import cache
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "skydsa" / "spec"
 LIMITS = ROOT / "signoff" / "skydsa.limits.toml"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "cross_hot"]
 LEAVES = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_drv"]
-EXTRA = [("sp64", "il_ref_max_db", "reference insertion loss, worst over 10 to 18 GHz", "dB"),
-         ("sp64", "range_min_db", "attenuation range of code 63, least over the band", "dB"),
-         ("sp64", "rl_code7_db", "return loss in code 7", "dB"),
-         ("sp64", "bit0_err_db", "0.5 dB bit error, signed worst", "dB"),
-         ("sp64", "bit1_err_db", "1 dB bit error", "dB"),
-         ("sp64", "bit2_err_db", "2 dB bit error", "dB"),
-         ("sp64", "bit3_err_db", "4 dB bit error", "dB"),
-         ("sp64", "bit4_err_db", "8 dB bit error", "dB"),
-         ("sp64", "bit5_err_db", "16 dB bit error", "dB"),
-         ("model", "model_min_step_db", "smallest step between adjacent codes", "dB"),
-         ("model", "model_rms_amp_err_db", "RMS amplitude error", "dB"),
-         ("model", "model_nf_max_db", "passive noise figure of the cascade", "dB"),
-         ("settle", "step_31_32_db", "step from code 31 to 32 at 14 GHz", "dB")]
+BUILD = ROOT / "build" / "signoff"
+
+# characteristics: bench, figure, words, unit, row of the limits or None
+CHARACTERISTICS = [
+    ("sp64", "il_ref_max_db", "reference insertion loss, worst over 10 to 18 GHz", "dB", None),
+    ("model", "il_ref_transistor_db", "reference insertion loss at 14 GHz", "dB", None),
+    ("nf", "nf_max_db", "reference noise figure, worst over 10 to 18 GHz", "dB", "nf_ref"),
+    ("nf", "nf_14_db", "reference noise figure at 14 GHz", "dB", None),
+    ("sp64", "rl_min_db", "return loss, both ports, all 64 states", "dB", "return_loss"),
+    ("sp64", "range_min_db", "attenuation range of code 63, least over the band", "dB", None),
+    ("sp64", "rms_amp_err_db", "RMS amplitude error, 63 states", "dB", "rms_amp_err"),
+    ("sp64", "rms_amp_err_db", "RMS amplitude error, worst of 20 mismatch samples", "dB", "rms_amp_err_mismatch"),
+    ("sp64", "rms_phase_err_deg", "RMS phase error, 63 states", "deg", "rms_phase_err"),
+    ("model", "nonmonotone_steps", "non-monotone code pairs", "count", "monotonic"),
+    ("model", "model_min_step_db", "smallest step between adjacent codes", "dB", None),
+    ("settle", "settle_ns", "settling to 0.1 dB after the 31 to 32 edge", "ns", "settling"),
+    ("settle", "step_31_32_db", "step from code 31 to 32 at 14 GHz", "dB", None),
+    ("settle", "excursion_31_32_db", "largest output excursion after that edge", "dB", None),
+    ("iq", "idd_ua", "quiescent supply current", "uA", "quiescent_current"),
+    ("func", "state_err_db", "held-state error of codes 21, 42, 63", "dB", "function"),
+    ("p1db", "comp_5dbm_db", "compression at +5 dBm input, codes 0 and 63", "dB", "compression_stretch"),
+    ("model", "il_ref_err_db", "model against transistors, reference loss at 14 GHz", "dB", "model_agreement"),
+]
+
+# model and transistor figures side by side: words, unit, (bench, figure) of each
+BESIDE = [
+    ("reference noise figure, worst", "dB", ("nf", "nf_max_db"), ("model", "model_nf_max_db")),
+    ("RMS amplitude error", "dB", ("sp64", "rms_amp_err_db"), ("model", "model_rms_amp_err_db")),
+    ("RMS phase error", "deg", ("sp64", "rms_phase_err_deg"), ("model", "model_rms_phase_err_deg")),
+    ("return loss, all states", "dB", ("sp64", "rl_min_db"), ("model", "model_rl_min_db")),
+    ("reference insertion loss at 14 GHz", "dB", ("model", "il_ref_transistor_db"), ("model", "il_ref_model_db")),
+]
+
+# rows of the drawn leaves' own configurations
+LEAF_ROWS = [("dsa_shunt05", "leaf_ref_loss"), ("dsa_shunt1", "leaf_ref_loss"), ("dsa_shunt2", "leaf_ref_loss"),
+             ("dsa_drv", "driver_skew")]
 
 
 def number(text):
@@ -76,34 +101,103 @@ def bit_sums():
         print(f"| {carry} | " + " | ".join(f"{0.5 + errors[corner][bit] - sum(errors[corner][:bit]):+.3f}" for corner in corners) + " |")
 
 
-def main():
-    if sys.argv[1:] == ["--bits"]:
-        bit_sums()
-        return
-    values = RUN / "values.csv"
+def figure_source(bench, name):
+    if name == "il_ref_transistor_db":
+        return source("sp64")
+    return source(bench)
+
+
+def row_values(run=RUN):
+    """Each row's value at each corner from the run's values.csv, a mismatch row as its worst sample."""
+    values = run / "values.csv"
     if not values.is_file():
         sys.exit(f"results_table: {values} is missing; run signoff first")
-    benches = {row["name"]: row["figure"].split(".")[0] for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    table, units = {}, {}
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]} if run == RUN else {}
+    table = {}
     for row in csv.DictReader(values.open()):
         corner = row["where"].split(" sample ")[0]
         key = (row["row"], corner)
         value = float(row["value"])
-        table[key] = max(table.get(key, value), value) if " sample " in row["where"] else value
-        units[row["row"]] = row["unit"]
-    rows = list(dict.fromkeys(name for name, _ in table))
+        if " sample " in row["where"] and key in table:
+            worse = min if "min" in rows.get(row["row"], {}) else max
+            value = worse(table[key], value)
+        table[key] = value
+    return table
 
-    print("| row | unit | source | " + " | ".join(CORNERS) + " |")
+
+def limit_text(name):
+    row = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}[name]
+    words = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+    return words + (" (stretch)" if row.get("stretch") else "")
+
+
+def characteristics():
+    rows = row_values()
+    print("| characteristic | unit | limit | source | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|---|" + "---|" * len(CORNERS))
+    for bench, name, words, unit, row in CHARACTERISTICS:
+        if row:
+            cells = [number(rows[(row, corner)]) if (row, corner) in rows else "" for corner in CORNERS]
+        else:
+            cells = [number(log_figure(bench, name, corner)) for corner in CORNERS]
+        limit = limit_text(row) if row else ""
+        print(f"| {words} | {unit} | {limit} | {figure_source(bench, name)} | " + " | ".join(cells) + " |")
+
+
+def bit_errors():
+    print("| bit | unit | source | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
-    for name in rows:
-        cells = [number(table[(name, corner)]) if (name, corner) in table else "" for corner in CORNERS]
-        print(f"| {name} | {units[name]} | {source(benches[name])} | " + " | ".join(cells) + " |")
-    print()
+    for bit in range(6):
+        cells = [f"{log_figure('sp64', f'bit{bit}_err_db', corner):+.3f}" for corner in CORNERS]
+        print(f"| D{bit}, {0.5 * 2 ** bit:g} dB | dB | {source('sp64')} | " + " | ".join(cells) + " |")
+
+
+def beside():
     print("| figure | unit | source | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
-    for bench, name, words, unit in EXTRA:
-        cells = [number(log_figure(bench, name, corner)) for corner in CORNERS]
-        print(f"| {words} | {unit} | {source(bench)} | " + " | ".join(cells) + " |")
+    for words, unit, *pairs in BESIDE:
+        for bench, name in pairs:
+            cells = [number(log_figure(bench, name, corner)) for corner in CORNERS]
+            print(f"| {words} | {unit} | {figure_source(bench, name)} | " + " | ".join(cells) + " |")
+
+
+def leaves():
+    print("| cell | row | unit | limit | source | worst | where |")
+    print("|---|---|---|---|---|---|---|")
+    for cell, row in LEAF_ROWS:
+        run = BUILD / cell / "spec"
+        values = row_values(run)
+        found = {corner: value for (name, corner), value in values.items() if name == row}
+        if not found:
+            sys.exit(f"results_table: {row} missing from {run / 'values.csv'}")
+        limits = tomllib.loads((ROOT / "signoff" / f"{cell}.toml").read_text())["spec"]
+        bound = next(item for item in limits if item["name"] == row)
+        where = max(found, key=found.get)
+        print(f"| {cell} | {row} | {bound['unit']} | at most {bound['max']:g} | extracted | {number(found[where])} | {where} |")
+
+
+def truth():
+    """Code, pins and attenuation at tt from the sp64 run's Touchstone files."""
+    sys.path.insert(0, str(ROOT))
+    from skydsa import sparams
+    folder = RUN / "sp64" / "tt" / "touchstone"
+    grid, s = sparams.stack(sparams.read_touchstone([folder / f"code{code:02d}.s2p" for code in range(64)]))
+    attenuation = sparams.relative_attenuation_db(s)
+    columns = [int(np.argmin(np.abs(grid - hertz))) for hertz in (10e9, 14e9, 18e9)]
+    print("| code | D5 D4 D3 D2 D1 D0 | nominal (dB) | 10 GHz | 14 GHz | 18 GHz |")
+    print("|---|---|---|---|---|---|")
+    for code in range(64):
+        pins = " ".join(str((code >> bit) & 1) for bit in range(5, -1, -1))
+        measured = " | ".join(f"{attenuation[code, column]:.2f}" for column in columns)
+        print(f"| {code} | {pins} | {0.5 * code:.1f} | {measured} |")
+
+
+def main():
+    modes = {"--bits": bit_sums, "--characteristics": characteristics, "--bit-errors": bit_errors,
+             "--beside": beside, "--leaves": leaves, "--truth": truth}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        sys.exit(f"usage: results_table.py {'|'.join(modes)}")
+    modes[sys.argv[1]]()
 
 
 if __name__ == "__main__":
