@@ -46,9 +46,9 @@ crossings: gds
 tables:
 	python3 tools/sizing.py
 
-# datasheet curves from the last signoff run
+# datasheet curves from the last signoff run and the recorded sweep
 plots:
-	python3 tools/plots.py --label "$(LABEL)"
+	python3 tools/plots.py --label "$(LABEL)" --sweep-label "$(SWEEP_LABEL)"
 
 layout_plots: gds
 	python3 tools/layout_plot.py

@@ -17,6 +17,8 @@ from . import envelope, noise, sparams
 from .wrdata import complex_columns, read_blocks, real_columns
 
 TONE_HZ = 14e9
+SETTLE_DB = 0.1
+FINAL_WINDOW = 5e-9
 
 
 def show(name, value):
@@ -73,10 +75,17 @@ def transient(name, vector="v(rfout)"):
     return time, vectors
 
 
+def settling(time, value, edge, final_window):
+    """Tone level in dB from 2 ns before the edge on, with the settling time and the final level."""
+    centres, amplitude = envelope.envelope(time, value, TONE_HZ, edge - 2e-9, time[-1])
+    level = 20 * np.log10(amplitude)
+    settled, final = envelope.settling_time(centres, level, edge, SETTLE_DB, final_window)
+    return centres, level, settled, final
+
+
 def settle(arguments):
     time, vectors = transient("settle.txt")
-    centres, amplitude = envelope.envelope(time, vectors["v(rfout)"], TONE_HZ, arguments.edge - 2e-9, time[-1])
-    settled, final = envelope.settling_time(centres, 20 * np.log10(amplitude), arguments.edge, 0.1, arguments.final)
+    _, _, settled, final = settling(time, vectors["v(rfout)"], arguments.edge, arguments.final)
     before = envelope.tone_amplitude(time, vectors["v(rfout)"], TONE_HZ, arguments.edge - 1.5e-9, arguments.edge - 0.1e-9)
     show("settle_ns", settled * 1e9)
     show("step_31_32_db", 20 * np.log10(before) - final)
@@ -121,6 +130,20 @@ def p1db(arguments):
     show("comp_5dbm_db", worst)
 
 
+def compression_point(power_dbm, gain_db, compression_db=1.0):
+    """Input power where the gain first falls compression_db below its value at the lowest power.
+
+    Interpolated linearly between the two swept powers around it, None if the sweep never gets there.
+    """
+    power_dbm, gain_db = np.asarray(power_dbm, float), np.asarray(gain_db, float)
+    compression = gain_db[0] - gain_db
+    beyond = np.nonzero(compression >= compression_db)[0]
+    if not len(beyond):
+        return None
+    first = beyond[0]
+    return float(np.interp(compression_db, compression[first - 1:first + 1], power_dbm[first - 1:first + 1]))
+
+
 def p1db_sweep(arguments):
     """Gain at each swept power, and the input 1 dB compression point of both states."""
     blocks = read_blocks(folder() / "p1db_sweep.txt")
@@ -135,15 +158,12 @@ def p1db_sweep(arguments):
     table = np.array(rows)
     np.savetxt(folder() / "p1db_sweep.csv", table, fmt="%.4f", delimiter=",", header="input_dbm,gain_ref_db,gain_fs_db", comments="")
     for column, state in ((1, "ref"), (2, "fs")):
-        compression = table[0, column] - table[:, column]
-        beyond = np.nonzero(compression >= 1.0)[0]
-        if len(beyond):
-            first = beyond[0]
-            point = np.interp(1.0, compression[first - 1:first + 1], table[first - 1:first + 1, 0])
-            show(f"ip1db_{state}_dbm", point)
-        else:
+        point = compression_point(table[:, 0], table[:, column])
+        if point is None:
             show(f"ip1db_{state}_above_dbm", table[-1, 0])
-        show(f"comp_max_{state}_db", float(compression.max()))
+        else:
+            show(f"ip1db_{state}_dbm", point)
+        show(f"comp_max_{state}_db", float(np.max(table[0, column] - table[:, column])))
 
 
 def main(argv=None):
@@ -153,7 +173,7 @@ def main(argv=None):
     benches.add_parser("nf").set_defaults(run=nf)
     one = benches.add_parser("settle")
     one.add_argument("--edge", type=float, required=True, help="control edge, s")
-    one.add_argument("--final", type=float, default=5e-9, help="window that gives the final value, s")
+    one.add_argument("--final", type=float, default=FINAL_WINDOW, help="window that gives the final value, s")
     one.set_defaults(run=settle)
     one = benches.add_parser("func")
     one.add_argument("--hold", type=float, required=True, help="time each state is held, s")

@@ -58,3 +58,14 @@ def test_p1db_reports_the_more_compressed_state_in_either_order(tmp_path, monkey
 def test_func_fails_without_its_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["func", "--hold", "5e-9", "--codes", "0", "21"]) == 1
+
+
+def test_compression_point_interpolates_between_swept_powers():
+    power = [-20, 0, 5, 10]
+    gain = [-3.0, -3.0, -3.5, -4.5]
+    assert post.compression_point(power, gain) == pytest.approx(7.5)
+    assert post.compression_point(power, gain, 0.5) == pytest.approx(5.0)
+
+
+def test_compression_point_is_none_when_the_sweep_stays_linear():
+    assert post.compression_point([-20, 0, 15], [-3.0, -3.1, -3.9]) is None
