@@ -85,11 +85,11 @@ def settling(time, value, edge, final_window):
 
 def settle(arguments):
     time, vectors = transient("settle.txt")
-    _, _, settled, final = settling(time, vectors["v(rfout)"], arguments.edge, arguments.final)
+    centres, level, settled, final = settling(time, vectors["v(rfout)"], arguments.edge, arguments.final)
     before = envelope.tone_amplitude(time, vectors["v(rfout)"], TONE_HZ, arguments.edge - 1.5e-9, arguments.edge - 0.1e-9)
     show("settle_ns", settled * 1e9)
     show("step_31_32_db", 20 * np.log10(before) - final)
-    show("excursion_31_32_db", envelope.excursion(centres, 20 * np.log10(amplitude), arguments.edge, final))
+    show("excursion_31_32_db", envelope.excursion(centres, level, arguments.edge, final))
 
 
 def output_dbm(amplitude, ohms=50.0):
