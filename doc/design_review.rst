@@ -13,7 +13,7 @@ cases, with no simulation. A second reading of the plan added the case R2-1. The
 whole circuit was then reviewed on its netlists, benches and waveforms, with cases run
 on copies, which gave R3-1 to R3-6 (Section 4). Each finding is listed with its failing
 case, its severity, the fix taken and the bench or test that now covers it. The status
-columns are the result of the CI run named in the README (Section 3 there): the three
+columns are the result of the CI run named in SKYDSA datasheet, Section 3: the three
 shunt leaves and the drivers extracted from their layout, the spirals, the wires to them
 and the 4, 8 and 16 dB cells as schematic estimates, five corners. The crossing figures
 come from ``make crossings`` on the same commit.
@@ -193,7 +193,7 @@ The table below lists the findings of the review of the first whole circuit.
      - minor
      - Every figure taken with the drawn leaves is labelled extracted with the spirals
        estimated, and the spirals stay on the pending list as not drawn.
-     - the source column of the README's results, which tools/results_table.py fills
+     - the source column of the datasheet's tables, which tools/results_table.py fills
        only when every leaf of a bench's run was extracted; signoff/pending
      - met
 

@@ -102,7 +102,7 @@ share between the corners. With the rebuilt 16 dB cell the same search gave a sm
 step of 0.29 dB and a worst RMS error of 0.366 dB, and 0.406 dB with mismatch (CI run on
 commit a7454cf). The 4 and 8 dB cells were then rematched over the corners, to at least
 19.3 dB of return loss in both states at every corner (cell benches), and the search was
-run once more. That is the design of the CI run named in the README.
+run once more. That is the design of the CI run named in SKYDSA datasheet, Section 3.
 
 ## 10. The driver was too weak for the rebuilt 16 dB cell
 The driver had been cut to 2 um NMOS and 4 um PMOS, sized from the gate feeds of the first

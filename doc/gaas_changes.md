@@ -3,7 +3,7 @@
 SKYDSA takes its cell types and its 0.5, 1 and 2 dB technique from He et al., "A 10–20 GHz
 6-Bit High-Accuracy Digital Step Attenuator with Low Insertion Loss in 0.15 μm GaAs p-HEMT
 Technology" (Micromachines, 2024). Four things change on SG13G2. Figures below are from the
-signoff run named in the README (Section 3), with the small shunt leaves and the drivers
+signoff run named in SKYDSA datasheet, Section 3, with the small shunt leaves and the drivers
 extracted and the spirals and large cells as schematic estimates, unless another source
 is named.
 
@@ -14,7 +14,7 @@ VGS = VDD and off at VGS = 0 V. A plain two-inverter buffer (dsa_drv) drives eac
 its 1.2 V pin, and no negative rail exists. The price is headroom: an off shunt switch with
 its gate at 0 V starts to conduct when its drain swings below ground, which sets input
 P1dB near +9.7 dBm at tt and +7.7 dBm at slow_hot in the reference state (recorded sweep,
-Section 4 of the README).
+SKYDSA datasheet, Section 3.5).
 
 ## 2. Ron times Coff
 The kit's switch gives 626 ohm·um and 0.73 fF/um at tt (Ron table), about 455 fs. The
