@@ -110,3 +110,22 @@ cells. The rebuilt 16 dB cell has wider switches and lower feeds, which draw 0.3
 EN at an edge. Its EN edge then took 0.92 ns at slow_hot and the skew reached 54 ps, over
 the 50 ps of the driver_skew row (cell_drv, extracted driver, commit 3b728a1). The devices are now 4 um
 and 8 um, which give 38 ps of skew and 0.11 ns edges at slow_hot.
+
+## 11. The 2 dB cell's phase at the fast, wcs crossing
+At the crossing fast_cold_wcs the RMS phase error of the whole circuit was 3.89 deg at
+18 GHz, over the 3 deg of the stretch row (sp64, extracted leaves, commit 80e3a82). The
+cell benches at the same corner give the 2 dB cell -4.14 deg at 18 GHz, the 1 dB cell
+-2.86 deg and the 0.5 dB cell -1.07 deg, against +0.17 and +0.83 deg for the 4 and 8 dB
+cells. R_sh and C_B of the shunt cells are both at their high ends there and the fast
+switch has its lowest Ron, so the attenuated branch is at its most capacitive, while the
+reference state, set by Coff, barely moves.
+
+The first attempt shrank C_B of dsa_shunt2 from 36 to 30 fF and widened R_sh from 2.70 to
+2.78 um (180 to 175 ohm) to hold the step at mid-band (commit cec4446). The 2 dB cell then
+gives -2.69 deg at 18 GHz at fast_cold_wcs and the whole circuit 3.04 deg, still over the
+row. The smaller C_B also tilts the 2 dB step down across the band by about 0.05 dB,
+which a change of R_sh can move between the corners but not remove. The RMS amplitude
+error rose from 0.348 to 0.388 dB at slow_hot (0.419 dB in the worst of 20 mismatch
+samples) and the model's smallest step fell from 0.299 to 0.258 dB at fast_cold. These
+figures are from sp64, model and cell_att2 at the five corners and the three crossings,
+with the leaves extracted. The circuit was put back as it stood.
