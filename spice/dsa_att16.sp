@@ -5,7 +5,10 @@
 * slow_hot. Gate feeds give R_G * C_gate = 1.9 ns at tt, 2.8 ns at slow_cold.
 * Each arm is a two-section lumped line on four equal 352 pH spirals. In the
 * through arm the line holds the two Ron far enough apart that their
-* reflections largely cancel, and the pi arm carries the same delay.
+* reflections largely cancel. The pi arm carries nearly the same delay. Its
+* pad capacitors are made smaller than a matched line needs, so that the
+* attenuated state leads by about 1.5 deg at 18 GHz and offsets part of the
+* lag of the shunt cells.
 * The cell delay (about 23 ps) is part of the tuning. It sets the phase at
 * which the 1 and 4 dB cells' reflections meet the 2 dB cell, so a change of
 * the spirals must be checked on the cascade, not on the cell bench alone.
@@ -47,8 +50,8 @@ xcser   padl   padr   cap_cmim w=2.93u l=2.93u m=1          $ 13 fF, phase trim
 xwser   padr   VSS    cparasitic c=1.3f                     $ MIM bottom plate
 xrpl    padl   VSS    VSS  rppd w=8.09u l=1.6u b=0 m=1      $ 60 ohm, matched with the Ron ahead of it
 xrpr    padr   VSS    VSS  rppd w=8.09u l=1.6u b=0 m=1
-xcpadl  padl   VSS    cap_cmim w=5.91u l=5.91u m=1          $ 53 fF, line C at the pad
-xcpadr  padr   VSS    cap_cmim w=5.91u l=5.91u m=1
+xcpadl  padl   VSS    cap_cmim w=5.4u l=5.4u m=1            $ 45 fF, line C at the pad, short for a phase lead
+xcpadr  padr   VSS    cap_cmim w=5.4u l=5.4u m=1
 xcpil   pil    VSS    cap_cmim w=1.37u l=1.37u m=1          $ 3 fF, phase trim
 xcpir   pir    VSS    cap_cmim w=1.37u l=1.37u m=1
 
