@@ -86,7 +86,7 @@ The table below lists every finding.
      - serious
      - 1.5 degrees per cell, 0.9 degrees for the stretch row.
      - rms_phase_err rows, dphi figures of each cell bench
-     - met. Worst RMS phase error 2.84 deg (fast_cold), so the stretch row holds too. The crossing fast_cold_wcs reads 3.89 deg, over the stretch bar
+     - met. Worst RMS phase error 2.84 deg (fast_cold), so the stretch row holds too. The crossing fast_cold_wcs reads 3.89 deg, over the stretch bar. After the fix of Design failures, entry 11, it reads 2.73 deg (make crossings on commit 0129334)
    * - DR-8
      - rhigh at slow_cold is 1.455 times typical, which slows the gate feeds.
      - serious

@@ -7,8 +7,8 @@
 * through arm the line holds the two Ron far enough apart that their
 * reflections largely cancel. The pi arm carries nearly the same delay. Its
 * pad capacitors are made smaller than a matched line needs, so that the
-* attenuated state leads by about 1.5 deg at 18 GHz and offsets part of the
-* lag of the shunt cells.
+* attenuated state leads by 2 to 3 deg at 18 GHz and offsets part of the lag
+* of the shunt cells.
 * The cell delay (about 23 ps) is part of the tuning. It sets the phase at
 * which the 1 and 4 dB cells' reflections meet the 2 dB cell, so a change of
 * the spirals must be checked on the cascade, not on the cell bench alone.

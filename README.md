@@ -114,13 +114,16 @@ resized since then, and which of the two costs the compression has not been trac
 The crossings that CI does not run were simulated with `make crossings`: fast transistors
 against wcs passives at -40 C and 1.32 V (fast_cold_wcs), fast transistors at 105 C and
 1.08 V (fast_hot_low), and slow transistors against bcs passives at -40 C (slow_cold_bcs).
-The whole circuit keeps every step above 0.30 dB (model), return loss of at least 12.8 dB
-and an RMS amplitude error of at most 0.30 dB. The RMS phase error reaches 3.89 deg at
-fast_cold_wcs, which meets the 6 deg row but not the 3 deg stretch row, and is listed in
-signoff/pending. The cause is the 2 dB cell, whose larger C_B sets -4.1 deg of attenuated
-phase at 18 GHz when the MIM is wcs and the switch fast. Every other cell keeps its phase
-within 2.9 deg and every step error within 0.49 dB (the 16 dB cell at slow_cold_bcs). The
-driver itself leaks 69 nA at fast_hot_low, which no row bounds outside tt.
+On commit 6ec0184 the RMS phase error reached 3.89 deg at fast_cold_wcs, over the 3 deg
+stretch row, because the 2 dB cell's C_B sets -4.1 deg of attenuated phase at 18 GHz when
+the MIM is wcs and the switch fast. The 16 dB cell's pi arm was then trimmed to lead and
+the 2 dB cell's C_B reduced (Design failures, entry 11). On commit 0129334, with the same
+extraction, the crossings give an RMS phase error of at most 2.73 deg (fast_cold_wcs),
+every step above 0.30 dB (model), return loss of at least 12.8 dB and an RMS amplitude
+error of at most 0.30 dB. The 2 dB cell keeps its phase within 3.8 deg, every other cell
+within 2.91 deg, and every step error stays within 0.48 dB (the 16 dB cell at
+slow_cold_bcs). The driver itself leaks 69 nA at fast_hot_low, which no row bounds
+outside tt.
 
 The mismatch run of the model (`make model_mismatch`) runs the model bench with 20
 fixed-seed samples at slow_hot, the corner of its smallest step. The smallest step of the
@@ -140,13 +143,13 @@ Section 6.
 |---|---|
 | dsa_shunt05 | drawn: 452 ohm rppd with 15 fF C_B across it, 18 um switch (Ron 35 ohm), 33 kohm R_G, 33 kohm line DC return |
 | dsa_shunt1 | drawn: 414 ohm rppd, 19 fF C_B, 14.8 um switch (Ron 42 ohm), 33 kohm R_G |
-| dsa_shunt2 | drawn: 180 ohm rppd, 36 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
+| dsa_shunt2 | drawn: 179 ohm rppd, 34 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
 | dsa_att05 | dsa_shunt05 on port A, 33 pH line spiral |
 | dsa_att1 | two mirrored dsa_shunt1 joined by a 32 pH spiral |
 | dsa_att2 | two mirrored dsa_shunt2 joined by a 52 pH spiral |
 | dsa_att4 | 126 um bypass, 48.5 um series switch with 17.8 ohm R_s and 2.4 fF across, shunt legs of 155 and 208 ohm, two 205 pH port spirals |
 | dsa_att8 | 125 um bypass, 34 um series switch with 46 ohm R_s, 33 pH trim spiral and 2.4 fF across, shunt legs of 96 and 111 ohm, two 193 pH port spirals |
-| dsa_att16 | through and pi arms with 110 um switches, each arm a two-section line on two 352 pH spirals, pi pad of 140 ohm and 60 ohm, idle-arm grounding, two 206 pH port spirals |
+| dsa_att16 | through and pi arms with 110 um switches, each arm a two-section line on two 352 pH spirals, pi pad of 140 ohm and 60 ohm whose 45 fF line capacitors are trimmed for a phase lead, idle-arm grounding, two 206 pH port spirals |
 | dsa_ind | lumped inductor2 model, L and R scaled to the PCell's own estimate (an estimate, since the kit has no inductor model) |
 | dsa_drv | drawn: two inverters, D to ENB to EN, nmos 4 um and pmos 8 um, sized for the 0.31 mA that the 16 dB cell's gate feeds draw at an edge |
 

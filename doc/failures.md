@@ -112,20 +112,50 @@ the 50 ps of the driver_skew row (cell_drv, extracted driver, commit 3b728a1). T
 and 8 um, which give 38 ps of skew and 0.11 ns edges at slow_hot.
 
 ## 11. The 2 dB cell's phase at the fast, wcs crossing
-At the crossing fast_cold_wcs the RMS phase error of the whole circuit was 3.89 deg at
-18 GHz, over the 3 deg of the stretch row (sp64, extracted leaves, commit 80e3a82). The
-cell benches at the same corner give the 2 dB cell -4.14 deg at 18 GHz, the 1 dB cell
--2.86 deg and the 0.5 dB cell -1.07 deg, against +0.17 and +0.83 deg for the 4 and 8 dB
-cells. R_sh and C_B of the shunt cells are both at their high ends there and the fast
-switch has its lowest Ron, so the attenuated branch is at its most capacitive, while the
-reference state, set by Coff, barely moves.
+At the crossing fast_cold_wcs the RMS phase error of the whole circuit was 3.89 deg at 18
+GHz, over the 3 deg of the stretch row (sp64, extracted leaves, commit 80e3a82). The cell
+benches at the same corner give the 2 dB cell -4.14 deg at 18 GHz, the 1 dB cell -2.86 deg
+and the 0.5 dB cell -1.07 deg, against +0.17 and +0.83 deg for the 4 and 8 dB cells. R_sh
+and C_B of the shunt cells are both at their high ends there and the fast switch has its
+lowest Ron, so the attenuated branch is at its most capacitive, while the reference state,
+set by Coff, barely moves.
 
 The first attempt shrank C_B of dsa_shunt2 from 36 to 30 fF and widened R_sh from 2.70 to
 2.78 um (180 to 175 ohm) to hold the step at mid-band (commit cec4446). The 2 dB cell then
 gives -2.69 deg at 18 GHz at fast_cold_wcs and the whole circuit 3.04 deg, still over the
-row. The smaller C_B also tilts the 2 dB step down across the band by about 0.05 dB,
-which a change of R_sh can move between the corners but not remove. The RMS amplitude
-error rose from 0.348 to 0.388 dB at slow_hot (0.419 dB in the worst of 20 mismatch
-samples) and the model's smallest step fell from 0.299 to 0.258 dB at fast_cold. These
-figures are from sp64, model and cell_att2 at the five corners and the three crossings,
-with the leaves extracted. The circuit was put back as it stood.
+row. The smaller C_B also tilts the 2 dB step down across the band by about 0.05 dB, which
+a change of R_sh can move between the corners but not remove. The RMS amplitude error rose
+from 0.348 to 0.388 dB at slow_hot (0.419 dB in the worst of 20 mismatch samples) and the
+model's smallest step fell from 0.299 to 0.258 dB at fast_cold. These figures are from
+sp64, model and cell_att2 at the five corners and the three crossings, with the leaves
+extracted. The circuit was put back as it stood.
+
+The second attempt split the correction between two cells (commit 0129334). The pad
+capacitors of the 16 dB cell's pi arm were cut from 53 to 45 fF, so that its attenuated
+state leads by 2.0 to 3.2 deg at 18 GHz at the five corners (cell_att16) while its
+reference state, and with it the delay that entry 7 tuned, is unchanged. The lead is
+nearly the same at every corner, whereas the lag that it has to offset is largest at
+fast_cold_wcs, so the lead was kept small enough to hold slow_hot and cross_hot under the
+stretch bar. The rest came from the 2 dB cell, whose C_B went from 36 to 34 fF with R_sh
+at 2.71 um (179 ohm). The 2 dB cell gives -3.73 deg at 18 GHz at fast_cold_wcs. The 16 dB
+cell's own step at 18 GHz falls by 0.035 to 0.067 dB (cell_att16), which moves it towards
+its nominal value, since that bit is biased high. The figures of the whole circuit are
+given in the following table, from sp64 (the mismatch row is the worst of 20 samples),
+model and nf at the five corners and sp64 and model at the three crossings, with the
+leaves extracted.
+
+| figure | tt | slow_hot | slow_cold | fast_cold | cross_hot | fast_cold_wcs | fast_hot_low | slow_cold_bcs |
+|---|---|---|---|---|---|---|---|---|
+| RMS phase error (deg) | 1.50 | 2.09 | 1.97 | 1.58 | 1.93 | 2.73 | 1.74 | 1.29 |
+| RMS amplitude error (dB) | 0.185 | 0.365 | 0.307 | 0.352 | 0.252 | 0.256 | 0.192 | 0.292 |
+| RMS amplitude error, mismatch (dB) | 0.220 | 0.396 | 0.338 | 0.392 | 0.304 | | | |
+| return loss (dB) | 13.5 | 13.0 | 13.4 | 13.2 | 13.0 | 12.9 | 14.1 | 13.4 |
+| smallest step, model (dB) | 0.322 | 0.290 | 0.301 | 0.296 | 0.326 | 0.308 | 0.324 | 0.340 |
+| noise figure (dB) | 3.09 | 4.57 | 2.76 | 2.25 | 4.67 | | | |
+
+No code pair is non-monotone at any of the eight corners. Against commit 80e3a82 the RMS
+amplitude error rose by 0.017 dB at slow_hot and at slow_cold, from the smaller C_B's tilt
+on the 2 dB step, and the smallest step at fast_cold fell from 0.299 to 0.296 dB, while
+the phase error fell at every corner but slow_hot and cross_hot. The compression at +5 dBm
+is at most 0.405 dB (p1db, slow_hot), and the reference loss of one dsa_shunt2 is at most
+0.088 dB at the leaf's three corners (leaf_shunt2), both from the same commit.
