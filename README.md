@@ -34,13 +34,13 @@ Section 6.
 |---|---|
 | dsa_shunt05 | drawn: 452 ohm rppd with 15 fF C_B across it, 18 um switch (Ron 35 ohm), 33 kohm R_G, 33 kohm line DC return |
 | dsa_shunt1 | drawn: 414 ohm rppd, 19 fF C_B, 14.8 um switch (Ron 42 ohm), 33 kohm R_G |
-| dsa_shunt2 | drawn: 180 ohm rppd, 36 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
+| dsa_shunt2 | drawn: 179 ohm rppd, 34 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
 | dsa_att05 | dsa_shunt05 on port A, 33 pH line spiral |
 | dsa_att1 | two mirrored dsa_shunt1 joined by a 32 pH spiral |
 | dsa_att2 | two mirrored dsa_shunt2 joined by a 52 pH spiral |
 | dsa_att4 | 126 um bypass, 48.5 um series switch with 17.8 ohm R_s and 2.4 fF across, shunt legs of 155 and 208 ohm, two 205 pH port spirals |
 | dsa_att8 | 125 um bypass, 34 um series switch with 46 ohm R_s, 33 pH trim spiral and 2.4 fF across, shunt legs of 96 and 111 ohm, two 193 pH port spirals |
-| dsa_att16 | through and pi arms with 110 um switches, each arm a two-section line on two 352 pH spirals, pi pad of 140 ohm and 60 ohm, idle-arm grounding, two 206 pH port spirals |
+| dsa_att16 | through and pi arms with 110 um switches, each arm a two-section line on two 352 pH spirals, pi pad of 140 ohm and 60 ohm whose 45 fF line capacitors are trimmed for a phase lead, idle-arm grounding, two 206 pH port spirals |
 | dsa_ind | lumped inductor2 model, L and R scaled to the PCell's own estimate (an estimate, since the kit has no inductor model) |
 | dsa_drv | drawn: two inverters, D to ENB to EN, nmos 4 um and pmos 8 um, sized for the 0.31 mA that the 16 dB cell's gate feeds draw at an edge |
 
