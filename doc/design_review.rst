@@ -42,7 +42,7 @@ The table below lists every finding.
        carry switch resistance. Signed per-bit budget of 0.1 dB.
      - sp64 bit errors at all corners, cell benches at slow_hot and fast_cold, model
        monotonic row
-     - rows met. The 0.1 dB per-bit budget is not held: the steps are biased instead (Section 6), with bit errors from -0.35 dB (2 dB bit, slow_hot) to +0.41 dB (16 dB bit, fast_cold)
+     - rows met. The 0.1 dB per-bit budget is not held: the steps are biased instead (Section 6), with bit errors from -0.35 dB (2 dB bit, slow_hot) to +0.39 dB (16 dB bit, fast_cold)
    * - DR-2
      - ngspice takes a resistor's noise at the circuit temperature, so a 50 ohm source
        at 105 C makes a true 7.5 dB noise figure read 6.58 dB.
@@ -50,7 +50,7 @@ The table below lists every finding.
      - Noiseless ports (noisy=0) and the source referred to 290 K in the reduction.
      - test ``test_nf_bench_reads_a_hot_pad_against_290_kelvin`` (3 dB pad at 105 C
        reads 3.61 dB), nf at slow_hot
-     - met. The pad test reads 3.61 dB, and nf reads 4.56 dB at slow_hot
+     - met. The pad test reads 3.61 dB, and nf reads 4.57 dB at slow_hot
    * - DR-3
      - With slow transistors against low-resistance passives at 105 C, the shunt cells
        deepen while the pi cells shrink, and the 15 to 16 step goes negative.
@@ -58,7 +58,7 @@ The table below lists every finding.
      - Corner cross_hot added to the limits. The opposite crossing is run once outside
        CI.
      - monotonic and rms_amp_err rows at cross_hot, tools/crossings.toml
-     - met. At cross_hot the smallest step is 0.325 dB and the RMS amplitude error 0.261 dB. The three crossings outside CI keep every step above 0.30 dB
+     - met. At cross_hot the smallest step is 0.326 dB and the RMS amplitude error 0.252 dB. The three crossings outside CI keep every step above 0.30 dB
    * - DR-4
      - Code 7 puts three shunt cells in the line. Their reflections add, and the
        spacing that helps return loss hurts the monotonic steps.
@@ -80,13 +80,13 @@ The table below lists every finding.
      - serious
      - Signed per-bit budget, combined state by state.
      - rms_amp_err row at every corner
-     - met. Worst RMS amplitude error 0.352 dB (fast_cold)
+     - met. Worst RMS amplitude error 0.365 dB (slow_hot)
    * - DR-7
      - A phase budget of 2 degrees per cell sums to 6.5 degrees.
      - serious
      - 1.5 degrees per cell, 0.9 degrees for the stretch row.
      - rms_phase_err rows, dphi figures of each cell bench
-     - met. Worst RMS phase error 2.84 deg (fast_cold), so the stretch row holds too. The crossing fast_cold_wcs reads 3.89 deg, over the stretch bar. After the fix of Design failures, entry 11, it reads 2.73 deg (make crossings on commit 0129334)
+     - met. Worst RMS phase error 2.09 deg (slow_hot), so the stretch row holds too. The crossing fast_cold_wcs read 3.89 deg, over the stretch bar, before the fix of Design failures, entry 11, and reads 2.73 deg after it (make crossings on commit 451efd5)
    * - DR-8
      - rhigh at slow_cold is 1.455 times typical, which slows the gate feeds.
      - serious
@@ -98,7 +98,7 @@ The table below lists every finding.
      - serious
      - Both added as budget lines. Inductors are modelled with their estimated loss.
      - nf at slow_hot
-     - met. 4.56 dB at slow_hot and 4.66 dB at cross_hot
+     - met. 4.57 dB at slow_hot and 4.67 dB at cross_hot
    * - R2-1
      - The monotonic row comes from the model. If the model's block simulations used
        schematic small cells while the cascade used extracted ones, layout parasitics
@@ -154,7 +154,7 @@ The table below lists the findings of the review of the first whole circuit.
      - serious
      - The locked row runs its 20 samples at every corner.
      - rms_amp_err_mismatch
-     - met. Worst 0.388 dB (fast_cold, sample 12) and 0.378 dB at slow_hot
+     - met. Worst 0.396 dB (slow_hot)
    * - R3-3
      - The smallest step of the model was 0.097 dB at fast_cold and 0.047 dB in the
        worst mismatch sample. The 2 dB bit spanned -0.54 to +0.28 dB in the cascade,
@@ -165,7 +165,7 @@ The table below lists the findings of the review of the first whole circuit.
        rematched over the corners. The steps were biased so that the smallest step is at
        least 0.2 dB at every corner with the leaves extracted.
      - monotonic row, model_min_step_db at every corner, ``make model_mismatch``
-     - met. Smallest step 0.290 dB (slow_hot) to 0.325 dB (cross_hot). 20 samples at
+     - met. Smallest step 0.290 dB (slow_hot) to 0.326 dB (cross_hot). 20 samples at
        slow_hot keep 0.282 dB
    * - R3-4
      - A drawn small cell with its 30 to 44 pH spiral inside would extract the spiral as
@@ -185,7 +185,9 @@ The table below lists the findings of the review of the first whole circuit.
      - The switch share is 7 to 11 % (Ron 35, 42 and 22 ohm against 452, 414 and
        180 ohm). C_B is larger than the phase needs, so that each branch moves less
        with the passive corner and its step rises with frequency. The biases were
-       chosen from the signed bit errors at fast_cold and slow_hot (Section 6).
+       chosen from the signed bit errors at fast_cold and slow_hot (Section 6). The
+       2 dB cell's C_B was later cut from 36 to 34 fF for the phase at the fast, wcs
+       crossing (Design failures, entry 11).
      - model_min_step_db at every corner, monotonic and amplitude rows
      - met. See Section 6
    * - R3-6
@@ -207,11 +209,12 @@ Its cell bench loads it with the 16 dB cell itself. The driver's own rest curren
 1.5 nA at slow_hot, its edges stay under 0.12 ns and its skew under 40 ps (row
 driver_skew of signoff/dsa_drv.toml).
 
-The README now states that SKYDSA contains no feedback amplifier and no self-biased
+The README states that SKYDSA contains no feedback amplifier and no self-biased
 block, so no stability or start-up row applies.
 
 The review found the compression bench's 6 ns long enough and the 4 to 7 dB dip after
-the 31 to 32 edge expected, so neither is a fault.
+the 31 to 32 edge expected, so neither is a fault. The dip is now printed by the settle
+bench at every corner (SKYDSA datasheet, Section 3.1).
 
 6. Signed bit errors and the step biases
 ----------------------------------------
@@ -238,26 +241,26 @@ column is a bound, not the model's step.
      - -0.113
      - -0.200
    * - 1 dB
-     - +0.063
+     - +0.062
      - -0.200
    * - 2 dB
-     - +0.136
-     - -0.345
+     - +0.128
+     - -0.351
    * - 4 dB
      - +0.043
      - +0.051
    * - 8 dB
-     - +0.108
+     - +0.107
      - +0.149
    * - 16 dB
-     - +0.413
-     - +0.337
+     - +0.394
+     - +0.299
    * - carry to 4 dB (0.5 dB, plus the 4 dB error, less the bits below)
-     - +0.458
-     - +1.296
+     - +0.466
+     - +1.302
    * - carry to 8 dB
-     - +0.480
-     - +1.342
+     - +0.488
+     - +1.348
    * - carry to 16 dB
-     - +0.678
-     - +1.381
+     - +0.667
+     - +1.349

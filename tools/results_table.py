@@ -33,6 +33,7 @@ CHARACTERISTICS = [
     ("sp64", "rms_amp_err_db", "RMS amplitude error, 63 states", "dB", "rms_amp_err"),
     ("sp64", "rms_amp_err_db", "RMS amplitude error, worst of 20 mismatch samples", "dB", "rms_amp_err_mismatch"),
     ("sp64", "rms_phase_err_deg", "RMS phase error, 63 states", "deg", "rms_phase_err"),
+    ("sp64", "rms_phase_err_deg samples", "RMS phase error, worst of 20 mismatch samples", "deg", None),
     ("model", "nonmonotone_steps", "non-monotone code pairs", "count", "monotonic"),
     ("model", "model_min_step_db", "smallest step between adjacent codes", "dB", None),
     ("settle", "settle_ns", "settling to 0.1 dB after the 31 to 32 edge", "ns", "settling"),
@@ -88,6 +89,12 @@ def log_figure(bench, name, corner):
     return float(found[1])
 
 
+def sample_worst(bench, name, corner, samples=20):
+    """The largest value of a printed figure over a corner's mismatch samples."""
+    values = [log_figure(bench, name, f"{corner}_sample_{sample}") for sample in range(1, samples + 1)]
+    return max(values)
+
+
 def bit_sums():
     """Signed bit errors at the two ends of the resistor spread, and the carries they imply."""
     corners = ["fast_cold", "slow_hot"]
@@ -140,6 +147,8 @@ def characteristics():
     for bench, name, words, unit, row in CHARACTERISTICS:
         if row:
             cells = [number(rows[(row, corner)]) if (row, corner) in rows else "" for corner in CORNERS]
+        elif name.endswith(" samples"):
+            cells = [number(sample_worst(bench, name.split()[0], corner)) for corner in CORNERS]
         else:
             cells = [number(log_figure(bench, name, corner)) for corner in CORNERS]
         limit = limit_text(row) if row else ""

@@ -13,7 +13,7 @@ level shifter of its Section 4.2 with a -5 V reference. The sg13_lv_nmos switch 
 VGS = VDD and off at VGS = 0 V. A plain two-inverter buffer (dsa_drv) drives each bit from
 its 1.2 V pin, and no negative rail exists. The price is headroom: an off shunt switch with
 its gate at 0 V starts to conduct when its drain swings below ground, which sets input
-P1dB near +9.7 dBm at tt and +7.7 dBm at slow_hot in the reference state (recorded sweep,
+P1dB near +9.9 dBm at tt and +7.7 dBm at slow_hot in the reference state (recorded sweep,
 SKYDSA datasheet, Section 3.5).
 
 ## 2. Ron times Coff
