@@ -357,13 +357,13 @@ noise figure, the worst 4.7 dB of Section 3.1 raises the channel's noise figure 
 
 ## 7. Sign-off status
 
-The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit 451efd5, 909 s on
-8 cores) ends SIGNOFF PASS on all five configurations. signoff/skydsa.toml judges every
-row of the specification on the whole circuit at the five corners, with the 20-sample
-mismatch run, and catches both of its planted circuit faults. Each of
-signoff/dsa_shunt05.toml, dsa_shunt1.toml, dsa_shunt2.toml and dsa_drv.toml finds its
-drawn leaf clean in DRC, matched in LVS and within its own row after extraction, and
-dsa_shunt2.toml catches the planted layout fault.
+The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit 451efd5, 909 s on 8
+cores shared with the recorded runs of Section 3.5) ends SIGNOFF PASS on all five
+configurations. signoff/skydsa.toml judges every row of the specification on the whole
+circuit at the five corners, with the 20-sample mismatch run, and catches both of its
+planted circuit faults. Each of signoff/dsa_shunt05.toml, dsa_shunt1.toml, dsa_shunt2.toml
+and dsa_drv.toml finds its drawn leaf clean in DRC, matched in LVS and within its own row
+after extraction, and dsa_shunt2.toml catches the planted layout fault.
 
 `signoff run --release` on the same commit also ends SIGNOFF PASS on all five
 configurations. The release bars find nothing open, because every row of the
