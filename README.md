@@ -23,6 +23,10 @@ its curves by tools/plots.py, from the same run.
 
 ## 2. Design
 
+The RF path is a cascade of six two-state cells (SKYDSA datasheet, Section 1). Every
+inductor, DC return and wire load belongs to a cell, so the top level holds only cells and
+drivers and the model's cascade is the whole RF path.
+
 The cells are sized from tables that tools/sizing.py generates in ngspice (tables/): switch
 Ron*W and Coff/W at every corner, gm/ID of the driver devices and the driver's delay
 against load. The steps are biased rather than centred, because every resistor of the kit

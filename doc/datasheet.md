@@ -17,7 +17,7 @@ Features:
 - reference insertion loss of at most 4.1 dB and noise figure of at most 4.7 dB over the corners
 - return loss of at least 13 dB in every state
 - RMS amplitude error of at most 0.4 dB and RMS phase error of at most 2.3 deg, with mismatch, over 10 to 18 GHz
-- one 1.2 V supply (1.08 to 1.32 V), -40 to 105 C, quiescent current under 0.1 uA
+- one 1.2 V supply (1.08 to 1.32 V), -40 to 105 C, quiescent current under 0.1 uA at tt
 - settling to 0.1 dB in under 11 ns after the major carry
 
 The figures are those of the CI run named in Section 3, and that section gives them at
