@@ -116,26 +116,31 @@ def figure_source(bench, name):
     return source(bench)
 
 
+@cache
+def spec_rows():
+    """The specification's rows by name, from the locked limits."""
+    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+
+
 def row_values(run=RUN):
     """Each row's value at each corner from the run's values.csv, a mismatch row as its worst sample."""
     values = run / "values.csv"
     if not values.is_file():
         sys.exit(f"results_table: {values} is missing; run signoff first")
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]} if run == RUN else {}
     table = {}
     for row in csv.DictReader(values.open()):
         corner = row["where"].split(" sample ")[0]
         key = (row["row"], corner)
         value = float(row["value"])
         if " sample " in row["where"] and key in table:
-            worse = min if "min" in rows.get(row["row"], {}) else max
+            worse = min if "min" in spec_rows().get(row["row"], {}) else max
             value = worse(table[key], value)
         table[key] = value
     return table
 
 
 def limit_text(name):
-    row = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}[name]
+    row = spec_rows()[name]
     words = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
     return words + (" (stretch)" if row.get("stretch") else "")
 
