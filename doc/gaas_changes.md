@@ -35,13 +35,14 @@ cells carry junction areas and perimeters from the finger geometry, estimated wi
 (cparasitic) and the MIM bottom plate at 10 % of each capacitor. Every spiral is a model
 (dsa_ind) whose series resistance is the PCell's own estimate and whose oxide capacitance
 is 5 aF/um². The spirals reach Q 14 to 47 at 14 GHz. The reference loss is 3.08 dB at tt
-and 3.95 dB at slow_hot (4 to 5.3 dB in the original's measurement).
+and 3.96 dB at slow_hot (4 to 5.3 dB in the original's measurement).
 
 ## 4. Cascade order
 The order is att4, att1, att16, att2, att8, att05 from RFIN. Every shunt cell has a
 matched pi or switched-path cell on at least one side, so no two shunt reflections meet
 directly, and the worst return loss over 64 states is 13.0 dB. A study on the model, over
-all 720 orders with the first cells of each corner, found orders that group the shunt cells at
-one port with 0.3 dB more step margin, but with return loss near 9 dB. The chosen order
+all 720 orders with the first cells of each corner (schematic cells of the first cut),
+found orders that group the shunt cells at one port with 0.3 dB more step margin, but
+with return loss near 9 dB. The chosen order
 keeps return loss instead and recovers the step margin by biasing each cell's step on its
 cascade load (Design failures, entries 2 and 9).
