@@ -1,10 +1,15 @@
 # ----------------------------------------------------------------------------
 # conftest.py  shared fixtures of the SKYDSA tests
 # ----------------------------------------------------------------------------
+import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+# One BLAS thread, set before any test loads numpy. The matrices are small, and
+# on a shared machine idle BLAS threads spin ten times longer than the work.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import pytest
 
