@@ -2,19 +2,22 @@
 # Makefile  SKYDSA tests, benches and tables
 # ----------------------------------------------------------------------------
 CONFIG    := signoff/skydsa.toml
-LEAVES    := dsa_shunt05 dsa_shunt1 dsa_shunt2 dsa_drv
+SPIRALS   := dsa_ind_line dsa_ind_line2 dsa_ind_port dsa_ind_arm
+LEAVES    := dsa_shunt05 dsa_shunt1 dsa_shunt2 dsa_drv $(SPIRALS)
 CROSSINGS := tools/crossings.toml
 CORNER    ?= tt
 SMALLEST  ?= slow_hot
+BOUNDS    ?= slow_hot,fast_cold
+MOVES     := l+ l- r+ r- c+ c-
 MODEL_RUN ?= build/signoff/skydsa/spec/model
 BENCHES   := sp64 nf settle iq func p1db model \
              cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv \
              leaf_shunt05 leaf_shunt1 leaf_shunt2
 CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 
-.PHONY: test pytest gds signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states $(BENCHES)
+.PHONY: test pytest gds spirals signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states spiral_bounds $(BENCHES)
 
-test: pytest gds signoff
+test: pytest spirals signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -23,29 +26,43 @@ pytest:
 gds:
 	python3 tools/layout.py
 
+# the spirals' own extracted netlists, from their GDS
+spirals: gds
+	mkdir -p build/spirals
+	for cell in $(SPIRALS); do python3 -m skydsa.spiral build/gds/$$cell.gds --out build/spirals/$$cell.spice || exit 1; done
+
 # every configuration in signoff/, the whole circuit first
-signoff: gds
+signoff: spirals
 	signoff run $(CONFIG)
 	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || exit 1; done
 
 # one bench at one corner, e.g. make sp64 CORNER=fast_cold
-$(BENCHES): gds
+$(BENCHES): spirals
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # recorded compression sweep, no row
-p1db_sweep: gds
+p1db_sweep: spirals
 	signoff sim $(CONFIG) p1db_sweep --corner tt,slow_hot --out build/signoff/p1db_sweep
 
 # recorded mismatch run of the model at the corner of its smallest step
-model_mismatch: gds
+model_mismatch: spirals
 	signoff sim $(CONFIG) model --corner $(SMALLEST) --samples 20 --out build/signoff/model_mismatch
 
 # the cascade model's 64 states at one corner from the cells of the last signoff run, into build/model/$(CORNER)
 model_states:
 	python3 -m skydsa.model --corner $(CORNER) --run $(MODEL_RUN)
 
+# recorded run with every spiral's L, R or C moved by the method's error bound, at the
+# corners of the worst RMS amplitude error and of the smallest step (BOUNDS)
+spiral_bounds: spirals
+	for move in $(MOVES); do \
+	    mkdir -p build/spirals_$$move; \
+	    for cell in $(SPIRALS); do python3 -m skydsa.spiral build/gds/$$cell.gds --move $$move --out build/spirals_$$move/$$cell.spice > /dev/null || exit 1; done; \
+	    signoff sim $(CONFIG) sp64 model -D spirals=build/spirals_$$move --corner $(BOUNDS) --out build/signoff/spiral_bounds_$$move || exit 1; \
+	done
+
 # corner crossings outside CI
-crossings: gds
+crossings: spirals
 	signoff sim $(CROSSINGS) $(CELLS) sp64 model --corner fast_cold_wcs,fast_hot_low,slow_cold_bcs
 
 tables:

@@ -2,7 +2,7 @@ cell_att05: two-state S-parameters of the 0.5 dB cell
 * ----------------------------------------------------------------------------
 * cell_att05.sp  two-state S-parameters of dsa_att05
 * ----------------------------------------------------------------------------
-.include ../spice/dsa_ind.sp
+.include ../spice/dsa_ind_line.sp
 .include ../spice/dsa_shunt05.sp
 .include ../spice/dsa_att05.sp
 .csparam nominal=0.5

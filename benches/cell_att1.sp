@@ -2,7 +2,7 @@ cell_att1: two-state S-parameters of the 1 dB cell
 * ----------------------------------------------------------------------------
 * cell_att1.sp  two-state S-parameters of dsa_att1
 * ----------------------------------------------------------------------------
-.include ../spice/dsa_ind.sp
+.include ../spice/dsa_ind_line.sp
 .include ../spice/dsa_shunt1.sp
 .include ../spice/dsa_att1.sp
 .csparam nominal=1

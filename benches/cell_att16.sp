@@ -2,7 +2,8 @@ cell_att16: two-state S-parameters of the 16 dB cell
 * ----------------------------------------------------------------------------
 * cell_att16.sp  reference and attenuated S-parameters of dsa_att16
 * ----------------------------------------------------------------------------
-.include ../spice/dsa_ind.sp
+.include ../spice/dsa_ind_port.sp
+.include ../spice/dsa_ind_arm.sp
 .include ../spice/dsa_att16.sp
 .csparam nominal=16
 

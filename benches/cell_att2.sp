@@ -2,7 +2,7 @@ cell_att2: two-state S-parameters of the 2 dB cell
 * ----------------------------------------------------------------------------
 * cell_att2.sp  two-state S-parameters of dsa_att2
 * ----------------------------------------------------------------------------
-.include ../spice/dsa_ind.sp
+.include ../spice/dsa_ind_line2.sp
 .include ../spice/dsa_shunt2.sp
 .include ../spice/dsa_att2.sp
 .csparam nominal=2

@@ -2,7 +2,8 @@ cell_drv: bit driver edges, skew and rest current
 * ----------------------------------------------------------------------------
 * cell_drv.sp  bit driver edges, skew and rest current
 * ----------------------------------------------------------------------------
-.include ../spice/dsa_ind.sp
+.include ../spice/dsa_ind_port.sp
+.include ../spice/dsa_ind_arm.sp
 .include ../spice/dsa_att16.sp
 .include ../spice/dsa_drv.sp
 .csparam vddc={vdd}

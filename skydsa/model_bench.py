@@ -22,9 +22,9 @@ from .wrdata import complex_columns, read_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
-LEVELS = ["dsa_att05", "dsa_att1", "dsa_att2"]
+LEVELS = ["dsa_att05", "dsa_att1", "dsa_att2", "dsa_att4", "dsa_att8", "dsa_att16"]
 SWITCHED = {"dsa_att4", "dsa_att8", "dsa_att16"}
-NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_att4", "dsa_att8", "dsa_att16", "dsa_ind", "dsa_drv"]
+NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm", "dsa_drv"]
 FREQUENCIES = "lin 33 10e9 18e9"
 TONE_HZ = 14e9
 CELLS = "cells"

@@ -854,15 +854,33 @@ def extract(path, cell=None, frequencies=FREQUENCIES_HZ):
     return result
 
 
-def netlist(result, source):
+MOVES = {"l": L_BOUND_PCT, "r": R_BOUND_PCT, "c": C_BOUND_PCT}
+
+
+def factors(moves):
+    """Scale of L, R and C for moves such as ['l+', 'c-'], each by the method's own bound."""
+    scale = {"l": 1.0, "r": 1.0, "c": 1.0}
+    for move in moves:
+        if len(move) != 2 or move[0] not in MOVES or move[1] not in "+-":
+            raise MeasureError(f"'{move}' is not a move; give l, r or c followed by + or -")
+        sign = 1 if move[1] == "+" else -1
+        scale[move[0]] *= 1 + sign * MOVES[move[0]] / 100
+    return scale
+
+
+def netlist(result, source, moves=()):
     spiral = result.spiral
+    scale = factors(moves)
     rs, ls, lp, rp = result.ladder
+    rs, rp = rs * scale["r"], rp * scale["r"]
+    ls, lp = ls * scale["l"], lp * scale["l"]
     resistance, silicon = result.substrate
-    ca, cb = result.ports
+    silicon *= scale["c"]
+    ca, cb = (port * scale["c"] for port in result.ports)
     geometry = f"w={spiral.width:.4g}u s={spiral.space:.4g}u d={spiral.diameter:.4g}u nr_r=1"
     values = f"ls={ls * 1e12:.5g}p rs={rs:.5g} lp={lp * 1e12:.5g}p rp={rp:.5g}"
     return "\n".join([
-        f"* {spiral.cell}  written by python3 -m skydsa.spiral from {source}",
+        f"* {spiral.cell}  written by python3 -m skydsa.spiral from {source}" + (f", moved {' '.join(moves)}" if moves else ""),
         f".subckt {spiral.cell} LA LB VSS",
         f"xl1   LA    LB    VSS  inductor2  {geometry} {values}",
         f"cla   LA    suba  {ca * 1e15:.5g}f",
@@ -889,11 +907,13 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--out")
+    parser.add_argument("--move", action="append", default=[], help="l, r or c with + or -: move by the method's error bound")
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else OUT / f"{args.cell or Path(args.gds).stem}.spice"
     try:
+        factors(args.move)
         result = extract(args.gds, args.cell)
-        write(netlist(result, args.gds), out)
+        write(netlist(result, args.gds, args.move), out)
     except MeasureError as error:
         out.unlink(missing_ok=True)
         print(f"skydsa.spiral: {error}", file=sys.stderr)

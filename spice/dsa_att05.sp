@@ -4,7 +4,7 @@
 * Level above the drawn branch dsa_shunt05. The spiral stays a schematic leaf,
 * and the wire from the branch to it stays an estimate here.
 .subckt dsa_att05 A B EN VSS
-xline  A   B    VSS  dsa_ind      w=8u    d=16.03u                $ 33 pH, Q 15, tunes out the branch load on A
+xline  A   B    VSS  dsa_ind_line                              $ tunes out the branch load on A
 xwa    A   VSS       cparasitic   c=3f
 xsh    A   EN   VSS  dsa_shunt05
 .ends dsa_att05

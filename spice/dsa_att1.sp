@@ -4,7 +4,7 @@
 * Level above two copies of the drawn half branch dsa_shunt1, one mirrored
 * on each side of the spiral. The spiral stays a schematic leaf.
 .subckt dsa_att1 A B EN VSS
-xline  A   B    VSS  dsa_ind      w=8u    d=15.57u                $ 32 pH, Q 14, pi section with the two half branches
+xline  A   B    VSS  dsa_ind_line                              $ pi section with the two half branches
 xwa    A   VSS       cparasitic   c=3f
 xwb    B   VSS       cparasitic   c=3f
 xsha   A   EN   VSS  dsa_shunt1

@@ -6,8 +6,8 @@
 .subckt dsa_att4 A B EN ENB VSS
 
 * line inductors
-xlinl   A      left   VSS  dsa_ind w=7.8u d=89.8u    $ 205 pH, Q 22 at 14 GHz, absorbs left node
-xlinr   right  B      VSS  dsa_ind w=7.8u d=89.8u    $ as xlinl
+xlinl   A      left   VSS  dsa_ind_port    $ 189 pH, Q 13 at 14 GHz, absorbs left node
+xlinr   right  B      VSS  dsa_ind_port    $ as xlinl
 
 * bypass, on in reference
 xbyp    left   gbyp   right  VSS  sg13_lv_nmos w=125.7u l=0.13u ng=26 as=25.33p ad=23.88p ps=145.8u pd=135.6u   $ Ron 5.0 ohm, 32 fF per side, wider costs RL

@@ -6,8 +6,8 @@
 .subckt dsa_att8 A B EN ENB VSS
 
 * line inductors
-xlinl   A      left   VSS  dsa_ind w=7.2u d=84.1u    $ 193 pH, Q 20 at 14 GHz, absorbs left node
-xlinr   right  B      VSS  dsa_ind w=7.2u d=84.1u    $ as xlinl
+xlinl   A      left   VSS  dsa_ind_port    $ 189 pH, Q 13 at 14 GHz, absorbs left node
+xlinr   right  B      VSS  dsa_ind_port    $ as xlinl
 
 * bypass, on in reference
 xbyp    left   gbyp   right  VSS  sg13_lv_nmos w=125.2u l=0.13u ng=26 as=25.23p ad=23.79p ps=145.3u pd=135.1u   $ Ron 5.0 ohm, 32 fF per side, wider costs RL
@@ -17,9 +17,9 @@ xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.84u b=0 m=1     $ 9.5 kohm
 * The small spiral delays the attenuated state, which otherwise leads by up to 2.4 deg.
 xser    left   gser   mid    VSS  sg13_lv_nmos w=34.2u l=0.13u ng=8 as=7.781p ad=6.498p ps=46.39u pd=37.24u   $ Ron 18 ohm, step tracks bypass Ron over corners
 xrgser  EN     gser   VSS  rhigh w=0.5u l=10.65u b=0 m=1    $ 35 kohm
-xlser   mid    tap    VSS  dsa_ind w=3u d=16u               $ 33 pH, phase trim, near the smallest spiral
+xlser   mid    tap    VSS  dsa_ind_line            $ 25 pH, phase trim, the smallest spiral
 xrser   tap    right  VSS  rppd w=10.52u l=1.6u b=0 m=1      $ 46 ohm, Ron 18 ohm on top, biased for the carries
-xcser   mid    right  cap_cmim w=1.2u l=1.2u m=1            $ 2.4 fF, phase trim, near the smallest MIM
+xcser   mid    right  cap_cmim w=1.15u l=1.15u m=1          $ 2.1 fF, phase trim, near the smallest MIM
 xwser   right  VSS    cparasitic c=0.2f                     $ MIM bottom plate
 
 * shunt legs, switch on the line side

@@ -2,7 +2,10 @@
 * skydsa.sp  6-bit 0.5 dB step attenuator, top level
 * ----------------------------------------------------------------------------
 * Cells and drivers only, so that the cascade of cells is the whole RF path.
-.include dsa_ind.sp
+.include dsa_ind_line.sp
+.include dsa_ind_line2.sp
+.include dsa_ind_port.sp
+.include dsa_ind_arm.sp
 .include dsa_drv.sp
 .include dsa_shunt05.sp
 .include dsa_shunt1.sp

@@ -44,10 +44,10 @@ def test_a_level_brings_no_leaves_of_its_own(level):
 def test_the_log_names_each_leaf_source(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text("* dsa_shunt1, extracted by Magic\n.subckt dsa_shunt1 A EN VSS\n.ends\n"
-                    "* dsa_att4\n.subckt dsa_att4 A B EN ENB VSS\n.ends\n")
+                    "* dsa_ind_port\n.subckt dsa_ind_port LA LB VSS\n.ends\n")
     sources = model_bench.netlist_sources(path)
     assert sources["dsa_shunt1"] == "extracted by Magic"
-    assert sources["dsa_att4"] == "schematic"
+    assert sources["dsa_ind_port"] == "schematic"
     assert sources["dsa_shunt2"] == "schematic"
 
 

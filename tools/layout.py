@@ -3,34 +3,59 @@
 # layout.py  drawn shunt leaves and bit driver, IHP SG13G2
 # ----------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
+SPICE = ROOT / "spice"
 
-# ---- device sizes (um), as in spice/{cell}.sp ------------------------------
-#   cell            device  w       l       ng
-SIZES = {
-    ("dsa_shunt05", "xrsh"): (1.07,   1.60,   1),
-    ("dsa_shunt05", "xcb"):  (3.15,   3.15,   1),
-    ("dsa_shunt05", "xsw"):  (18.0,   0.13,   4),
-    ("dsa_shunt05", "xrg"):  (0.50,   10.0,   1),
-    ("dsa_shunt05", "xret"): (0.50,   10.0,   1),
-    ("dsa_shunt1",  "xrsh"): (1.17,   1.60,   1),
-    ("dsa_shunt1",  "xcb"):  (3.53,   3.53,   1),
-    ("dsa_shunt1",  "xsw"):  (14.8,   0.13,   4),
-    ("dsa_shunt1",  "xrg"):  (0.50,   10.0,   1),
-    ("dsa_shunt2",  "xrsh"): (2.71,   1.60,   1),
-    ("dsa_shunt2",  "xcb"):  (4.72,   4.72,   1),
-    ("dsa_shunt2",  "xsw"):  (28.0,   0.13,   8),
-    ("dsa_shunt2",  "xrg"):  (0.50,   10.0,   1),
-    ("dsa_drv",     "xn1"):  (4.00,   0.13,   4),
-    ("dsa_drv",     "xp1"):  (8.00,   0.13,   8),
-    ("dsa_drv",     "xn2"):  (4.00,   0.13,   4),
-    ("dsa_drv",     "xp2"):  (8.00,   0.13,   8),
-}
+# ---- device sizes (um), read from spice/{cell}.sp --------------------------
+SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim", "inductor2")
+
+
+def number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[kmunpf])?", text.lower())
+    if not found:
+        raise SystemExit(f"layout: '{text}' is not a number")
+    return float(found[1]) * SCALE.get(found[2], 1.0)
+
+
+def sizes(cell):
+    """Parameters of every kit device of a cell's netlist, by instance name, lengths in um."""
+    path = SPICE / f"{cell}.sp"
+    if not path.is_file():
+        raise SystemExit(f"layout: {path} is missing")
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        kind = next((word for word in words[1:] if word.lower() in DEVICES), None)
+        if not words or not words[0].lower().startswith("x") or kind is None:
+            continue
+        params = {}
+        for word in words[words.index(kind) + 1:]:
+            key, sign, text = word.partition("=")
+            if not sign:
+                raise SystemExit(f"layout: {path}: '{word}' is not a parameter")
+            params[key.lower()] = number(text) * (1e6 if key.lower() in ("w", "l", "s", "d") else 1)
+        devices[words[0].lower()] = params
+    if not devices:
+        raise SystemExit(f"layout: {path} holds no kit device")
+    return devices
+
+
+def size(devices, cell, name):
+    """(w, l, ng) of one device."""
+    if name not in devices:
+        raise SystemExit(f"layout: {cell} has no device {name}")
+    params = devices[name]
+    return params["w"], params["l"], round(params.get("ng", 1))
+
+
+SPIRALS = ["dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm"]
 
 # ---- layers ----------------------------------------------------------------
 LAYER = {
@@ -56,12 +81,21 @@ LAYER = {
     "TopMetal1": (126, 0),
     "PolyRes":   (128, 0),
     "Vmim":      (129, 0),
+    "IND":       (27, 0),
+    "PWellBlock": (46, 21),
+    "TEXT":      (63, 0),
+    "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
+    "NoRCX":     (148, 0),
 }
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+TEXT_DATATYPE = 25
 PIN_DATATYPE = 2
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 # ---- rules (um), SG13G2 Layout Rules sections 5 and 6 ----------------------
 GRID = 0.005
+PCELL_GRID = 0.01       # the grid that the inductor2 PCell adds in its formulas
 #   cut        size   space  space in large arrays  large above  enclosure
 CUT = {
     "Cont":    (0.16,  0.18,  0.20,                  4,           0.07),
@@ -70,6 +104,7 @@ CUT = {
     "Via3":    (0.19,  0.22,  0.29,                  3,           0.05),
     "Via4":    (0.19,  0.22,  0.29,                  3,           0.05),
     "TopVia1": (0.42,  0.42,  0.42,                  99,          0.42),
+    "TopVia2": (0.90,  1.06,  1.06,                  99,          0.50),
     "Vmim":    (0.42,  0.84,  0.84,                  99,          0.36),
 }
 RING = 0.42            # tap ring pSD width; Activ and Metal1 sit 0.03 inside it
@@ -87,6 +122,14 @@ TM1_SPACE = 1.64
 MIN_AREA = 0.144       # Metal2 to Metal5
 LANDING = 3.00         # width of the RF landing on TopMetal1
 FEED = 2.10            # TopMetal1 feed to the top plate, two TopVia1 wide
+LEAD = 30.0            # inductor2 lead below the turn, as the PCell draws it
+SHORT_LEAD = {         # tens of pH: the lead pair is part of the value
+    "dsa_ind_line":  1.0,
+    "dsa_ind_line2": 1.0,
+}
+LAND = 4.00            # spiral landing beyond the IND edge
+IND_GAP = 2.00         # IND marker to the spiral's tie ring
+RING_GAP = 4.00        # the spiral's tie ring is cut open, so it forms no shorted turn
 WEST = 1.30            # driver's first stage, clear of the ring's wide Metal1
 
 
@@ -105,6 +148,14 @@ def pin(cell, layer, name, rect):
     x0, y0, x1, y1 = rect
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=PIN_DATATYPE))
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=PIN_DATATYPE))
+
+
+def label(cell, layer, name, rect):
+    """Port label for both extractors: Magic reads the pin datatype, the kit's LVS deck the text one."""
+    pin(cell, layer, name, rect)
+    number, _ = LAYER[layer]
+    x0, y0, x1, y1 = rect
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=TEXT_DATATYPE))
 
 
 def cuts(cell, layer, x0, y0, x1, y1, enclosure=None):
@@ -205,18 +256,28 @@ def cmim(cell, x, y, w, l):
                left + nx * (size + space) - space + reach, bottom + ny * (size + space) - space + reach)
 
 
-def tap_ring(cell, width, height):
-    """p+ substrate tie around the cell; returns its Metal1 bottom side."""
+def tap_ring(cell, width, height, gap=0.0):
+    """p+ substrate tie around the cell, open by gap in the middle of its north side; returns
+    its Metal1 bottom side."""
     edge, inside = 0.03, RING - 0.03
-    for x0, y0, x1, y1 in ((0, 0, width, RING), (0, height - RING, width, height),
-                           (0, 0, RING, height), (width - RING, 0, width, height)):
+    north = [(0, width)]
+    if gap:
+        west = snap((width - gap) / 2)
+        north = [(0, west), (west + snap(gap), width)]
+    sides = [(0, 0, width, RING), (0, 0, RING, height), (width - RING, 0, width, height)]
+    sides += [(x0, height - RING, x1, height) for x0, x1 in north]
+    for x0, y0, x1, y1 in sides:
         box(cell, "pSD", x0, y0, x1, y1)
-    for x0, y0, x1, y1 in ((edge, edge, width - edge, inside), (edge, height - inside, width - edge, height - edge),
-                           (edge, edge, inside, height - edge), (width - inside, edge, width - edge, height - edge)):
+    north = [(x0 + edge, x1 - edge) for x0, x1 in north]
+    strips = [(edge, edge, width - edge, inside), (edge, edge, inside, height - edge),
+              (width - inside, edge, width - edge, height - edge)]
+    strips += [(x0, height - inside, x1, height - edge) for x0, x1 in north]
+    for x0, y0, x1, y1 in strips:
         box(cell, "Activ", x0, y0, x1, y1)
         box(cell, "Metal1", x0, y0, x1, y1)
-    for y in (edge, height - inside):
-        cuts(cell, "Cont", edge, y, width - edge, y + inside - edge, enclosure=0.10)
+    cuts(cell, "Cont", edge, edge, width - edge, inside, enclosure=0.10)
+    for x0, x1 in north:
+        cuts(cell, "Cont", x0, height - inside, x1, height - edge, enclosure=0.10)
     for x in (edge, width - inside):
         cuts(cell, "Cont", x, inside + 0.08, x + inside - edge, height - inside - 0.08, enclosure=0.10)
     return (edge, edge, width - edge, inside)
@@ -227,11 +288,12 @@ def shunt(name):
     """Shunt branch: R_G and EN on the west side, the switch on the south tie, R_sh and C_B
     side by side above it, and the A landing on the east edge."""
     cell = gdstk.Cell(name)
-    rsh_w, rsh_l, _ = SIZES[(name, "xrsh")]
-    cb_w, cb_l, _ = SIZES[(name, "xcb")]
-    sw_w, sw_l, sw_ng = SIZES[(name, "xsw")]
-    rg_w, rg_l, _ = SIZES[(name, "xrg")]
-    ret = SIZES.get((name, "xret"))
+    devices = sizes(name)
+    rsh_w, rsh_l, _ = size(devices, name, "xrsh")
+    cb_w, cb_l, _ = size(devices, name, "xcb")
+    sw_w, sw_l, sw_ng = size(devices, name, "xsw")
+    rg_w, rg_l, _ = size(devices, name, "xrg")
+    ret = size(devices, name, "xret") if "xret" in devices else None
 
     # gate feed
     rg_x = RING + EXT_SPACE + SIDE
@@ -309,8 +371,9 @@ def driver(name="dsa_drv"):
     """Two inverters side by side, NMOS on the south tie, PMOS in one NWell under the VDD tie."""
     cell = gdstk.Cell(name)
     stages = [("xn1", "xp1"), ("xn2", "xp2")]
-    n_finger = max(SIZES[(name, n)][0] / SIZES[(name, n)][2] for n, _ in stages)
-    p_finger = max(SIZES[(name, p)][0] / SIZES[(name, p)][2] for _, p in stages)
+    devices = sizes(name)
+    n_finger = max(size(devices, name, n)[0] / size(devices, name, n)[2] for n, _ in stages)
+    p_finger = max(size(devices, name, p)[0] / size(devices, name, p)[2] for _, p in stages)
     n_y = RING + 0.33
     p_y = n_y + n_finger + 0.70
     p_top = p_y + p_finger
@@ -320,8 +383,8 @@ def driver(name="dsa_drv"):
     x = WEST
     links, pads, right = [], [], x
     for n_dev, p_dev in stages:
-        n_w, n_l, n_ng = SIZES[(name, n_dev)]
-        p_w, p_l, p_ng = SIZES[(name, p_dev)]
+        n_w, n_l, n_ng = size(devices, name, n_dev)
+        p_w, p_l, p_ng = size(devices, name, p_dev)
         n_c, n_low, n_high = mos(cell, x, n_y, n_w, n_l, n_ng, n_y - ENDCAP, bar[1])
         p_c, p_low, p_high = mos(cell, x, p_y, p_w, p_l, p_ng, bar[0], p_top + ENDCAP, "pmos")
         right = x + max(mos_width(n_l, n_ng), mos_width(p_l, p_ng))
@@ -365,9 +428,97 @@ def driver(name="dsa_drv"):
     return cell
 
 
+# ---- spiral leaf -----------------------------------------------------------
+def grid_fix(value):
+    return math.floor(value / GRID + 1e-6) * GRID
+
+
+def inductor_min_d(w, s):
+    """Smallest inner diameter of a one-turn inductor2, as the kit's PCell computes it."""
+    return grid_fix((s + 2 * w) * (1 + math.sqrt(2)) / 2 + 2 * PCELL_GRID) * 2
+
+
+def octagon(d, y=0.0):
+    """Octagon of inner width d across flats, standing on y, as the PCell draws its marker."""
+    side = grid_fix(d / (2 * (1 + math.sqrt(2)))) * 2
+    leg = (d - side) / 2
+    return [(side / 2, y), (d / 2, y + leg), (d / 2, y + leg + side), (side / 2, y + d),
+            (-side / 2, y + d), (-d / 2, y + leg + side), (-d / 2, y + leg), (-side / 2, y)]
+
+
+def spiral(name):
+    """One-turn inductor2 on TopMetal2 as the kit's PCell draws it, its two leads ending on
+    TopMetal2 and TopMetal1 landings below the IND marker, and a substrate-tie ring."""
+    devices = sizes(name)
+    inductors = [params for params in devices.values() if "nr_r" in params]
+    if len(inductors) != 1:
+        raise SystemExit(f"layout: {name} must hold exactly one inductor2")
+    params = inductors[0]
+    w, s, d, turns = params["w"], params["s"], params["d"], round(params["nr_r"])
+    if turns != 1:
+        raise SystemExit(f"layout: {name}: only one-turn spirals are drawn, not nr_r = {turns}")
+    if d < inductor_min_d(w, s) - 1e-6:
+        raise SystemExit(f"layout: {name}: d = {d:.3f} um is under the PCell's smallest "
+                         f"{inductor_min_d(w, s):.3f} um for w = {w} um and s = {s} um")
+    cell = gdstk.Cell(name)
+    root2 = math.sqrt(2)
+    var = 1 + root2
+
+    # turn, two halves and the top bar, PCell coordinates
+    side = grid_fix(d / (2 * var)) * 2
+    leg = (d - side) / 2
+    cross = grid_fix(w / root2 + s / 2)
+    x_via = cross + grid_fix(s * 0.4143) + 2 * PCELL_GRID
+    bend = grid_fix(w * 0.4143) + PCELL_GRID
+    lead = SHORT_LEAD.get(name, LEAD)
+    y = lead
+    half = [(s / 2, y), (s / 2, y + w), (side / 2, y + w), (d / 2, y + w + leg),
+            (d / 2, y + w + leg + side), (side / 2, y + w + d), (x_via, y + w + d), (x_via, y + 2 * w + d),
+            (side / 2 + bend, y + d + 2 * w), ((d + 2 * w) / 2, y + w + leg + side + bend),
+            ((d + 2 * w) / 2, y + w + leg - bend), (side / 2 + bend, y)]
+    layer, datatype = LAYER["TopMetal2"]
+    for sign in (1, -1):
+        cell.add(gdstk.Polygon([(sign * x, y) for x, y in half], layer=layer, datatype=datatype))
+    box(cell, "TopMetal2", -x_via, y + w + d, x_via, y + 2 * w + d)
+
+    # leads through the IND edge onto the landings
+    lead_x = (w + s) / 2
+    ports = {}
+    for port, sign in (("LA", -1), ("LB", 1)):
+        x0, x1 = sign * lead_x - w / 2, sign * lead_x + w / 2
+        box(cell, "TopMetal2", x0, -1 - LAND, x1, lead + w)
+        box(cell, "TopMetal1", x0, -1 - LAND, x1, -1)
+        cuts(cell, "TopVia2", x0, -1 - LAND, x1, -1)
+        cell.add(gdstk.rectangle((x0, -1), (x1, 1), layer=LAYER["IND"][0], datatype=PIN_DATATYPE))
+        cell.add(gdstk.Label(port, (sign * lead_x, 0), layer=LAYER["IND"][0], texttype=TEXT_DATATYPE))
+        ports[port] = (x0, -1 - LAND, x1, -1)
+
+    # marker and fill blocking over turn and leads
+    outline = octagon(d + 2 * w + 2 * PCELL_GRID + 2 * lead)
+    for number, datatype in [LAYER["IND"], LAYER["PWellBlock"], LAYER["NoRCX"]] + NOFILL:
+        cell.add(gdstk.Polygon(outline, layer=number, datatype=datatype))
+    cell.add(gdstk.Label("inductor2", (0, lead + w + d / 2), layer=LAYER["TEXT"][0], texttype=LAYER["TEXT"][1]))
+
+    # tie ring around the marker, the landings crossing its south side
+    span = max(x for x, _ in outline)
+    left, bottom = -span - IND_GAP - RING, -1 - LAND
+    right, top = span + IND_GAP + RING, max(y for _, y in outline) + IND_GAP + RING
+    ring = gdstk.Cell(f"{name}_ring")
+    vss = tap_ring(ring, snap(right - left + GRID - 1e-9), snap(top - bottom + GRID - 1e-9), RING_GAP)
+    for polygon in ring.polygons:
+        cell.add(polygon.translate(left, bottom))
+    vss = (vss[0] + left, vss[1] + bottom, vss[2] + left, vss[3] + bottom)
+    label(cell, "Metal1", "VSS", (vss[0] + 0.5, vss[1], vss[0] + 1.5, vss[3]))
+    for port, rect in ports.items():
+        label(cell, "TopMetal2", port, rect)
+    return cell
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    for cell in [shunt("dsa_shunt05"), shunt("dsa_shunt1"), shunt("dsa_shunt2"), driver()]:
+    cells = [shunt("dsa_shunt05"), shunt("dsa_shunt1"), shunt("dsa_shunt2"), driver()]
+    cells += [spiral(name) for name in SPIRALS]
+    for cell in cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
         library.write_gds(OUT / f"{cell.name}.gds")

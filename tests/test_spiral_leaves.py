@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# test_spiral_leaves.py  drawn spiral leaves against their schematics
+# ----------------------------------------------------------------------------
+import re
+import sys
+
+import gdstk
+import pytest
+
+from conftest import ROOT
+from skydsa import MeasureError, spiral
+
+sys.path.insert(0, str(ROOT / "tools"))
+import layout  # noqa: E402
+
+LEAVES = layout.SPIRALS
+SCALE = {"p": 1e-12, "u": 1e-6, "": 1.0}
+
+
+def schematic_device(name):
+    text = (ROOT / "spice" / f"{name}.sp").read_text()
+    found = re.search(r"(?m)^xl1\s+LA\s+LB\s+VSS\s+inductor2\s+(.*)$", text)
+    assert found, f"{name}: no inductor2 line"
+    values = {}
+    for word in found[1].split("$")[0].split():
+        key, _, number = word.partition("=")
+        unit = re.fullmatch(r"([-+.\de]+)([pu]?)", number)
+        assert unit, f"{name}: {word} is not a number"
+        values[key] = float(unit[1]) * SCALE[unit[2]]
+    return values
+
+
+def drawn(name, folder):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(layout.spiral(name))
+    path = folder / f"{name}.gds"
+    library.write_gds(path)
+    return spiral.extract(path, name)
+
+
+# ---- schematic figures are the method's -------------------------------------
+@pytest.mark.parametrize("name", LEAVES)
+def test_the_schematic_carries_the_drawn_shape(tmp_path, name):
+    result = drawn(name, tmp_path)
+    device = schematic_device(name)
+    shape = result.spiral
+    assert device["w"] == pytest.approx(shape.width * 1e-6, rel=1e-3)
+    assert device["s"] == pytest.approx(shape.space * 1e-6, rel=1e-3)
+    assert device["d"] == pytest.approx(shape.diameter * 1e-6, rel=1e-3)
+    assert device["nr_r"] == 1
+    rs, ls, lp, rp = result.ladder
+    for key, value in (("ls", ls), ("rs", rs), ("lp", lp), ("rp", rp)):
+        assert device[key] == pytest.approx(value, rel=0.01), f"{name}: {key} is not the method's"
+
+
+# ---- the layout refuses what the PCell would not draw -------------------------
+def one_spiral(tmp_path, monkeypatch, line):
+    (tmp_path / "dsa_ind_test.sp").write_text(f".subckt dsa_ind_test LA LB VSS\n{line}\n.ends\n")
+    monkeypatch.setattr(layout, "SPICE", tmp_path)
+    return layout.spiral("dsa_ind_test")
+
+
+def test_the_smallest_diameter_is_the_pcells():
+    assert layout.inductor_min_d(8.0, 2.1) == pytest.approx(43.7, abs=0.05)
+    assert layout.inductor_min_d(2.0, 2.1) == pytest.approx(14.76, abs=0.01)
+
+
+def test_an_octagon_at_the_smallest_diameter_is_drawn(tmp_path, monkeypatch):
+    cell = one_spiral(tmp_path, monkeypatch, "xl1 LA LB VSS inductor2 w=2u s=2.1u d=14.76u nr_r=1")
+    assert any(polygon.layer == 134 for polygon in cell.polygons)
+
+
+def test_an_octagon_under_the_smallest_diameter_is_refused(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="under the PCell's smallest"):
+        one_spiral(tmp_path, monkeypatch, "xl1 LA LB VSS inductor2 w=8u s=2.1u d=40u nr_r=1")
+
+
+def test_two_turns_are_refused(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="only one-turn"):
+        one_spiral(tmp_path, monkeypatch, "xl1 LA LB VSS inductor2 w=2u s=2.1u d=30u nr_r=2")
+
+
+# ---- moves by the method's error bounds ---------------------------------------
+def test_a_move_scales_by_the_bound():
+    assert spiral.factors(["l+"]) == {"l": 1 + spiral.L_BOUND_PCT / 100, "r": 1.0, "c": 1.0}
+    assert spiral.factors(["c-", "r+"]) == {"l": 1.0, "r": 1 + spiral.R_BOUND_PCT / 100, "c": 1 - spiral.C_BOUND_PCT / 100}
+
+
+@pytest.mark.parametrize("move", ["x+", "l", "l*", "lr+", ""])
+def test_a_garbled_move_fails(move):
+    with pytest.raises(MeasureError):
+        spiral.factors([move])
+
+
+def test_a_moved_netlist_carries_the_moved_values(tmp_path):
+    result = drawn("dsa_ind_line", tmp_path)
+    plain, moved = spiral.netlist(result, "x"), spiral.netlist(result, "x", ["l+", "c-"])
+
+    def number(text, key):
+        return float(re.search(rf"\b{key}=([-.\de]+)", text)[1])
+
+    def capacitor(text, name):
+        return float(re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+([-.\de]+)f", text)[1])
+
+    assert number(moved, "ls") == pytest.approx(number(plain, "ls") * 1.05, rel=1e-4)
+    assert number(moved, "rs") == pytest.approx(number(plain, "rs"), rel=1e-4)
+    assert capacitor(moved, "cla") == pytest.approx(capacitor(plain, "cla") * 0.8, rel=1e-4)
+    assert "moved l+ c-" in moved.splitlines()[0]
