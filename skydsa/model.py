@@ -7,17 +7,19 @@ cells are cascaded as transfer matrices in the order of the RF path.
     T = [[-det(S) / S21, S11 / S21], [-S22 / S21, 1 / S21]],   T_total = T_1 T_2 ... T_6
     S11 = T12 / T22,  S12 = det(T) / T22,  S21 = 1 / T22,  S22 = -T21 / T22
 
-`python3 -m skydsa.model --corner NAME` cascades the cells that a run left (model_states.py).
+Run as `python3 -m skydsa.model --corner slow_hot [--run RUN] [--out OUT]` to cascade the
+cells that a run left into the 64 states of one corner.
 """
+import argparse
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError
-from . import noise, sparams
-
-# RF path from RFIN to RFOUT, with the bit that each cell carries
-CASCADE = [("dsa_att4", 3), ("dsa_att1", 1), ("dsa_att16", 5), ("dsa_att2", 2), ("dsa_att8", 4), ("dsa_att05", 0)]
+from . import CODES, MeasureError
+from . import model_states, noise, sparams
+from .names import CASCADE, CELLS, OUT, ROOT, RUN, TABLE, TONE_HZ
 
 
 def s_to_t(s):
@@ -77,6 +79,56 @@ def figures(s, kelvin):
     }
 
 
+
+# ---- command ------------------------------------------------------------------
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m skydsa.model",
+                                     description="Cascade a run's cells into the 64 states of one corner.")
+    parser.add_argument("--corner", required=True, help="corner folder of the run, e.g. slow_hot")
+    parser.add_argument("--run", type=Path, default=RUN, help=f"the model bench's folder of corners (default {RUN.relative_to(ROOT)})")
+    parser.add_argument("--out", type=Path, default=OUT, help=f"where OUT/CORNER is written (default {OUT.relative_to(ROOT)})")
+    return parser.parse_args(argv)
+
+
+def run(corner, run_folder, out):
+    if not re.fullmatch(r"[A-Za-z0-9_][A-Za-z0-9_.-]*", corner):
+        raise MeasureError(f"{corner!r} is not a corner's name")
+    if not Path(run_folder).is_dir():
+        raise MeasureError(f"{run_folder}: no such run folder; run the model bench first")
+    folder = Path(run_folder) / corner
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such corner folder in the run")
+    kelvin, sources = model_states.read_corner(folder)
+    grid, cells = model_states.read_cells(folder)
+    s = states(cells)
+    if len(s) != CODES or not np.all(np.isfinite(s)):
+        raise MeasureError(f"the cascade of {folder / CELLS} gives no finite S of {CODES} codes")
+    found = figures(s, kelvin)
+    tone = model_states.grid_index(grid, TONE_HZ)
+    found["il_ref_model_db"] = float(-20 * np.log10(abs(s[0, tone, 1, 0])))
+    title = [f"cascade model of {CODES} codes at {corner}, {kelvin:g} K, from {folder / CELLS}",
+             "leaves: " + (", ".join(f"{name} {source}" for name, source in sources.items()) or "not recorded"),
+             "att: attenuation against code 0 (dB); phase: insertion phase against code 0 (deg); "
+             "rl: return loss of the worse port (dB)"]
+    target = model_states.publish(out, corner, lambda building: model_states.write_states(building, grid, s, title))
+    print(f"cascade model at {corner} ({kelvin:g} K) from {folder / CELLS}: "
+          f"{CODES} states and {TABLE} in {target}")
+    print("figures of the cascade model, not of the whole circuit:")
+    for name, value in found.items():
+        print(f"  {name} = {value:.6g}")
+    return target
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        run(options.corner, options.run, options.out)
+    except (MeasureError, OSError) as error:
+        print(f"skydsa.model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    from .model_states import main
     sys.exit(main())

@@ -18,23 +18,14 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, model, sparams
+from .names import CASCADE, CELLS, CORNER_FILE, ROOT, TONE_HZ, WHOLE, cell_file
 from .wrdata import complex_columns, read_blocks
 
-ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 LEVELS = ["dsa_att05", "dsa_att1", "dsa_att2"]
 SWITCHED = {"dsa_att4", "dsa_att8", "dsa_att16"}
 NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_att4", "dsa_att8", "dsa_att16", "dsa_ind", "dsa_drv"]
 FREQUENCIES = "lin 33 10e9 18e9"
-TONE_HZ = 14e9
-CELLS = "cells"
-CORNER_FILE = "corner.txt"
-WHOLE = "skydsa_ref"
-
-
-def cell_file(name, state):
-    """A cell's state as a Touchstone file name, state 0 the reference."""
-    return f"{name}_{state}.s2p"
 
 
 def environment(name):
@@ -68,7 +59,7 @@ def cell_deck(header, netlist, vdd):
     lines = [f"* model bench block simulations", f'.include "{header}"', f'.include "{netlist}"']
     lines += [own_subcircuit(name) for name in LEVELS + ["skydsa"]]
     probes, sources = [], []
-    for name, _ in model.CASCADE:
+    for name, _ in CASCADE:
         for state in (0, 1):
             tag = f"{name}_{state}"
             enable, disable = (vdd, 0) if state else (0, vdd)
@@ -117,7 +108,7 @@ def save_cells(folder, frequency, cells, whole, kelvin, sources):
     """
     target = Path(folder) / CELLS
     networks = [sparams.network(frequency, cells[name][state], cell_file(name, state)[:-4])
-                for name, _ in model.CASCADE for state in (0, 1)]
+                for name, _ in CASCADE for state in (0, 1)]
     networks.append(sparams.network(frequency, whole, WHOLE))
     paths = sparams.write_touchstone(networks, target)
     lines = [f"kelvin = {float(kelvin)!r}"] + [f"leaf {name} = {source}" for name, source in sources.items()]
@@ -140,7 +131,7 @@ def main():
         raise MeasureError(f"model.txt holds {len(blocks)} tables, expected 2")
 
     cells = {}
-    for name, _ in model.CASCADE:
+    for name, _ in CASCADE:
         parts = [two_port(blocks, f"v(a_{name}_{state})", f"v(b_{name}_{state})") for state in (0, 1)]
         frequency = parts[0][0]
         cells[name] = np.stack([s for _, s in parts])

@@ -1,34 +1,24 @@
 # ----------------------------------------------------------------------------
-# model_states.py  the cascade model's 64 states from a run
+# model_states.py  the cascade model's 64 states, read and written
 # ----------------------------------------------------------------------------
-"""Run as `python3 -m skydsa.model --corner slow_hot [--run RUN] [--out OUT]`.
-
-The output is built in a temporary folder and renamed into place when complete, so a
-failed run leaves no partial OUT/CORNER and keeps an earlier complete one.
-"""
-import argparse
+"""The output is built in a temporary folder and renamed into place when complete, so a
+failed run leaves no partial OUT/CORNER and keeps an earlier complete one."""
 import math
-import re
 import shutil
-import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from . import CODES, MeasureError, model, model_bench, sparams
+from . import MeasureError, sparams
+from .names import CASCADE, CELLS, CORNER_FILE, TABLE, cell_file
 
-ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "skydsa" / "spec" / "model"
-OUT = ROOT / "build" / "model"
-TABLE = "table.txt"
 TABLE_HZ = (10e9, 14e9, 18e9)
-TONE_HZ = model_bench.TONE_HZ
 
 
 def read_corner(folder):
     """Temperature in kelvin and the leaf sources from a corner.txt."""
-    path = Path(folder) / model_bench.CELLS / model_bench.CORNER_FILE
+    path = Path(folder) / CELLS / CORNER_FILE
     if not path.is_file():
         raise MeasureError(f"{path}: no such file, so the corner's temperature is unknown; run the model bench again")
     entries = {}
@@ -51,10 +41,10 @@ def read_corner(folder):
 
 def read_cells(folder):
     """The frequency grid and each cell's S (state, frequency, 2, 2) from a corner's cells/ folder."""
-    cells_folder = Path(folder) / model_bench.CELLS
+    cells_folder = Path(folder) / CELLS
     first, grid, cells = None, None, {}
-    for name, _ in model.CASCADE:
-        paths = [cells_folder / model_bench.cell_file(name, state) for state in (0, 1)]
+    for name, _ in CASCADE:
+        paths = [cells_folder / cell_file(name, state) for state in (0, 1)]
         networks = sparams.read_touchstone(paths)
         for path, network in zip(paths, networks):
             if grid is None:
@@ -129,55 +119,3 @@ def publish(out, corner, build):
         if old is not None:
             shutil.rmtree(old, ignore_errors=True)
     return target
-
-
-def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m skydsa.model",
-                                     description="Cascade a run's cells into the 64 states of one corner.")
-    parser.add_argument("--corner", required=True, help="corner folder of the run, e.g. slow_hot")
-    parser.add_argument("--run", type=Path, default=RUN, help=f"the model bench's folder of corners (default {RUN.relative_to(ROOT)})")
-    parser.add_argument("--out", type=Path, default=OUT, help=f"where OUT/CORNER is written (default {OUT.relative_to(ROOT)})")
-    return parser.parse_args(argv)
-
-
-def run(corner, run_folder, out):
-    if not re.fullmatch(r"[A-Za-z0-9_][A-Za-z0-9_.-]*", corner):
-        raise MeasureError(f"{corner!r} is not a corner's name")
-    if not Path(run_folder).is_dir():
-        raise MeasureError(f"{run_folder}: no such run folder; run the model bench first")
-    folder = Path(run_folder) / corner
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: no such corner folder in the run")
-    kelvin, sources = read_corner(folder)
-    grid, cells = read_cells(folder)
-    s = model.states(cells)
-    if len(s) != CODES or not np.all(np.isfinite(s)):
-        raise MeasureError(f"the cascade of {folder / model_bench.CELLS} gives no finite S of {CODES} codes")
-    figures = model.figures(s, kelvin)
-    tone = grid_index(grid, TONE_HZ)
-    figures["il_ref_model_db"] = float(-20 * np.log10(abs(s[0, tone, 1, 0])))
-    title = [f"cascade model of {CODES} codes at {corner}, {kelvin:g} K, from {folder / model_bench.CELLS}",
-             "leaves: " + (", ".join(f"{name} {source}" for name, source in sources.items()) or "not recorded"),
-             "att: attenuation against code 0 (dB); phase: insertion phase against code 0 (deg); "
-             "rl: return loss of the worse port (dB)"]
-    target = publish(out, corner, lambda building: write_states(building, grid, s, title))
-    print(f"cascade model at {corner} ({kelvin:g} K) from {folder / model_bench.CELLS}: "
-          f"{CODES} states and {TABLE} in {target}")
-    print("figures of the cascade model, not of the whole circuit:")
-    for name, value in figures.items():
-        print(f"  {name} = {value:.6g}")
-    return target
-
-
-def main(argv=None):
-    options = arguments(argv)
-    try:
-        run(options.corner, options.run, options.out)
-    except (MeasureError, OSError) as error:
-        print(f"skydsa.model: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

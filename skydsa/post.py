@@ -14,9 +14,9 @@ import numpy as np
 
 from . import STEP_DB, MeasureError
 from . import envelope, noise, sparams
+from .names import TONE_HZ
 from .wrdata import complex_columns, read_blocks, real_columns
 
-TONE_HZ = 14e9
 SETTLE_DB = 0.1
 FINAL_WINDOW = 5e-9
 

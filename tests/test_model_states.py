@@ -35,7 +35,7 @@ def command(*args):
 
 
 def model_main(argv):
-    return model_states.main([str(arg) for arg in argv])
+    return model.main([str(arg) for arg in argv])
 
 
 def table(path):
