@@ -49,6 +49,15 @@ def sp64(arguments):
         show(f"rl_code{code}_db", sparams.worst_return_loss_db(s, [code]))
     show("nonmonotone_steps_sp64", sparams.nonmonotone_steps(sparams.relative_attenuation_db(s)))
 
+    # worst state and steps, each with where it lies
+    error, code, hertz = sparams.worst_state_error(s, grid)
+    show("state_err_max_db", abs(error))
+    print(f"# state_err_max_db is {error:+.4f} dB in code {code} at {hertz / 1e9:g} GHz")
+    for name, largest in (("step_max_db", True), ("step_min_db", False)):
+        step, code, hertz = sparams.extreme_step(s, grid, largest)
+        show(name, step)
+        print(f"# {name} is from code {code} to {code + 1} at {hertz / 1e9:g} GHz")
+
 
 # ---- nf -------------------------------------------------------------------------
 

@@ -9,6 +9,8 @@ import skrf
 from . import CODES, STEP_DB, Z0, MeasureError
 from .wrdata import complex_columns, read_blocks
 
+BAND_HZ = (10e9, 18e9)
+
 
 def from_port_voltages(forward, reverse):
     """S of a two-port from its port voltages, each port a 1 V source behind Z0.
@@ -140,6 +142,36 @@ def bit_errors_db(s, step_db=STEP_DB):
     error = amplitude_error_db(s, step_db)
     bits = int(np.log2(len(s)))
     return [signed_worst(error[1 << bit]) for bit in range(bits)]
+
+
+def band(grid, limits=BAND_HZ):
+    """Mask of the grid points inside the band, ends included."""
+    grid = np.asarray(grid, float)
+    inside = (grid >= limits[0] * (1 - 1e-9)) & (grid <= limits[1] * (1 + 1e-9))
+    if not np.any(inside):
+        raise MeasureError(f"no frequency between {limits[0] / 1e9:g} and {limits[1] / 1e9:g} GHz")
+    return inside
+
+
+def worst_state_error(s, grid, step_db=STEP_DB):
+    """The attenuated state's error of largest magnitude in the band, as (signed error, code, Hz)."""
+    inside = band(grid)
+    error = amplitude_error_db(s, step_db)[1:, inside]
+    if not error.size:
+        raise MeasureError("no attenuated states")
+    code, point = np.unravel_index(np.argmax(np.abs(error)), error.shape)
+    return float(error[code, point]), int(code) + 1, float(np.asarray(grid)[inside][point])
+
+
+def extreme_step(s, grid, largest):
+    """The largest or smallest step between adjacent codes in the band, as (step, lower code, Hz)."""
+    inside = band(grid)
+    step = np.diff(relative_attenuation_db(s), axis=0)[:, inside]
+    if not step.size:
+        raise MeasureError("no steps between codes")
+    pick = np.argmax if largest else np.argmin
+    code, point = np.unravel_index(pick(step), step.shape)
+    return float(step[code, point]), int(code), float(np.asarray(grid)[inside][point])
 
 
 def nonmonotone_steps(attenuation_db):

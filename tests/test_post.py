@@ -19,6 +19,18 @@ def figures(capsys):
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
+def write_sp64(path, grid, attenuation_db):
+    """sp64.txt of matched states with these attenuations, forward and reverse run per state."""
+    names = "frequency v(rfin) v(rfin) v(rfout) v(rfout)"
+    blocks = []
+    for row in attenuation_db:
+        half = 0.5 * 10 ** (-row / 20) * np.exp(-1j * np.radians(3 * row))
+        for near, far in ((np.full(len(grid), 0.5 + 0j), half), (half, np.full(len(grid), 0.5 + 0j))):
+            lines = [f"{hertz:.9e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}" for hertz, a, b in zip(grid, near, far)]
+            blocks.append(names + "\n" + "\n".join(lines))
+    path.write_text("\n".join(blocks) + "\n")
+
+
 def held_tone(levels_db, hold):
     time = np.linspace(0, hold * len(levels_db), int(round(hold * len(levels_db) / 2e-12)) + 1)
     amplitude = 10 ** (np.array(levels_db)[np.minimum((time // hold).astype(int), len(levels_db) - 1)] / 20)
@@ -69,3 +81,35 @@ def test_compression_point_interpolates_between_swept_powers():
 
 def test_compression_point_is_none_when_the_sweep_stays_linear():
     assert post.compression_point([-20, 0, 15], [-3.0, -3.1, -3.9]) is None
+
+
+@pytest.mark.parametrize("errors", [(-0.3, 0.2), (-0.2, 0.3)])
+def test_sp64_prints_the_worst_state_and_steps_with_where_they_lie(tmp_path, monkeypatch, capsys, errors):
+    grid = np.linspace(10e9, 18e9, 17)
+    attenuation = 0.5 * np.arange(64)[:, None] + np.zeros(len(grid))
+    attenuation[37, 5] += errors[0]
+    attenuation[12, 14] += errors[1]
+    write_sp64(tmp_path / "sp64.txt", grid, attenuation)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["sp64"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    found = {name: float(value) for name, value in (line.split(" = ") for line in lines if not line.startswith("#"))}
+    notes = [line for line in lines if line.startswith("#")]
+    assert found["state_err_max_db"] == pytest.approx(0.3, abs=1e-6)
+    if errors[0] == -0.3:
+        assert "# state_err_max_db is -0.3000 dB in code 37 at 12.5 GHz" in notes
+        assert found["step_max_db"] == pytest.approx(0.8, abs=1e-6)
+        assert found["step_min_db"] == pytest.approx(0.2, abs=1e-6)
+        assert "# step_max_db is from code 37 to 38 at 12.5 GHz" in notes
+        assert "# step_min_db is from code 36 to 37 at 12.5 GHz" in notes
+    else:
+        assert "# state_err_max_db is +0.3000 dB in code 12 at 17 GHz" in notes
+        assert "# step_max_db is from code 11 to 12 at 17 GHz" in notes
+        assert "# step_min_db is from code 12 to 13 at 17 GHz" in notes
+    assert all("=" not in line for line in notes)
+
+
+def test_sp64_fails_without_its_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["sp64"]) == 1
+    assert "sp64.txt: no such file" in capsys.readouterr().err

@@ -76,6 +76,51 @@ def test_signed_worst_keeps_the_sign_in_either_order(values):
     assert sparams.signed_worst(values) == pytest.approx(-0.2)
 
 
+GRID = np.linspace(10e9, 18e9, 17)
+
+
+def ideal(planted):
+    """An ideal 64-state table on GRID with errors planted as {(code, point): dB}."""
+    attenuation = 0.5 * np.arange(64)[:, None] + np.zeros(len(GRID))
+    for (code, point), error in planted.items():
+        attenuation[code, point] += error
+    return table(attenuation, -3.0 * attenuation)
+
+
+@pytest.mark.parametrize("errors", [(-0.3, 0.2), (-0.2, 0.3)])
+def test_worst_state_error_is_found_with_its_sign_code_and_frequency(errors):
+    s = ideal({(37, 5): errors[0], (12, 14): errors[1]})
+    error, code, hertz = sparams.worst_state_error(s, GRID)
+    if abs(errors[0]) > abs(errors[1]):
+        assert (code, hertz) == (37, pytest.approx(12.5e9)) and error == pytest.approx(-0.3, abs=1e-9)
+    else:
+        assert (code, hertz) == (12, pytest.approx(17e9)) and error == pytest.approx(0.3, abs=1e-9)
+
+
+def test_state_error_ignores_points_outside_the_band():
+    grid = np.linspace(8e9, 20e9, 25)
+    attenuation = 0.5 * np.arange(4)[:, None] + np.zeros(len(grid))
+    attenuation[2, 0] += 0.9
+    attenuation[3, 10] -= 0.1
+    error, code, hertz = sparams.worst_state_error(table(attenuation, 0 * attenuation), grid)
+    assert (error, code, hertz) == (pytest.approx(-0.1), 3, pytest.approx(13e9))
+    with pytest.raises(MeasureError):
+        sparams.worst_state_error(table(attenuation, 0 * attenuation), grid[-2:])
+
+
+@pytest.mark.parametrize("errors", [(0.3, 0.1), (0.1, 0.3)])
+def test_largest_and_smallest_steps_are_found_in_either_order(errors):
+    s = ideal({(20, 3): errors[0], (50, 9): errors[1]})
+    code, point = (20, 3) if errors[0] > errors[1] else (50, 9)
+    assert sparams.extreme_step(s, GRID, largest=True) == (pytest.approx(0.8), code - 1, pytest.approx(GRID[point]))
+    assert sparams.extreme_step(s, GRID, largest=False) == (pytest.approx(0.2), code, pytest.approx(GRID[point]))
+
+
+def test_a_lost_step_is_the_smallest_with_its_sign():
+    s = ideal({(32, 16): -0.7, (31, 16): 0.1})
+    assert sparams.extreme_step(s, GRID, largest=False) == (pytest.approx(-0.3), 31, pytest.approx(18e9))
+
+
 def test_nonmonotone_counts_pairs_not_frequencies():
     attenuation = np.array([[0, 0, 0], [0.5, 0.5, 0.5], [1.0, 0.4, 0.5], [1.5, 1.5, 1.5]])
     assert sparams.nonmonotone_steps(attenuation) == 1
