@@ -6,6 +6,7 @@
 with --fill. Those tables are generated files and are not edited by hand."""
 import csv
 import io
+import math
 import re
 import sys
 import tomllib
@@ -57,6 +58,19 @@ BESIDE = [
     ("reference insertion loss at 14 GHz", "dB", ("model", "il_ref_transistor_db"), ("model", "il_ref_model_db")),
 ]
 
+# headline figures: words, unit, bench, figure, pick of the worst, corners
+HEADLINE = [
+    ("reference insertion loss, worst over 10 to 18 GHz", "dB", "sp64", "il_ref_max_db", max, CORNERS),
+    ("reference noise figure, worst over 10 to 18 GHz", "dB", "nf", "nf_max_db", max, CORNERS),
+    ("return loss, both ports, all 64 states", "dB", "sp64", "rl_min_db", min, CORNERS),
+    ("RMS amplitude error, 63 states", "dB", "sp64", "rms_amp_err_db", max, CORNERS),
+    ("RMS amplitude error, worst of 20 mismatch samples", "dB", "sp64", "rms_amp_err_db samples", max, CORNERS),
+    ("RMS phase error, 63 states", "deg", "sp64", "rms_phase_err_deg", max, CORNERS),
+    ("smallest step between adjacent codes", "dB", "model", "model_min_step_db", min, CORNERS),
+    ("settling to 0.1 dB after the 31 to 32 edge", "ns", "settle", "settle_ns", max, CORNERS),
+    ("quiescent supply current", "uA", "iq", "idd_ua", max, ["tt"]),
+]
+
 # rows of the drawn leaves' own configurations
 LEAF_ROWS = [("dsa_shunt05", "leaf_ref_loss"), ("dsa_shunt1", "leaf_ref_loss"), ("dsa_shunt2", "leaf_ref_loss"),
              ("dsa_drv", "driver_skew")]
@@ -85,11 +99,17 @@ def source(bench):
 
 
 def log_figure(bench, name, corner):
-    logs = " ".join(path.read_text() for path in (RUN / bench / corner).glob("*.log"))
+    logs = "\n".join(path.read_text() for path in sorted((RUN / bench / corner).glob("*.log")))
     found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", logs)
     if not found:
         sys.exit(f"results_table: {name} missing from the {bench} run at {corner}")
-    return float(found[1])
+    try:
+        value = float(found[1])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        sys.exit(f"results_table: {name} of the {bench} run at {corner} is {found[1]}, not a number")
+    return value
 
 
 def sample_worst(bench, name, corner, samples=20):
@@ -125,9 +145,9 @@ def spec_rows():
     return {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
 
 
-def row_values(run=RUN):
+def row_values(run=None):
     """Each row's value at each corner from the run's values.csv, a mismatch row as its worst sample."""
-    values = run / "values.csv"
+    values = (run or RUN) / "values.csv"
     if not values.is_file():
         sys.exit(f"results_table: {values} is missing; run signoff first")
     table = {}
@@ -211,8 +231,64 @@ def truth():
         print(f"| {code} | {pins} | {0.5 * code:.1f} | {measured} |")
 
 
+def extracted_leaves(bench, folder):
+    """The drawn leaves that one run of a bench had extracted, from that run's own record.
+
+    The model bench logs each leaf's source. Every other bench has the cells that it
+    simulated in cells.spice, each extracted leaf under the tool's comment.
+    """
+    place = RUN / bench / folder
+    if not place.is_dir():
+        sys.exit(f"results_table: no run of {bench} at {folder} under {RUN}")
+    if bench == "model":
+        logs = "\n".join(path.read_text() for path in sorted(place.glob("*.log")))
+        record = dict(re.findall(r"(?m)^leaf (\S+): (.+?)\s*$", logs))
+    else:
+        cells = place / "cells.spice"
+        if not cells.is_file():
+            sys.exit(f"results_table: {cells} is missing")
+        text = cells.read_text()
+        record = {leaf: "extracted" if re.search(rf"(?m)^\*\s*{leaf}, extracted by", text) else "schematic"
+                  for leaf in LEAVES if re.search(rf"(?im)^\.subckt\s+{leaf}\b", text)}
+    unrecorded = [leaf for leaf in LEAVES if leaf not in record]
+    if unrecorded:
+        sys.exit(f"results_table: the {bench} run at {folder} has no record of {', '.join(unrecorded)}")
+    return [leaf for leaf in LEAVES if record[leaf].startswith("extracted")]
+
+
+def run_source(bench, folder):
+    drawn = extracted_leaves(bench, folder)
+    if drawn == LEAVES:
+        words = "extracted"
+    elif not drawn:
+        words = "schematic"
+    else:
+        words = f"schematic with {', '.join(drawn)} extracted"
+    return f"model, {words}" if bench == "model" else words
+
+
+def headline():
+    """Each headline figure at its worst corner, with the source and folder of that run."""
+    if not RUN.is_dir():
+        sys.exit(f"results_table: {RUN} is missing; run signoff first")
+    print("| figure | unit | worst | corner | source | run |")
+    print("|---|---|---|---|---|---|")
+    for words, unit, bench, name, worse, corners in HEADLINE:
+        folders = corners
+        if name.endswith(" samples"):
+            name = name.split()[0]
+            folders = [f"{corner}_sample_{sample}" for corner in corners for sample in range(1, 21)]
+        absent = [folder for folder in folders if not (RUN / bench / folder).is_dir()]
+        if absent:
+            sys.exit(f"results_table: no run of {bench} at {absent[0]} under {RUN}")
+        found = [(log_figure(bench, name, folder), folder) for folder in folders]
+        value, folder = worse(found, key=lambda pair: pair[0])
+        corner = folder.split("_sample_")[0]
+        print(f"| {words} | {unit} | {number(value)} | {corner} | {run_source(bench, folder)} | {bench}/{folder} |")
+
+
 MODES = {"bits": bit_sums, "characteristics": characteristics, "bit-errors": bit_errors,
-         "beside": beside, "leaves": leaves, "truth": truth}
+         "beside": beside, "leaves": leaves, "truth": truth, "headline": headline}
 
 
 def fill(path):
