@@ -103,7 +103,8 @@ def test_headline_source_is_the_runs_own_record(run, capsys):
     results_table.headline()
     rows = table(capsys)
     assert rows["smallest step between adjacent codes"][3] == "model, schematic"
-    sources = {"slow_hot": "schematic with dsa_shunt1, dsa_drv extracted", "fast_cold": "extracted"}
+    kept = ", ".join(leaf for leaf in LEAVES if leaf not in ("dsa_shunt05", "dsa_shunt2"))
+    sources = {"slow_hot": f"schematic with {kept} extracted", "fast_cold": "extracted"}
     assert rows["reference insertion loss, worst over 10 to 18 GHz"][3] == sources["slow_hot" if order == 1 else "fast_cold"]
 
 

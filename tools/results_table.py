@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "skydsa" / "spec"
 LIMITS = ROOT / "signoff" / "skydsa.limits.toml"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "cross_hot"]
-LEAVES = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_drv"]
+SPIRALS = ["dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm"]
+LEAVES = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_drv"] + SPIRALS
 BUILD = ROOT / "build" / "signoff"
 
 # characteristics: bench, figure, words, unit, row of the limits or None
@@ -73,7 +74,7 @@ HEADLINE = [
 
 # rows of the drawn leaves' own configurations
 LEAF_ROWS = [("dsa_shunt05", "leaf_ref_loss"), ("dsa_shunt1", "leaf_ref_loss"), ("dsa_shunt2", "leaf_ref_loss"),
-             ("dsa_drv", "driver_skew")]
+             ("dsa_drv", "driver_skew")] + [(spiral, "leaf_inductance") for spiral in SPIRALS]
 
 
 def number(text):
@@ -201,18 +202,22 @@ def beside():
 
 
 def leaves():
-    print("| cell | row | unit | limit | source | worst | where |")
+    print("| cell | row | unit | limit | source | least | greatest |")
     print("|---|---|---|---|---|---|---|")
     for cell, row in LEAF_ROWS:
         run = BUILD / cell / "spec"
         values = row_values(run)
-        found = {corner: value for (name, corner), value in values.items() if name == row}
+        found = [value for (name, _), value in values.items() if name == row]
         if not found:
             sys.exit(f"results_table: {row} missing from {run / 'values.csv'}")
         limits = tomllib.loads((ROOT / "signoff" / f"{cell}.toml").read_text())["spec"]
         bound = next(item for item in limits if item["name"] == row)
-        where = max(found, key=found.get)
-        print(f"| {cell} | {row} | {bound['unit']} | at most {bound['max']:g} | extracted | {number(found[where])} | {where} |")
+        if "min" in bound and "max" in bound:
+            limit = f"{bound['min']:g} to {bound['max']:g}"
+        else:
+            limit = f"at most {bound['max']:g}" if "max" in bound else f"at least {bound['min']:g}"
+        source = "extracted, own netlist" if cell in SPIRALS else "extracted"
+        print(f"| {cell} | {row} | {bound['unit']} | {limit} | {source} | {number(min(found))} | {number(max(found))} |")
 
 
 def truth():
