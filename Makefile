@@ -58,7 +58,7 @@ spiral_bounds: spirals
 	for move in $(MOVES); do \
 	    mkdir -p build/spirals_$$move; \
 	    for cell in $(SPIRALS); do python3 -m skydsa.spiral build/gds/$$cell.gds --move $$move --out build/spirals_$$move/$$cell.spice > /dev/null || exit 1; done; \
-	    signoff sim $(CONFIG) sp64 model -D spirals=build/spirals_$$move --corner $(BOUNDS) --out build/signoff/spiral_bounds_$$move || exit 1; \
+	    signoff sim $(CONFIG) sp64 model -D spirals=build/spirals_$$move --corner $(BOUNDS) --samples 0 --out build/signoff/spiral_bounds_$$move || exit 1; \
 	done
 
 # corner crossings outside CI

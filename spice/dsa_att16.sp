@@ -56,8 +56,8 @@ xrpl    padl   VSS    VSS  rppd w=8.09u l=1.6u b=0 m=1      $ 60 ohm, matched wi
 xrpr    padr   VSS    VSS  rppd w=8.09u l=1.6u b=0 m=1
 xcpadl  padl   VSS    cap_cmim w=4.95u l=4.95u m=1          $ 38 fF, line C at the pad, short for a phase lead
 xcpadr  padr   VSS    cap_cmim w=4.95u l=4.95u m=1
-xcpil   pil    VSS    cap_cmim w=2.18u l=2.18u m=1          $ 7.5 fF, phase trim
-xcpir   pir    VSS    cap_cmim w=2.18u l=2.18u m=1
+xcpil   pil    VSS    cap_cmim w=2.07u l=2.07u m=1          $ 6.8 fF, phase trim
+xcpir   pir    VSS    cap_cmim w=2.07u l=2.07u m=1
 
 * pi arm grounding in reference
 xpgl    pil    gpgl   VSS    VSS  sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ Ron 31 ohm, grounds the idle pi arm behind its Coff

@@ -17,7 +17,7 @@ xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.82u b=0 m=1     $ 9.5 kohm
 xser    left   gser   mid    VSS  sg13_lv_nmos w=48.5u l=0.13u ng=10 as=10.67p ad=9.215p ps=62.6u pd=52.3u   $ Ron 12.9 ohm, step tracks bypass Ron over corners
 xrgser  EN     gser   VSS  rhigh w=0.5u l=7.48u b=0 m=1     $ 25 kohm
 xrser   mid    right  VSS  rppd w=27.29u l=1.6u b=0 m=1      $ 17.8 ohm, Ron 12.9 ohm on top, biased for the carries
-xcser   mid    right  cap_cmim w=1.2u l=1.2u m=1            $ 2.4 fF, phase trim, near the smallest MIM
+xcser   mid    right  cap_cmim w=1.66u l=1.66u m=1          $ 4.4 fF, phase trim
 xwser   right  VSS    cparasitic c=0.2f                     $ MIM bottom plate
 
 * shunt legs, switch on the line side

@@ -124,7 +124,7 @@ LANDING = 3.00         # width of the RF landing on TopMetal1
 FEED = 2.10            # TopMetal1 feed to the top plate, two TopVia1 wide
 LEAD = 30.0            # inductor2 lead below the turn, as the PCell draws it
 SHORT_LEAD = {         # tens of pH: the lead pair is part of the value
-    "dsa_ind_line":  1.0,
+    "dsa_ind_line":  1.8,
     "dsa_ind_line2": 1.0,
 }
 LAND = 4.00            # spiral landing beyond the IND edge
