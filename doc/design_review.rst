@@ -11,12 +11,15 @@ SKYDSA design review
 The plan was reviewed before any circuit was drawn, by hand calculation on concrete
 cases, with no simulation. A second reading of the plan added the case R2-1. The first
 whole circuit was then reviewed on its netlists, benches and waveforms, with cases run
-on copies, which gave R3-1 to R3-6 (Section 4). Each finding is listed with its failing
-case, its severity, the fix taken and the bench or test that now covers it. The status
-columns are the result of the CI run named in SKYDSA datasheet, Section 3: the three
-shunt leaves and the drivers extracted from their layout, the spirals, the wires to them
-and the 4, 8 and 16 dB cells as schematic estimates, five corners. The crossing figures
-come from ``make crossings`` on the same commit.
+on copies, which gave R3-1 to R3-6 (Section 4). The design with its shunt leaves and
+drivers drawn was reviewed in turn, which gave R4-1 to R4-11 (Section 7). Each finding is
+listed with its failing case, its severity, the fix taken and the bench or test that now
+covers it. The status columns are the result of the CI run named in SKYDSA datasheet,
+Section 3: the three shunt leaves, the drivers and the spirals extracted from their
+layout, the spirals by the project's own method, and the switches, resistors and MIMs of
+the 4, 8 and 16 dB cells and the wires between the leaves as schematic estimates, five
+corners. The crossing figures come from ``make crossings`` on commit 643e8cd, which has
+the same circuit.
 
 2. Findings
 -----------
@@ -42,7 +45,7 @@ The table below lists every finding.
        carry switch resistance. Signed per-bit budget of 0.1 dB.
      - sp64 bit errors at all corners, cell benches at slow_hot and fast_cold, model
        monotonic row
-     - rows met. The 0.1 dB per-bit budget is not held: the steps are biased instead (Section 6), with bit errors from -0.35 dB (2 dB bit, slow_hot) to +0.39 dB (16 dB bit, fast_cold)
+     - rows met. The 0.1 dB per-bit budget is not held: the steps are biased instead (Section 6), with bit errors from -0.35 dB (2 dB bit, slow_hot) to +0.35 dB (16 dB bit, fast_cold)
    * - DR-2
      - ngspice takes a resistor's noise at the circuit temperature, so a 50 ohm source
        at 105 C makes a true 7.5 dB noise figure read 6.58 dB.
@@ -50,7 +53,7 @@ The table below lists every finding.
      - Noiseless ports (noisy=0) and the source referred to 290 K in the reduction.
      - test ``test_nf_bench_reads_a_hot_pad_against_290_kelvin`` (3 dB pad at 105 C
        reads 3.61 dB), nf at slow_hot
-     - met. The pad test reads 3.61 dB, and nf reads 4.57 dB at slow_hot
+     - met. The pad test reads 3.61 dB, and nf reads 5.87 dB at slow_hot
    * - DR-3
      - With slow transistors against low-resistance passives at 105 C, the shunt cells
        deepen while the pi cells shrink, and the 15 to 16 step goes negative.
@@ -58,7 +61,7 @@ The table below lists every finding.
      - Corner cross_hot added to the limits. The opposite crossing is run once outside
        CI.
      - monotonic and rms_amp_err rows at cross_hot, tools/crossings.toml
-     - met. At cross_hot the smallest step is 0.326 dB and the RMS amplitude error 0.252 dB. The three crossings outside CI keep every step above 0.30 dB
+     - met. At cross_hot the smallest step is 0.324 dB and the RMS amplitude error 0.242 dB. The three crossings outside CI keep every step above 0.30 dB
    * - DR-4
      - Code 7 puts three shunt cells in the line. Their reflections add, and the
        spacing that helps return loss hurts the monotonic steps.
@@ -66,7 +69,7 @@ The table below lists every finding.
      - Return loss budgeted with phases at fast_cold. Large cells better than 26 dB in
        reference. The 2 dB cell is split into two half branches joined by an inductor.
      - sp64 prints rl_code4_db, rl_code7_db and rl_code39_db at every corner
-     - met. At fast_cold codes 4, 7 and 39 read 14.2, 14.1 and 16.2 dB, and the worst state 13.2 dB
+     - met. At fast_cold codes 4, 7 and 39 read 13.2, 14.3 and 16.1 dB, and the worst state 12.9 dB
    * - DR-5
      - Inductors, wire loads and DC returns placed at the top level would be missing
        from the model's cascade of cells.
@@ -80,13 +83,13 @@ The table below lists every finding.
      - serious
      - Signed per-bit budget, combined state by state.
      - rms_amp_err row at every corner
-     - met. Worst RMS amplitude error 0.365 dB (slow_hot)
+     - met. Worst RMS amplitude error 0.295 dB (fast_cold)
    * - DR-7
      - A phase budget of 2 degrees per cell sums to 6.5 degrees.
      - serious
      - 1.5 degrees per cell, 0.9 degrees for the stretch row.
      - rms_phase_err rows, dphi figures of each cell bench
-     - met. Worst RMS phase error 2.09 deg (slow_hot), so the stretch row holds too. The crossing fast_cold_wcs read 3.89 deg, over the stretch bar, before the fix of Design failures, entry 11, and reads 2.73 deg after it (make crossings on commit 451efd5)
+     - met. Worst RMS phase error 2.17 deg (cross_hot), so the stretch row holds too. The crossing fast_cold_wcs read 3.89 deg, over the stretch bar, before the fix of Design failures, entry 11, and 3.38 deg again after the first retune on the drawn spirals (entry 12). It reads 2.69 deg on commit 643e8cd
    * - DR-8
      - rhigh at slow_cold is 1.455 times typical, which slows the gate feeds.
      - serious
@@ -96,9 +99,12 @@ The table below lists every finding.
    * - DR-9
      - Gate-feed loss and inductor Q were missing from the noise budget.
      - serious
-     - Both added as budget lines. Inductors are modelled with their estimated loss.
+     - Both added as budget lines. The spirals carry the loss that their own method
+       extracts from the drawn turns.
      - nf at slow_hot
-     - met. 4.57 dB at slow_hot and 4.67 dB at cross_hot
+     - met. 5.87 dB at slow_hot and 5.99 dB at cross_hot. The drawn spirals' Q of 13 to
+       19 (large cells) and 5 to 6 (small cells) raised it by about 1.3 dB against the
+       lumped estimate
    * - R2-1
      - The monotonic row comes from the model. If the model's block simulations used
        schematic small cells while the cascade used extracted ones, layout parasitics
@@ -154,7 +160,7 @@ The table below lists the findings of the review of the first whole circuit.
      - serious
      - The locked row runs its 20 samples at every corner.
      - rms_amp_err_mismatch
-     - met. Worst 0.396 dB (slow_hot)
+     - met. Worst 0.342 dB (fast_cold)
    * - R3-3
      - The smallest step of the model was 0.097 dB at fast_cold and 0.047 dB in the
        worst mismatch sample. The 2 dB bit spanned -0.54 to +0.28 dB in the cascade,
@@ -165,36 +171,38 @@ The table below lists the findings of the review of the first whole circuit.
        rematched over the corners. The steps were biased so that the smallest step is at
        least 0.2 dB at every corner with the leaves extracted.
      - monotonic row, model_min_step_db at every corner, ``make model_mismatch``
-     - met. Smallest step 0.290 dB (slow_hot) to 0.326 dB (cross_hot). 20 samples at
-       slow_hot keep 0.282 dB
+     - met. Smallest step 0.290 dB (slow_hot) to 0.338 dB (fast_cold). 20 samples at
+       slow_hot keep 0.280 dB
    * - R3-4
      - A drawn small cell with its 30 to 44 pH spiral inside would extract the spiral as
        a wire joining A to B and fail LVS.
      - serious
-     - The drawn leaves are the shunt branches dsa_shunt05, dsa_shunt1 and dsa_shunt2
-       and the driver dsa_drv. The spirals stay the schematic leaf dsa_ind, and
-       dsa_att05, dsa_att1 and dsa_att2 are levels above, not listed as cells.
+     - The drawn leaves are the shunt branches dsa_shunt05, dsa_shunt1 and dsa_shunt2,
+       the driver dsa_drv and the spirals, each spiral a leaf of its own on its own
+       extracted netlist. Every cell is a level above its leaves, not listed as a cell.
      - DRC and LVS of each leaf (signoff/dsa_shunt05.toml, dsa_shunt1.toml,
-       dsa_shunt2.toml, dsa_drv.toml), the model bench's log, the layout fault
-     - met. Zero DRC errors and an LVS match on all four leaves. The layout fault
+       dsa_shunt2.toml, dsa_drv.toml and the four dsa_ind configurations), the model
+       bench's log, the layout fault
+     - met. Zero DRC errors and an LVS match on all eight leaves. The layout fault
        (Via2 left out of the switch drain) fails LVS of dsa_shunt2
    * - R3-5
      - With the switch at 14 % of each branch and the heads at 15 %, a design centred
        at tt lost the 31 to 32, 15 to 16 and 7 to 8 steps at fast_cold.
      - serious
-     - The switch share is 7 to 11 % (Ron 35, 42 and 22 ohm against 452, 414 and
-       180 ohm). C_B is larger than the phase needs, so that each branch moves less
+     - The switch share is 7 to 10 % (Ron 35, 42 and 22 ohm against 437, 384 and
+       185 ohm). C_B is larger than the phase needs, so that each branch moves less
        with the passive corner and its step rises with frequency. The biases were
        chosen from the signed bit errors at fast_cold and slow_hot (Section 6). The
-       2 dB cell's C_B was later cut from 36 to 34 fF for the phase at the fast, wcs
-       crossing (Design failures, entry 11).
+       2 dB cell's C_B is held to 38.5 fF by the phase at the fast, wcs crossing
+       (Design failures, entries 11 and 12).
      - model_min_step_db at every corner, monotonic and amplitude rows
      - met. See Section 6
    * - R3-6
      - With only the shunt branches drawn, figures could be read as fully extracted.
      - minor
-     - Every figure taken with the drawn leaves is labelled extracted with the spirals
-       estimated, and the spirals stay on the pending list as not drawn.
+     - Every figure taken with the drawn leaves is labelled extracted, and the datasheet
+       and README say that the spirals are extracted by the project's own method and the
+       large cells are schematic estimates, which stay on the pending list as not drawn.
      - the source column of the datasheet's tables, which tools/results_table.py fills
        only when every leaf of a bench's run was extracted; signoff/pending
      - met
@@ -222,14 +230,15 @@ bench at every corner (SKYDSA datasheet, Section 3.1).
 Every resistor type of the kit moves the same way at a corner, so the shunt cells
 deepen at fast_cold and become shallower at slow_hot, while the matched pi and
 switched-path cells stay nearly still. The steps are therefore biased and not centred:
-the small bits sit low and the 4, 8 and 16 dB bits high, so that each carry keeps its
-margin at fast_cold and the RMS error stays under 0.4 dB at slow_hot. The biases came
-from a search over the shunt-leaf sizes, the small cells' spirals and R_s of the large
-cells, run on the cascade model at all five corners with the leaves extracted, against
-the smallest step and the worst RMS error. The table below gives each bit's signed worst
-error over the band from sp64 in the CI run, and the carry that the errors imply. The
-signed worst values of different bits can occur at different frequencies, so the carry
-column is a bound, not the model's step.
+the small bits sit low and the 8 and 16 dB bits high, so that each carry keeps its
+margin at fast_cold and the RMS error stays under 0.3 dB at slow_hot. The biases came
+from a search over the shunt-leaf sizes, the spirals' diameters, the MIM trims and R_s of
+the large cells, run on the cascade model at the five corners and the three crossings
+with the leaves and spirals extracted, against the worst RMS error with bounds on the
+smallest step, the return loss and the phase error (Design failures, entry 12). The table
+below gives each bit's signed worst error over the band from sp64 in the CI run, and the
+carry that the errors imply. The signed worst values of different bits can occur at
+different frequencies, so the carry column is a bound, not the model's step.
 
 .. list-table::
    :header-rows: 1
@@ -238,29 +247,154 @@ column is a bound, not the model's step.
      - fast_cold (dB)
      - slow_hot (dB)
    * - 0.5 dB
-     - -0.113
-     - -0.200
+     - -0.117
+     - -0.198
    * - 1 dB
-     - +0.062
-     - -0.200
+     - +0.088
+     - -0.156
    * - 2 dB
-     - +0.128
-     - -0.351
+     - +0.059
+     - -0.348
    * - 4 dB
-     - +0.043
-     - +0.051
+     - +0.029
+     - +0.055
    * - 8 dB
-     - +0.107
-     - +0.149
+     - +0.076
+     - +0.159
    * - 16 dB
-     - +0.394
-     - +0.299
+     - +0.350
+     - +0.348
    * - carry to 4 dB (0.5 dB, plus the 4 dB error, less the bits below)
-     - +0.466
-     - +1.302
-   * - carry to 8 dB
-     - +0.488
-     - +1.348
-   * - carry to 16 dB
-     - +0.667
-     - +1.349
+     - +0.498
+     - +1.257
+   * - carry to 8 dB (0.5 dB, plus the 8 dB error, less the bits below)
+     - +0.517
+     - +1.305
+   * - carry to 16 dB (0.5 dB, plus the 16 dB error, less the bits below)
+     - +0.715
+     - +1.336
+
+7. Review of the drawn leaves
+-----------------------------
+
+The landed design with its shunt leaves and drivers drawn was reviewed on its netlists,
+benches and waveforms, and the plan's sections on drawn spirals, drawn large cells and
+serial control were read against the specification, with cases worked on copies. The
+table below lists the findings. R4-7, R4-9, R4-10 and R4-11 concern the drawn large cells
+and the serial control, which later work builds, and their status says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R4-1
+     - skydsa/model.py took its command from model_states.py, which took the cascade
+       from model.py and the file layout from model_bench.py, so the modules imported
+       each other in a circle.
+     - minor
+     - The cascade order, the file names and the 14 GHz tone live in skydsa/names.py,
+       and the command's entry point in skydsa/model.py, the module that
+       ``python3 -m skydsa.model`` runs.
+     - ``tests/test_imports.py`` walks the package's imports and fails on any module
+       that reaches itself
+     - met
+   * - R4-2
+     - The README opened with a description and a pointer to the datasheet, with no
+       block diagram and no figure.
+     - minor
+     - The README opens with the block, its block diagram and a table of headline
+       figures that tools/results_table.py generates from a run, each with its corner,
+       source and run folder.
+     - the README, read against its run; ``tests/test_results_table.py``
+     - met
+   * - R4-3
+     - Input P1dB in code 0 fell from +8.7 to +7.7 dBm at slow_hot, with no traced
+       cause, when the large cells were rematched.
+     - minor
+     - Traced, with no change to the circuit. The fall came with the two-section 16 dB
+       cell (commit 2a0a162), not with the rematch: the same sweep gives +7.75 dBm on
+       the commit before the rematch, and the two 16 dB cells swapped between the
+       commits move the figure with them. The new cell raised the standing voltage at
+       the 4 dB cell's input node by about 1 dB (+0.74 dB against a matched port at
+       -20 dBm, -0.26 dB before), so the drain and source junctions of the 4 dB cell's
+       on bypass and off series switch there are forward biased sooner (0.33 mA peak
+       at +7 dBm). On a copy, the 4 dB cell's bodies held at -1 V recover the decibel,
+       which the block cannot take, since it has no negative rail.
+     - ``make p1db_sweep``; probe decks on copies of the three commits' netlists
+     - met as a trace. With the drawn spirals the input P1dB in code 0 at slow_hot is
+       +9.4 dBm (make p1db_sweep on commit 643e8cd); the node's swing there was not
+       measured again
+   * - R4-4
+     - tools/layout.py kept a second table of every device size, so a resized netlist
+       failed LVS until the table followed.
+     - minor
+     - The layout script reads every device of a leaf, and the geometry of every
+       spiral, from the leaf's netlist in spice/.
+     - LVS of every drawn leaf; the retuned shunt leaves were redrawn from their
+       netlists alone
+     - met
+   * - R4-5
+     - The datasheet gave neither the worst state error nor the largest step.
+     - minor
+     - sp64 prints the worst state error against code times 0.5 dB, and the largest and
+       smallest steps with their code pair and frequency, and the datasheet's table of
+       characteristics gives them at every corner.
+     - sp64 at every corner; ``tests/test_post.py``
+     - met. Worst state error 0.599 dB (code 7, 18 GHz, slow_hot), largest step 1.35 dB
+       (code 47 to 48, 18 GHz, slow_hot)
+   * - R4-6
+     - A drawn spiral's capacitance to the substrate, as Magic counts it, is 1.6 to 4.6
+       times what the lumped estimate assumed. With it, the landed cells gave an RMS
+       amplitude error of 0.51 to 0.63 dB and a return loss of 10.2 dB.
+     - serious
+     - The spirals are drawn (line, line2, port and arm leaves) and extracted by the
+       project's own method, with the silicon under them, the cells' line capacitors
+       count the spirals first, and the steps were re-biased on the drawn spirals at
+       the five corners and the three crossings (Design failures, entries 12 to 14).
+     - sp64, model and nf at every corner with the spirals extracted; one configuration
+       of kind analog for each spiral leaf; ``make spiral_bounds``
+     - met. Worst RMS amplitude error 0.295 dB (fast_cold), 0.342 dB with mismatch, return
+       loss 12.6 dB, smallest step 0.290 dB. With every spiral moved by the method's
+       bounds the error stays within 0.344 dB and the step above 0.27 dB (commit 643e8cd)
+   * - R4-7
+     - The carry's dip after the 31 to 32 and 32 to 31 edges cannot be ordered by fixed
+       gate feeds.
+     - serious
+     - Turn-on and turn-off of the 16 dB cell's groups are to be ordered separately
+       when the large cells are drawn (SKYDSA architecture, Section 13).
+     - the settle bench on both edges, with the drawn large cells
+     - open, for the drawing of the large cells. The excursion after the 31 to 32 edge
+       is -5.6 to -9.2 dB at the five corners
+   * - R4-8
+     - The small cells' spirals of 33 to 52 pH at w 8 um cannot be drawn as one-turn
+       octagons, whose smallest inner diameter is 43.7 um at that width.
+     - minor
+     - The tens of pH are octagons of w 2 and 3 um at the smallest diameter with 1 and
+       1.75 um leads (Q 4.7 and 6.1 at 14 GHz), carried in the budget, and the layout
+       script refuses an octagon under the PCell's smallest diameter.
+     - DRC of every spiral leaf; ``tests/test_spiral_leaves.py``
+     - met. Zero DRC errors on the four spiral leaves
+   * - R4-9
+     - The rules for RSTB, LE and PS contradicted each other in static parallel use.
+     - serious
+     - One applied-code register with the rules of SKYDSA architecture, Section 14.
+     - the control block's Icarus bench and the func row, with the serial control
+     - open, for the serial control
+   * - R4-10
+     - The LE register was untimed, with SCLK the only clock.
+     - serious
+     - LE is a clock of its own in the constraints, with its relation to SCLK stated.
+     - the flow's slack at the slow and fast corners with the derate
+     - open, for the serial control
+   * - R4-11
+     - SO launched on the rising edge of SCLK leaves a daisy chain little hold margin.
+     - suspicion
+     - SO changes on the falling edge of SCLK.
+     - the Icarus bench's daisy-chain case
+     - open, for the serial control

@@ -3,25 +3,21 @@
 # layout.py  drawn shunt leaves and bit driver, IHP SG13G2
 # ----------------------------------------------------------------------------
 import math
-import re
+import sys
 from pathlib import Path
 
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from skydsa import MeasureError  # noqa: E402
+from skydsa.heads import value  # noqa: E402
+
 OUT = ROOT / "build" / "gds"
 SPICE = ROOT / "spice"
 
 # ---- device sizes (um), read from spice/{cell}.sp --------------------------
-SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim", "inductor2")
-
-
-def number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[kmunpf])?", text.lower())
-    if not found:
-        raise SystemExit(f"layout: '{text}' is not a number")
-    return float(found[1]) * SCALE.get(found[2], 1.0)
 
 
 def sizes(cell):
@@ -40,7 +36,11 @@ def sizes(cell):
             key, sign, text = word.partition("=")
             if not sign:
                 raise SystemExit(f"layout: {path}: '{word}' is not a parameter")
-            params[key.lower()] = number(text) * (1e6 if key.lower() in ("w", "l", "s", "d") else 1)
+            try:
+                number = value(text)
+            except MeasureError as error:
+                raise SystemExit(f"layout: {path}: {error}") from error
+            params[key.lower()] = number * (1e6 if key.lower() in ("w", "l", "s", "d") else 1)
         devices[words[0].lower()] = params
     if not devices:
         raise SystemExit(f"layout: {path} holds no kit device")

@@ -27,7 +27,10 @@ LAYERS = [
     ("Metal5",    (67, 0),   "#9467bd", 0.25),
     ("MIM",       (36, 0),   "#e377c2", 0.45),
     ("TopMetal1", (126, 0),  "#ff7f0e", 0.35),
+    ("TopMetal2", (134, 0),  "#7f7f7f", 0.45),
+    ("IND",       (27, 0),   "#17becf", 0.08),
 ]
+SPIRALS = ["dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm"]
 PIN_DATATYPE = 2
 
 
@@ -44,17 +47,18 @@ def draw(axis, name, offset):
             axis.text(x + offset[0], y + offset[1], label.text, fontsize=7, weight="bold",
                       ha="center", va="center", color="black")
     (x0, y0), (x1, y1) = cell.bounding_box()
-    axis.text(offset[0] + (x0 + x1) / 2, offset[1] + y1 + 0.4, f"{name}  {x1 - x0:.2f} x {y1 - y0:.2f} um",
+    axis.text(offset[0] + (x0 + x1) / 2, offset[1] + y1 + 0.03 * (y1 - y0), f"{name}  {x1 - x0:.2f} x {y1 - y0:.2f} um",
               fontsize=8, ha="center", va="bottom")
     return x1 - x0, y1 - y0
 
 
-def plot(names, path, width_in):
+def plot(names, path, width_in, gap=2.0):
     figure, axis = plt.subplots(figsize=(width_in, 4.2), dpi=110)
     x = 0.0
     for name in names:
-        width, _ = draw(axis, name, (x, 0.0))
-        x += width + 2.0
+        (x0, y0), _ = gdstk.read_gds(GDS / f"{name}.gds").cells[0].bounding_box()
+        width, _ = draw(axis, name, (x - x0, -y0))
+        x += width + gap
     axis.set_aspect("equal")
     axis.autoscale_view()
     axis.set_xlabel("x (um)")
@@ -69,13 +73,14 @@ def plot(names, path, width_in):
 
 
 def main():
-    missing = [name for name in ("dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_drv")
+    missing = [name for name in ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_drv"] + SPIRALS
                if not (GDS / f"{name}.gds").is_file()]
     if missing:
         sys.exit(f"layout_plot: {', '.join(missing)} not drawn; run make gds first")
     PLOTS.mkdir(parents=True, exist_ok=True)
     plot(["dsa_shunt05", "dsa_shunt1", "dsa_shunt2"], PLOTS / "layout_shunt.png", 10.0)
     plot(["dsa_drv"], PLOTS / "layout_driver.png", 6.0)
+    plot(SPIRALS, PLOTS / "layout_spirals.png", 11.0, gap=15.0)
 
 
 if __name__ == "__main__":

@@ -190,7 +190,7 @@ def main():
     if not arguments.no_sweep and not arguments.sweep_label.strip():
         sys.exit("plots: --sweep-label is empty; name the sweep's run (make plots SWEEP_LABEL=...) or give --no-sweep")
     arguments.out.mkdir(parents=True, exist_ok=True)
-    source = "small leaves extracted, spirals and large cells schematic estimates"
+    source = "leaves extracted, spirals by the project's own method, large cells schematic estimates"
     note = f"{source}, {arguments.label}"
 
     # every input first, so that a missing one leaves no mixed set of plots

@@ -14,9 +14,9 @@ draws only the drivers' leakage at rest.
 
 Features:
 - 0.5 dB step, 64 states, 31.5 dB range, no trim
-- reference insertion loss of at most 4.1 dB and noise figure of at most 4.7 dB over the corners
-- return loss of at least 13 dB in every state
-- RMS amplitude error of at most 0.4 dB and RMS phase error of at most 2.3 deg, with mismatch, over 10 to 18 GHz
+- reference insertion loss of at most 5.3 dB and noise figure of at most 6.0 dB over the corners
+- return loss of at least 12.5 dB in every state
+- RMS amplitude error of at most 0.35 dB and RMS phase error of at most 2.3 deg, with mismatch, over 10 to 18 GHz
 - one 1.2 V supply (1.08 to 1.32 V), -40 to 105 C, quiescent current under 0.1 uA at tt
 - settling to 0.1 dB in under 11 ns after the major carry
 
@@ -55,80 +55,83 @@ extracted, from the run of Section 3).
 | code | D5 D4 D3 D2 D1 D0 | nominal (dB) | 10 GHz | 14 GHz | 18 GHz |
 |---|---|---|---|---|---|
 | 0 | 0 0 0 0 0 0 | 0.0 | 0.00 | 0.00 | 0.00 |
-| 1 | 0 0 0 0 0 1 | 0.5 | 0.39 | 0.39 | 0.34 |
-| 2 | 0 0 0 0 1 0 | 1.0 | 0.90 | 0.95 | 0.96 |
-| 3 | 0 0 0 0 1 1 | 1.5 | 1.31 | 1.32 | 1.28 |
-| 4 | 0 0 0 1 0 0 | 2.0 | 1.88 | 1.91 | 1.90 |
-| 5 | 0 0 0 1 0 1 | 2.5 | 2.24 | 2.27 | 2.25 |
-| 6 | 0 0 0 1 1 0 | 3.0 | 2.92 | 2.94 | 2.81 |
-| 7 | 0 0 0 1 1 1 | 3.5 | 3.29 | 3.30 | 3.15 |
-| 8 | 0 0 1 0 0 0 | 4.0 | 3.99 | 4.00 | 3.97 |
-| 9 | 0 0 1 0 0 1 | 4.5 | 4.38 | 4.38 | 4.32 |
-| 10 | 0 0 1 0 1 0 | 5.0 | 4.88 | 4.92 | 4.90 |
-| 11 | 0 0 1 0 1 1 | 5.5 | 5.29 | 5.29 | 5.23 |
-| 12 | 0 0 1 1 0 0 | 6.0 | 5.89 | 5.91 | 5.83 |
-| 13 | 0 0 1 1 0 1 | 6.5 | 6.25 | 6.27 | 6.18 |
-| 14 | 0 0 1 1 1 0 | 7.0 | 6.91 | 6.92 | 6.72 |
-| 15 | 0 0 1 1 1 1 | 7.5 | 7.28 | 7.27 | 7.06 |
-| 16 | 0 1 0 0 0 0 | 8.0 | 8.07 | 8.07 | 8.05 |
-| 17 | 0 1 0 0 0 1 | 8.5 | 8.49 | 8.46 | 8.42 |
-| 18 | 0 1 0 0 1 0 | 9.0 | 8.98 | 9.03 | 8.98 |
-| 19 | 0 1 0 0 1 1 | 9.5 | 9.40 | 9.42 | 9.35 |
-| 20 | 0 1 0 1 0 0 | 10.0 | 9.93 | 9.93 | 9.89 |
-| 21 | 0 1 0 1 0 1 | 10.5 | 10.34 | 10.32 | 10.26 |
-| 22 | 0 1 0 1 1 0 | 11.0 | 10.97 | 10.97 | 10.78 |
-| 23 | 0 1 0 1 1 1 | 11.5 | 11.38 | 11.36 | 11.15 |
-| 24 | 0 1 1 0 0 0 | 12.0 | 12.06 | 12.07 | 12.02 |
-| 25 | 0 1 1 0 0 1 | 12.5 | 12.48 | 12.46 | 12.39 |
-| 26 | 0 1 1 0 1 0 | 13.0 | 12.96 | 13.00 | 12.93 |
-| 27 | 0 1 1 0 1 1 | 13.5 | 13.38 | 13.39 | 13.29 |
-| 28 | 0 1 1 1 0 0 | 14.0 | 13.94 | 13.93 | 13.81 |
-| 29 | 0 1 1 1 0 1 | 14.5 | 14.35 | 14.32 | 14.18 |
-| 30 | 0 1 1 1 1 0 | 15.0 | 14.96 | 14.94 | 14.69 |
-| 31 | 0 1 1 1 1 1 | 15.5 | 15.37 | 15.33 | 15.06 |
-| 32 | 1 0 0 0 0 0 | 16.0 | 16.27 | 16.26 | 16.16 |
-| 33 | 1 0 0 0 0 1 | 16.5 | 16.69 | 16.66 | 16.53 |
-| 34 | 1 0 0 0 1 0 | 17.0 | 17.19 | 17.17 | 17.06 |
-| 35 | 1 0 0 0 1 1 | 17.5 | 17.60 | 17.57 | 17.44 |
-| 36 | 1 0 0 1 0 0 | 18.0 | 18.21 | 18.15 | 18.00 |
-| 37 | 1 0 0 1 0 1 | 18.5 | 18.58 | 18.52 | 18.37 |
-| 38 | 1 0 0 1 1 0 | 19.0 | 19.13 | 19.06 | 18.90 |
-| 39 | 1 0 0 1 1 1 | 19.5 | 19.50 | 19.43 | 19.27 |
-| 40 | 1 0 1 0 0 0 | 20.0 | 20.26 | 20.25 | 20.16 |
-| 41 | 1 0 1 0 0 1 | 20.5 | 20.68 | 20.65 | 20.54 |
-| 42 | 1 0 1 0 1 0 | 21.0 | 21.17 | 21.14 | 21.04 |
-| 43 | 1 0 1 0 1 1 | 21.5 | 21.59 | 21.54 | 21.41 |
-| 44 | 1 0 1 1 0 0 | 22.0 | 22.20 | 22.14 | 22.00 |
-| 45 | 1 0 1 1 0 1 | 22.5 | 22.57 | 22.51 | 22.37 |
-| 46 | 1 0 1 1 1 0 | 23.0 | 23.11 | 23.04 | 22.88 |
-| 47 | 1 0 1 1 1 1 | 23.5 | 23.48 | 23.40 | 23.24 |
-| 48 | 1 1 0 0 0 0 | 24.0 | 24.34 | 24.33 | 24.22 |
-| 49 | 1 1 0 0 0 1 | 24.5 | 24.76 | 24.72 | 24.60 |
-| 50 | 1 1 0 0 1 0 | 25.0 | 25.26 | 25.24 | 25.13 |
-| 51 | 1 1 0 0 1 1 | 25.5 | 25.68 | 25.63 | 25.50 |
-| 52 | 1 1 0 1 0 0 | 26.0 | 26.26 | 26.17 | 26.00 |
-| 53 | 1 1 0 1 0 1 | 26.5 | 26.67 | 26.56 | 26.37 |
-| 54 | 1 1 0 1 1 0 | 27.0 | 27.18 | 27.08 | 26.90 |
-| 55 | 1 1 0 1 1 1 | 27.5 | 27.59 | 27.47 | 27.28 |
-| 56 | 1 1 1 0 0 0 | 28.0 | 28.34 | 28.32 | 28.22 |
-| 57 | 1 1 1 0 0 1 | 28.5 | 28.75 | 28.72 | 28.60 |
-| 58 | 1 1 1 0 1 0 | 29.0 | 29.24 | 29.21 | 29.10 |
-| 59 | 1 1 1 0 1 1 | 29.5 | 29.66 | 29.61 | 29.48 |
-| 60 | 1 1 1 1 0 0 | 30.0 | 30.25 | 30.16 | 30.00 |
-| 61 | 1 1 1 1 0 1 | 30.5 | 30.66 | 30.55 | 30.37 |
-| 62 | 1 1 1 1 1 0 | 31.0 | 31.16 | 31.06 | 30.87 |
-| 63 | 1 1 1 1 1 1 | 31.5 | 31.57 | 31.45 | 31.25 |
+| 1 | 0 0 0 0 0 1 | 0.5 | 0.40 | 0.38 | 0.34 |
+| 2 | 0 0 0 0 1 0 | 1.0 | 0.95 | 0.97 | 0.99 |
+| 3 | 0 0 0 0 1 1 | 1.5 | 1.37 | 1.35 | 1.31 |
+| 4 | 0 0 0 1 0 0 | 2.0 | 1.86 | 1.86 | 1.90 |
+| 5 | 0 0 0 1 0 1 | 2.5 | 2.22 | 2.22 | 2.25 |
+| 6 | 0 0 0 1 1 0 | 3.0 | 2.91 | 2.94 | 2.91 |
+| 7 | 0 0 0 1 1 1 | 3.5 | 3.29 | 3.30 | 3.24 |
+| 8 | 0 0 1 0 0 0 | 4.0 | 3.99 | 3.99 | 3.97 |
+| 9 | 0 0 1 0 0 1 | 4.5 | 4.39 | 4.37 | 4.32 |
+| 10 | 0 0 1 0 1 0 | 5.0 | 4.93 | 4.95 | 4.94 |
+| 11 | 0 0 1 0 1 1 | 5.5 | 5.35 | 5.32 | 5.27 |
+| 12 | 0 0 1 1 0 0 | 6.0 | 5.86 | 5.86 | 5.85 |
+| 13 | 0 0 1 1 0 1 | 6.5 | 6.22 | 6.22 | 6.19 |
+| 14 | 0 0 1 1 1 0 | 7.0 | 6.90 | 6.92 | 6.85 |
+| 15 | 0 0 1 1 1 1 | 7.5 | 7.28 | 7.28 | 7.18 |
+| 16 | 0 1 0 0 0 0 | 8.0 | 8.07 | 8.06 | 8.05 |
+| 17 | 0 1 0 0 0 1 | 8.5 | 8.50 | 8.46 | 8.42 |
+| 18 | 0 1 0 0 1 0 | 9.0 | 9.03 | 9.04 | 9.02 |
+| 19 | 0 1 0 0 1 1 | 9.5 | 9.45 | 9.44 | 9.39 |
+| 20 | 0 1 0 1 0 0 | 10.0 | 9.91 | 9.89 | 9.90 |
+| 21 | 0 1 0 1 0 1 | 10.5 | 10.33 | 10.28 | 10.27 |
+| 22 | 0 1 0 1 1 0 | 11.0 | 10.97 | 10.97 | 10.90 |
+| 23 | 0 1 0 1 1 1 | 11.5 | 11.39 | 11.37 | 11.27 |
+| 24 | 0 1 1 0 0 0 | 12.0 | 12.06 | 12.06 | 12.01 |
+| 25 | 0 1 1 0 0 1 | 12.5 | 12.49 | 12.45 | 12.39 |
+| 26 | 0 1 1 0 1 0 | 13.0 | 13.01 | 13.02 | 12.98 |
+| 27 | 0 1 1 0 1 1 | 13.5 | 13.44 | 13.42 | 13.34 |
+| 28 | 0 1 1 1 0 0 | 14.0 | 13.91 | 13.89 | 13.84 |
+| 29 | 0 1 1 1 0 1 | 14.5 | 14.33 | 14.28 | 14.21 |
+| 30 | 0 1 1 1 1 0 | 15.0 | 14.96 | 14.96 | 14.83 |
+| 31 | 0 1 1 1 1 1 | 15.5 | 15.38 | 15.35 | 15.20 |
+| 32 | 1 0 0 0 0 0 | 16.0 | 16.26 | 16.28 | 16.25 |
+| 33 | 1 0 0 0 0 1 | 16.5 | 16.68 | 16.67 | 16.61 |
+| 34 | 1 0 0 0 1 0 | 17.0 | 17.24 | 17.24 | 17.17 |
+| 35 | 1 0 0 0 1 1 | 17.5 | 17.66 | 17.62 | 17.53 |
+| 36 | 1 0 0 1 0 0 | 18.0 | 18.17 | 18.15 | 18.07 |
+| 37 | 1 0 0 1 0 1 | 18.5 | 18.55 | 18.52 | 18.42 |
+| 38 | 1 0 0 1 1 0 | 19.0 | 19.15 | 19.11 | 18.99 |
+| 39 | 1 0 0 1 1 1 | 19.5 | 19.53 | 19.47 | 19.35 |
+| 40 | 1 0 1 0 0 0 | 20.0 | 20.26 | 20.27 | 20.23 |
+| 41 | 1 0 1 0 0 1 | 20.5 | 20.67 | 20.66 | 20.59 |
+| 42 | 1 0 1 0 1 0 | 21.0 | 21.22 | 21.21 | 21.14 |
+| 43 | 1 0 1 0 1 1 | 21.5 | 21.64 | 21.60 | 21.49 |
+| 44 | 1 0 1 1 0 0 | 22.0 | 22.16 | 22.14 | 22.05 |
+| 45 | 1 0 1 1 0 1 | 22.5 | 22.54 | 22.51 | 22.40 |
+| 46 | 1 0 1 1 1 0 | 23.0 | 23.13 | 23.08 | 22.96 |
+| 47 | 1 0 1 1 1 1 | 23.5 | 23.51 | 23.45 | 23.31 |
+| 48 | 1 1 0 0 0 0 | 24.0 | 24.34 | 24.35 | 24.29 |
+| 49 | 1 1 0 0 0 1 | 24.5 | 24.76 | 24.74 | 24.67 |
+| 50 | 1 1 0 0 1 0 | 25.0 | 25.31 | 25.30 | 25.22 |
+| 51 | 1 1 0 0 1 1 | 25.5 | 25.74 | 25.70 | 25.59 |
+| 52 | 1 1 0 1 0 0 | 26.0 | 26.22 | 26.18 | 26.06 |
+| 53 | 1 1 0 1 0 1 | 26.5 | 26.64 | 26.57 | 26.44 |
+| 54 | 1 1 0 1 1 0 | 27.0 | 27.20 | 27.14 | 26.99 |
+| 55 | 1 1 0 1 1 1 | 27.5 | 27.62 | 27.53 | 27.36 |
+| 56 | 1 1 1 0 0 0 | 28.0 | 28.33 | 28.34 | 28.27 |
+| 57 | 1 1 1 0 0 1 | 28.5 | 28.76 | 28.73 | 28.65 |
+| 58 | 1 1 1 0 1 0 | 29.0 | 29.30 | 29.28 | 29.18 |
+| 59 | 1 1 1 0 1 1 | 29.5 | 29.72 | 29.67 | 29.55 |
+| 60 | 1 1 1 1 0 0 | 30.0 | 30.22 | 30.17 | 30.04 |
+| 61 | 1 1 1 1 0 1 | 30.5 | 30.64 | 30.56 | 30.42 |
+| 62 | 1 1 1 1 1 0 | 31.0 | 31.19 | 31.11 | 30.95 |
+| 63 | 1 1 1 1 1 1 | 31.5 | 31.61 | 31.50 | 31.32 |
 <!-- end -->
 
 ## 3. Electrical characteristics
 
 The tables of this section are generated by tools/results_table.py (`--fill`) from the
-signoff run that .ci/run made on commit 451efd5, and are not edited by hand. Unless a row
-says otherwise, each figure is the worst over 10 to 18 GHz with 50 ohm ports. In the
+signoff run that .ci/run made on commit 46fc974, and are not edited by hand. Unless a
+row says otherwise, each figure is the worst over 10 to 18 GHz with 50 ohm ports. In the
 source column, extracted means the whole circuit with the three shunt leaves and the six
-drivers extracted from their layout, and with the spirals, the wires from each leaf to its
-spiral and the 4, 8 and 16 dB cells as schematic estimates. Model means the cascade model
-of Section 3.3, whose cells are simulated in the same run with the same extracted leaves.
+drivers extracted from their layout by Magic, and its 14 spirals (four drawn shapes) from
+their own extracted netlists, which python3 -m skydsa.spiral writes from the layout
+(Section 6 gives the method's error bounds). The switches, resistors and MIM capacitors of
+the 4, 8 and 16 dB cells and the wires that join the leaves are schematic estimates. Model
+means the cascade model of Section 3.3, whose cells are simulated in the same run with the
+same extracted leaves.
 
 The corners are given in the following table. The noise figure is referred to a 290 K
 source at every corner.
@@ -151,25 +154,28 @@ nothing. A blank cell is a figure that is taken at tt only.
 <!-- generated: characteristics -->
 | characteristic | unit | limit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|---|
-| reference insertion loss, worst over 10 to 18 GHz | dB |  | extracted | 3.08 | 3.96 | 3.32 | 2.69 | 4.04 |
-| reference insertion loss at 14 GHz | dB |  | extracted | 2.89 | 3.74 | 3.13 | 2.53 | 3.79 |
-| reference noise figure, worst over 10 to 18 GHz | dB | at most 7.5 | extracted | 3.09 | 4.57 | 2.76 | 2.25 | 4.67 |
-| reference noise figure at 14 GHz | dB |  | extracted | 2.98 | 4.45 | 2.68 | 2.15 | 4.51 |
-| return loss, both ports, all 64 states | dB | at least 10 | extracted | 13.5 | 13 | 13.4 | 13.2 | 13 |
-| attenuation range of code 63, least over the band | dB |  | extracted | 31.2 | 30.9 | 31 | 31.9 | 31.5 |
-| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.185 | 0.365 | 0.307 | 0.352 | 0.252 |
-| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.22 | 0.396 | 0.338 | 0.392 | 0.304 |
-| RMS phase error, 63 states | deg | at most 6 | extracted | 1.5 | 2.09 | 1.97 | 1.58 | 1.93 |
-| RMS phase error, worst of 20 mismatch samples | deg |  | extracted | 1.56 | 2.27 | 2.09 | 1.62 | 2.01 |
+| reference insertion loss, worst over 10 to 18 GHz | dB |  | extracted | 4.06 | 5.14 | 4.11 | 3.48 | 5.25 |
+| reference insertion loss at 14 GHz | dB |  | extracted | 3.69 | 4.73 | 3.79 | 3.17 | 4.81 |
+| reference noise figure, worst over 10 to 18 GHz | dB | at most 7.5 | extracted | 4.07 | 5.87 | 3.47 | 2.92 | 5.99 |
+| reference noise figure at 14 GHz | dB |  | extracted | 3.78 | 5.53 | 3.25 | 2.7 | 5.62 |
+| return loss, both ports, all 64 states | dB | at least 10 | extracted | 12.9 | 12.7 | 12.6 | 12.9 | 12.7 |
+| attenuation range of code 63, least over the band | dB |  | extracted | 31.3 | 31.2 | 31.2 | 31.7 | 31.5 |
+| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.171 | 0.271 | 0.228 | 0.295 | 0.242 |
+| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.226 | 0.296 | 0.262 | 0.342 | 0.298 |
+| RMS phase error, 63 states | deg | at most 6 | extracted | 1.52 | 1.91 | 1.97 | 1.48 | 2.17 |
+| RMS phase error, worst of 20 mismatch samples | deg |  | extracted | 1.58 | 2.07 | 2.06 | 1.5 | 2.25 |
+| worst state error against code times 0.5 dB, 63 states | dB |  | extracted | 0.346 | 0.599 | 0.487 | 0.486 | 0.467 |
+| largest step between adjacent codes | dB |  | extracted | 1.05 | 1.35 | 1.23 | 0.84 | 1.14 |
+| smallest step between adjacent codes | dB |  | extracted | 0.322 | 0.29 | 0.299 | 0.34 | 0.324 |
 | non-monotone code pairs | count | at most 0 | model | 0 | 0 | 0 | 0 | 0 |
-| smallest step between adjacent codes | dB |  | model | 0.322 | 0.29 | 0.301 | 0.296 | 0.326 |
-| settling to 0.1 dB after the 31 to 32 edge | ns | at most 30 | extracted | 6.36 | 7.36 | 10.2 | 5.07 | 4.79 |
-| step from code 31 to 32 at 14 GHz | dB |  | extracted | 0.932 | 1.13 | 1.09 | 0.689 | 0.854 |
-| largest output excursion after that edge | dB |  | extracted | -5.58 | -6.21 | -9.33 | -7.3 | -5.74 |
+| smallest step between adjacent codes | dB |  | model | 0.322 | 0.29 | 0.299 | 0.338 | 0.324 |
+| settling to 0.1 dB after the 31 to 32 edge | ns | at most 30 | extracted | 6.43 | 7.36 | 10.2 | 5.14 | 4.86 |
+| step from code 31 to 32 at 14 GHz | dB |  | extracted | 0.939 | 1.15 | 1.13 | 0.669 | 0.872 |
+| largest output excursion after that edge | dB |  | extracted | -5.57 | -6.11 | -9.2 | -6.82 | -5.68 |
 | quiescent supply current | uA | at most 1 | extracted | 0.0238 |  |  |  |  |
-| held-state error of codes 21, 42, 63 | dB | at most 1 | extracted | 0.177 | 0.283 | 0.266 | 0.434 | 0.285 |
-| compression at +5 dBm input, codes 0 and 63 | dB | at most 1 (stretch) | extracted | 0.162 | 0.405 | 0.066 | 0.079 | 0.28 |
-| model against transistors, reference loss at 14 GHz | dB | at most 0.3 | model | 0.00887 | 0.00729 | 0.00415 | 0.0126 | 0.0186 |
+| held-state error of codes 21, 42, 63 | dB | at most 1 | extracted | 0.219 | 0.29 | 0.289 | 0.359 | 0.322 |
+| compression at +5 dBm input, codes 0 and 63 | dB | at most 1 (stretch) | extracted | 0.0423 | 0.159 | 0.0459 | 0.0354 | 0.161 |
+| model against transistors, reference loss at 14 GHz | dB | at most 0.3 | model | 0.00913 | 0.00763 | 0.00431 | 0.0127 | 0.0189 |
 <!-- end -->
 
 ### 3.2 Bit errors
@@ -182,12 +188,12 @@ The biases are chosen so that no carry loses its step (SKYDSA design review, Sec
 <!-- generated: bit-errors -->
 | bit | unit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|
-| D0, 0.5 dB | dB | extracted | -0.158 | -0.200 | -0.182 | -0.113 | -0.165 |
-| D1, 1 dB | dB | extracted | -0.097 | -0.200 | -0.174 | +0.062 | -0.086 |
-| D2, 2 dB | dB | extracted | -0.127 | -0.351 | -0.288 | +0.128 | -0.176 |
-| D3, 4 dB | dB | extracted | -0.029 | +0.051 | -0.033 | +0.043 | +0.054 |
-| D4, 8 dB | dB | extracted | +0.073 | +0.149 | +0.106 | +0.107 | +0.120 |
-| D5, 16 dB | dB | extracted | +0.271 | +0.299 | +0.276 | +0.394 | +0.298 |
+| D0, 0.5 dB | dB | extracted | -0.158 | -0.198 | -0.183 | -0.117 | -0.163 |
+| D1, 1 dB | dB | extracted | -0.051 | -0.156 | -0.131 | +0.088 | -0.061 |
+| D2, 2 dB | dB | extracted | -0.159 | -0.348 | -0.296 | +0.059 | -0.181 |
+| D3, 4 dB | dB | extracted | -0.026 | +0.055 | -0.030 | +0.029 | +0.051 |
+| D4, 8 dB | dB | extracted | +0.073 | +0.159 | +0.108 | +0.076 | +0.123 |
+| D5, 16 dB | dB | extracted | +0.285 | +0.348 | +0.319 | +0.350 | +0.313 |
 <!-- end -->
 
 ### 3.3 Cascade model
@@ -198,22 +204,22 @@ table gives its figures beside the same figures of the whole transistor circuit.
 agree within 0.02 dB on reference loss at 14 GHz, against the 0.3 dB that the
 specification allows. In the model each cell is switched by an ideal control voltage
 through 1 kohm rather than by its driver, and its noise figure is the passive figure of
-its S-parameters at the corner's temperature. The two differ by at most 0.08 dB in noise
-figure, 0.005 dB in RMS amplitude error and 0.07 deg in RMS phase error.
+its S-parameters at the corner's temperature. The two differ by at most 0.07 dB in noise
+figure, 0.007 dB in RMS amplitude error and 0.06 deg in RMS phase error.
 
 <!-- generated: beside -->
 | figure | unit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|
-| reference noise figure, worst | dB | extracted | 3.09 | 4.57 | 2.76 | 2.25 | 4.67 |
-| reference noise figure, worst | dB | model | 3.05 | 4.51 | 2.73 | 2.22 | 4.59 |
-| RMS amplitude error | dB | extracted | 0.185 | 0.365 | 0.307 | 0.352 | 0.252 |
-| RMS amplitude error | dB | model | 0.185 | 0.366 | 0.307 | 0.349 | 0.247 |
-| RMS phase error | deg | extracted | 1.5 | 2.09 | 1.97 | 1.58 | 1.93 |
-| RMS phase error | deg | model | 1.51 | 2.12 | 1.98 | 1.56 | 2 |
-| return loss, all states | dB | extracted | 13.5 | 13 | 13.4 | 13.2 | 13 |
-| return loss, all states | dB | model | 13.5 | 13 | 13.4 | 13.2 | 13 |
-| reference insertion loss at 14 GHz | dB | extracted | 2.89 | 3.74 | 3.13 | 2.53 | 3.79 |
-| reference insertion loss at 14 GHz | dB | model | 2.89 | 3.73 | 3.13 | 2.52 | 3.77 |
+| reference noise figure, worst | dB | extracted | 4.07 | 5.87 | 3.47 | 2.92 | 5.99 |
+| reference noise figure, worst | dB | model | 4.03 | 5.81 | 3.44 | 2.9 | 5.92 |
+| RMS amplitude error | dB | extracted | 0.171 | 0.271 | 0.228 | 0.295 | 0.242 |
+| RMS amplitude error | dB | model | 0.167 | 0.271 | 0.229 | 0.291 | 0.235 |
+| RMS phase error | deg | extracted | 1.52 | 1.91 | 1.97 | 1.48 | 2.17 |
+| RMS phase error | deg | model | 1.54 | 1.94 | 1.98 | 1.48 | 2.23 |
+| return loss, all states | dB | extracted | 12.9 | 12.7 | 12.6 | 12.9 | 12.7 |
+| return loss, all states | dB | model | 12.9 | 12.7 | 12.6 | 12.9 | 12.7 |
+| reference insertion loss at 14 GHz | dB | extracted | 3.69 | 4.73 | 3.79 | 3.17 | 4.81 |
+| reference insertion loss at 14 GHz | dB | model | 3.69 | 4.72 | 3.78 | 3.15 | 4.8 |
 <!-- end -->
 
 The model is also a user's view of the block. After a signoff run,
@@ -231,30 +237,52 @@ states are in build/signoff/skydsa/spec/sp64/CORNER/touchstone after the same ru
 
 The leaves are signed off in their own configurations, at tt, slow_hot and fast_cold, in
 the same CI run. The reference loss of each shunt leaf across a 50 ohm line is held to its
-share of the noise budget.
+share of the noise budget. Each spiral is signed off on its own extracted netlist, and its
+series inductance at 14 GHz is held within 5 % of the value that the cells were tuned on.
+The spirals' figures at 14 GHz and tt are given in the following table (leaf_ind benches).
+
+| spiral | drawn shape | inductance | series resistance | Q | oxide capacitance (Magic's count) |
+|---|---|---|---|---|---|
+| dsa_ind_line | w 2 um, d 14.76 um, 1.75 um leads | 25.3 pH | 0.47 ohm | 4.7 | 5.8 fF (4.9 fF) |
+| dsa_ind_line2 | w 3 um, d 19.6 um, 1 um leads | 32.8 pH | 0.47 ohm | 6.1 | 7.7 fF (6.5 fF) |
+| dsa_ind_port | w 6 um, d 82 um, 30 um leads | 186 pH | 1.29 ohm | 12.7 | 35.9 fF (30.0 fF) |
+| dsa_ind_arm | w 10 um, d 133 um, 30 um leads | 299 pH | 1.35 ohm | 19.5 | 62.3 fF (52.3 fF) |
+
+The oxide capacitance is split between the two ends, each half in series with the
+silicon under it to the tie ring, so at 14 GHz an end of the arm spiral loads its node
+with about 8 fF and an end of the port spiral with about 5 fF.
+
+At the kit's PCell default (w 2 um, s 2.1 um, d 15.48 um, 31 um leads) the method gives
+40.4 pH and 0.695 ohm at DC (0.842 ohm at 14 GHz), beside the PCell's own fixed estimate
+of 33.3 pH and 577.7 mohm. The turn alone gives 22.8 pH and 0.316 ohm, and the two leads
+add the rest.
 
 <!-- generated: leaves -->
-| cell | row | unit | limit | source | worst | where |
+| cell | row | unit | limit | source | least | greatest |
 |---|---|---|---|---|---|---|
-| dsa_shunt05 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0762 | fast_cold |
-| dsa_shunt1 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0483 | fast_cold |
-| dsa_shunt2 | leaf_ref_loss | dB | at most 0.15 | extracted | 0.0875 | fast_cold |
-| dsa_drv | driver_skew | ps | at most 50 | extracted | 38.4 | slow_hot |
+| dsa_shunt05 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0762 | 0.0834 |
+| dsa_shunt1 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0473 | 0.0521 |
+| dsa_shunt2 | leaf_ref_loss | dB | at most 0.15 | extracted | 0.0741 | 0.0814 |
+| dsa_drv | driver_skew | ps | at most 50 | extracted | 17.4 | 38.4 |
+| dsa_ind_line | leaf_inductance | pH | 24 to 26.5 | extracted, own netlist | 25 | 25.4 |
+| dsa_ind_line2 | leaf_inductance | pH | 31.2 to 34.4 | extracted, own netlist | 32.3 | 33.1 |
+| dsa_ind_port | leaf_inductance | pH | 177.1 to 195.7 | extracted, own netlist | 185 | 188 |
+| dsa_ind_arm | leaf_inductance | pH | 284.3 to 314.3 | extracted, own netlist | 298 | 301 |
 <!-- end -->
 
 ### 3.5 Recorded runs outside CI
 
 These runs are too long for CI or lie outside its corners. They were made once on commit
-451efd5, the commit of the CI run above, with the drawn leaves extracted and the spirals
-and large cells as schematic estimates.
+643e8cd, whose circuit is that of the CI run above, with every drawn leaf extracted as in
+that run.
 
 The compression sweep (`make p1db_sweep`) drives a 14 GHz tone from -20 to +15 dBm in
 codes 0 and 63. Its input P1dB is given in the following table.
 
 | state | tt | slow_hot |
 |---|---|---|
-| code 0 | +9.9 dBm | +7.7 dBm |
-| code 63 | +11.9 dBm | +9.6 dBm |
+| code 0 | +10.7 dBm | +9.4 dBm |
+| code 63 | +12.4 dBm | +10.1 dBm |
 
 The crossings that CI does not run (`make crossings`) pair fast transistors with wcs
 passives at -40 C and 1.32 V (fast_cold_wcs), fast transistors at 105 C and 1.08 V
@@ -265,30 +293,51 @@ judge holds at the three crossings, the 3 deg stretch row of phase error include
 
 | figure | unit | fast_cold_wcs | fast_hot_low | slow_cold_bcs |
 |---|---|---|---|---|
-| return loss, all states | dB | 12.9 | 14.1 | 13.4 |
-| RMS amplitude error | dB | 0.256 | 0.192 | 0.292 |
-| RMS phase error | deg | 2.73 | 1.74 | 1.29 |
-| smallest step (model) | dB | 0.308 | 0.324 | 0.340 |
-| reference insertion loss, worst | dB | 2.62 | 3.62 | 3.38 |
+| return loss, all states | dB | 12.9 | 13.7 | 12.5 |
+| RMS amplitude error | dB | 0.190 | 0.193 | 0.252 |
+| RMS phase error | deg | 2.69 | 1.84 | 1.46 |
+| smallest step (model) | dB | 0.306 | 0.324 | 0.335 |
+| reference insertion loss, worst | dB | 3.38 | 4.79 | 4.21 |
 
-On their own benches at the crossings, the 2 dB cell's attenuated phase reaches -3.73 deg
-at 18 GHz (fast_cold_wcs), every other cell stays within 2.91 deg, and the largest step
-error of a cell is +0.47 dB (the 16 dB cell at slow_cold_bcs). The driver's skew stays
+On their own benches at the crossings, the 2 dB cell's attenuated phase reaches -4.56 deg
+at 18 GHz (fast_cold_wcs), every other cell stays within 2.27 deg, and the largest step
+error of a cell is +0.45 dB (the 16 dB cell at slow_cold_bcs). The driver's skew stays
 under 42 ps. The driver itself leaks 69 nA at fast_hot_low, where no row bounds the
 current.
 
 The mismatch run of the model (`make model_mismatch`) runs the model bench with 20
 fixed-seed samples at slow_hot, the corner of its smallest step. The smallest step of
-the worst sample is 0.282 dB, against 0.290 dB without mismatch, and no sample loses a
-step. The model's RMS amplitude error spans 0.346 to 0.405 dB over the samples. The model
+the worst sample is 0.280 dB, against 0.290 dB without mismatch, and no sample loses a
+step. The model's RMS amplitude error spans 0.265 to 0.295 dB over the samples. The model
 command takes a sample's folder as its corner (for example `--run
 build/signoff/model_mismatch/spec/model --corner slow_hot_sample_12`).
+
+The spiral bound run (`make spiral_bounds`) moves the L, R or C of every spiral by the
+method's own error bound (5, 10 and 20 %), one quantity and one sign at a time, and runs
+sp64 and the model at slow_hot and fast_cold, the corners of the smallest step and of the
+worst RMS amplitude error. Its figures are given in the following table, each the worse of
+the two corners. Every row that these benches judge holds in all six moves.
+
+| move | RMS amplitude error (dB) | RMS phase error (deg) | return loss (dB) | smallest step, model (dB) |
+|---|---|---|---|---|
+| none (CI run) | 0.295 | 1.91 | 12.7 | 0.290 |
+| L +5 % | 0.344 | 1.75 | 13.0 | 0.270 |
+| L -5 % | 0.284 | 2.08 | 12.4 | 0.290 |
+| R +10 % | 0.301 | 1.90 | 12.8 | 0.291 |
+| R -10 % | 0.289 | 1.93 | 12.6 | 0.289 |
+| C +20 % | 0.289 | 1.94 | 12.5 | 0.286 |
+| C -20 % | 0.322 | 1.89 | 12.9 | 0.293 |
+
+The steps are most sensitive to the spirals' inductance: 5 % more moves the RMS amplitude
+error at fast_cold from 0.295 to 0.344 dB and the smallest step there from 0.338 to 0.270
+dB.
 
 ## 4. Typical performance curves
 
 The curves are drawn by tools/plots.py from the run of Section 3, except the compression
 sweep, which comes from the recorded run of Section 3.5. Every curve is of the whole
-circuit with the drawn leaves extracted.
+circuit with the drawn leaves extracted, the spirals by the project's own method, and the
+large cells as schematic estimates.
 
 ![states and RMS errors](plots/states_and_errors.png)
 
@@ -299,12 +348,17 @@ circuit with the drawn leaves extracted.
 ![compression](plots/compression.png)
 
 The drawn leaves are shown below (tools/layout_plot.py, from the GDS that tools/layout.py
-writes). Each leaf sits in a p+ substrate-tie ring on VSS, with the switch beside the tie
-and R_sh beside C_B. Port A leaves on a TopMetal1 landing at the east edge.
+writes). Each shunt leaf and the driver sit in a p+ substrate-tie ring on VSS, with the
+switch beside the tie and R_sh beside C_B. Port A leaves on a TopMetal1 landing at the
+east edge. Each spiral is the kit's one-turn inductor2 inside its IND marker, its leads
+ending on TopMetal2 and TopMetal1 landings at the south edge, in a tie ring that is cut
+open at the north.
 
 ![drawn shunt leaves](plots/layout_shunt.png)
 
 ![drawn driver](plots/layout_driver.png)
+
+![drawn spirals](plots/layout_spirals.png)
 
 ## 5. Application notes
 
@@ -330,44 +384,49 @@ far apart pass through intermediate codes.
 
 The block's noise figure equals its loss at 290 K and exceeds it when hot. Behind an LNA
 of gain G, it adds (F - 1) / G to the channel's noise factor. With a 20 dB LNA of 3 dB
-noise figure, the worst 4.7 dB of Section 3.1 raises the channel's noise figure by about
-0.04 dB. The return loss of at least 13 dB in every state keeps the LNA's load close to
+noise figure, the worst 6.0 dB of Section 3.1 raises the channel's noise figure by about
+0.07 dB. The return loss of at least 12.5 dB in every state keeps the LNA's load close to
 50 ohm at every code. Input compression is well above the output level of a receive LNA
 (Section 3.5).
 
 ## 6. Limitations
 
-- The spirals are not drawn. The kit has no inductor model and Magic extracts no
-  inductance, so every spiral is the project's lumped model of the kit's inductor2 with L
-  and R scaled from the PCell's own estimate. The wire from each drawn leaf to its spiral
-  and the node joining the half branches are estimated too.
-- The 4, 8 and 16 dB cells are not drawn yet. They are simulated as schematics with
-  junction areas from their finger geometry and estimated wire loads.
-- The substrate is a lossless ground in the schematic. Junction and MIM bottom-plate
-  capacitance go straight to VSS, so substrate loss, which raises the reference loss, is
-  not included.
+- The spirals are drawn, and their figures are the project's own method's estimate, since
+  no field solver is available. The method states error bounds of 5 % on L, 10 % on R
+  and 20 % on C, and the recorded run of Section 3.5 moves every spiral by them. It
+  takes no eddy current in the substrate and ignores the TopVia2 arrays of the landings.
+- The 4, 8 and 16 dB cells are not drawn yet. Their switches, resistors and MIM
+  capacitors are simulated as schematics with junction areas from their finger geometry
+  and estimated wire loads, and so are the wires that join the leaves of every cell.
+- Only the spirals carry the substrate under them. Junction and MIM bottom-plate
+  capacitance of the other devices goes straight to VSS, so their substrate loss is not
+  included.
 - Every rppd is 1.6 um long, so its two heads, which the kit's corners hold fixed, are
   14.4 to 14.5 % of its value. The corners move the rest of the resistor as far as the
   kit allows, and no trim is provided.
-- The figures of Section 3 hold for the block as drawn so far. Drawing the large cells and
-  the spirals will replace their estimated inductance and wire loads with extracted ones,
-  and may move the steps and the match.
+- The figures of Section 3 hold for the block as drawn so far. Drawing the large cells
+  will replace their estimated wire loads with extracted ones, and may move the steps and
+  the match.
 - The noise figure is from .noise with noiseless ports referred to 290 K. ngspice devices
   are silent in transient, so the settling and compression runs carry no noise.
 
 ## 7. Sign-off status
 
-The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit 451efd5, 909 s on 8
-cores shared with the recorded runs of Section 3.5) ends SIGNOFF PASS on all five
-configurations. signoff/skydsa.toml judges every row of the specification on the whole
-circuit at the five corners, with the 20-sample mismatch run, and catches both of its
-planted circuit faults. Each of signoff/dsa_shunt05.toml, dsa_shunt1.toml, dsa_shunt2.toml
-and dsa_drv.toml finds its drawn leaf clean in DRC, matched in LVS and within its own row
-after extraction, and dsa_shunt2.toml catches the planted layout fault.
+The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit 46fc974, 484 s on 8
+cores) ends SIGNOFF PASS on all nine configurations. signoff/skydsa.toml judges every row
+of the specification on the whole circuit at the five corners, with the 20-sample mismatch
+run, and catches both of its planted circuit faults. Each of signoff/dsa_shunt05.toml,
+dsa_shunt1.toml, dsa_shunt2.toml and dsa_drv.toml finds its drawn leaf clean in DRC,
+matched in LVS and within its own row after extraction, and dsa_shunt2.toml catches the
+planted layout fault. Each of signoff/dsa_ind_line.toml, dsa_ind_line2.toml,
+dsa_ind_port.toml and dsa_ind_arm.toml finds its spiral clean in DRC, matched in LVS by the
+kit's KLayout deck, its own extracted netlist matching the schematic with more than half
+of Magic's capacitance, and its inductance within its row.
 
-`signoff run --release` on the same commit also ends SIGNOFF PASS on all five
+`signoff run --release` on the same commit also ends SIGNOFF PASS on all nine
 configurations. The release bars find nothing open, because every row of the
 specification is met and the configurations judge only what is built. The two items that
-signoff/pending still holds are the project's own: the layout of the 4, 8 and 16 dB cells
-and of the spirals. The specification leaves these cells to later work, so they are
-judged as schematics in a configuration of kind models, and every figure above says so.
+signoff/pending still holds are the project's own: the layout of the 4, 8 and 16 dB cells,
+and the pairing with a phase shifter, which the specification leaves to later work. The
+large cells are judged as schematics in a configuration of kind models, and every figure
+above says so.

@@ -159,3 +159,53 @@ on the 2 dB step, and the smallest step at fast_cold fell from 0.299 to 0.296 dB
 the phase error fell at every corner but slow_hot and cross_hot. The compression at +5 dBm
 is at most 0.405 dB (p1db, slow_hot), and the reference loss of one dsa_shunt2 is at most
 0.088 dB at the leaf's three corners (leaf_shunt2), both from the same commit.
+
+## 12. The drawn spirals moved every cell off its match
+The lumped dsa_ind took 5 aF/um^2 of turn area to the substrate. Counted as Magic counts
+a drawn turn with its leads and landings, that is 1.6 to 4.6 times too little, and with
+such capacitance taken straight to ground the landed cells gave an RMS amplitude error of
+0.525, 0.618 and 0.626 dB at tt, slow_hot and slow_cold and a return loss of 10.3 dB
+(model bench on the landed cells, with a first estimate of the drawn spirals made
+outside the repository before the method was written). The spirals' own method (python3 -m skydsa.spiral) then showed two further
+differences. Below about 3 GHz the silicon under a spiral conducts, above it acts as a
+dielectric in series with the oxide, so at 14 GHz a spiral end loads its node with
+about a third of its oxide capacitance. And the turns lose more than the estimate's Q of
+15 to 47: at 14 GHz the port spiral has a Q of 13 and the arm spiral 19, the small
+lines 4.7 and 6.1. With the method's netlists of the first drawn shapes (port spiral d
+85 um, arm spiral d 145 um) and the cells as landed, the cascade model gave an RMS
+amplitude error of 0.163 to 0.346 dB, the return loss fell to 11.8 dB at slow_cold and the
+smallest step to 0.231 dB at fast_cold, and the noise figure rose to 6.01 dB at
+cross_hot.
+
+The cells were retuned by a search over the spiral diameters, the MIM trims of the
+16 dB cell, the phase trims of the 4 and 8 dB cells, R_s of the large cells and R_sh and
+C_B of the shunt leaves, on the cascade model at the five corners, against the worst RMS
+amplitude error with bounds on return loss, the smallest step and the phase error. The
+spiral figures came from the method on a grid of drawn shapes. Three attempts were
+recorded.
+
+| attempt | spirals | search corners | worst RMS amplitude error (dB) | crossing phase (deg) |
+|---|---|---|---|---|
+| 1 | a port spiral for each large cell | five | 0.254 (cascade model, not committed) | not run |
+| 2 | one port spiral in all six places | five | 0.260, 0.306 with mismatch (sp64, commit f5ddf33) | 3.38 at fast_cold_wcs (commit 39d7e97) |
+| 3 | as 2 | five and the three crossings | 0.295, 0.342 with mismatch (sp64, commit 643e8cd) | 2.69 at fast_cold_wcs |
+
+Attempt 2 was kept over attempt 1, since one port spiral serves all three large cells
+within 0.006 dB. It raised C_B of the 2 dB cell from 34 to 42 fF, which brought back the
+phase lag of entry 11 at the fast, wcs crossing. Attempt 3 held the phase error under
+2.7 deg at every crossing and gave C_B 38.5 fF. The design is that of attempt 3. Its
+worst RMS amplitude error is below the landed 0.365 dB, because the spirals load their
+nodes less than the estimate did.
+
+## 13. A closed tie ring was a shorted turn
+The first spiral leaves had a closed p+ tie ring around the marker. The method solves a
+closed ring as a loop coupled to the turn, and the ring's eddy current raised the 14 GHz
+resistance of an arm spiral (w 10 um, d 145 um) from 1.44 to 1.74 ohm, Q from 20.2 to
+16.7. The tie ring of every spiral leaf is now cut open by 4 um at the middle of its
+north side.
+
+## 14. The ring's cut was drawn off the grid
+The first cut put the ring's two ends at half the ring's width, off the 5 nm grid, and
+left Activ flush with pSD at the cut. KLayout's DRC failed all four spiral leaves on the
+grid rules, on pSD.c1 and on Cnt.b. The cut is now snapped to the grid, and Activ and
+Metal1 stop 0.03 um inside pSD at both ends.
