@@ -326,7 +326,8 @@ and the serial control, which later work builds, and their status says so.
        on bypass and off series switch there are forward biased sooner (0.33 mA peak
        at +7 dBm). On a copy, the 4 dB cell's bodies held at -1 V recover the decibel,
        which the block cannot take, since it has no negative rail.
-     - ``make p1db_sweep``; probe decks on copies of the three commits' netlists
+     - ``make p1db_sweep``. The probe decks of the trace were run on copies outside the
+       repository and are not committed
      - met as a trace. With the drawn spirals the input P1dB in code 0 at slow_hot is
        +9.4 dBm (make p1db_sweep on commit 643e8cd); the node's swing there was not
        measured again

@@ -17,7 +17,7 @@ complementary inverter buffer through rhigh gate feeds.
 ```
 
 The headline figures are given in the following table, each the worst over the five
-corners, from the CI run of commit 46fc974. The last column names the run's folder under
+corners, from the CI run of commit 68e6975. The last column names the run's folder under
 build/signoff/skydsa/spec. Extracted means that every drawn leaf was simulated from its
 layout: the shunt leaves and the drivers as Magic extracts them, and the spirals from the
 project's own extracted netlists. The switches, resistors and MIM capacitors of the 4, 8

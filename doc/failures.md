@@ -166,8 +166,8 @@ a drawn turn with its leads and landings, that is 1.6 to 4.6 times too little, a
 such capacitance taken straight to ground the landed cells gave an RMS amplitude error of
 0.525, 0.618 and 0.626 dB at tt, slow_hot and slow_cold and a return loss of 10.3 dB
 (model bench on the landed cells, with a first estimate of the drawn spirals made
-outside the repository before the method was written). The spirals' own method (python3 -m skydsa.spiral) then showed two further
-differences. Below about 3 GHz the silicon under a spiral conducts, above it acts as a
+outside the repository before the method was written). The spirals' own method
+(python3 -m skydsa.spiral) then showed two further differences. Below about 3 GHz the silicon under a spiral conducts, above it acts as a
 dielectric in series with the oxide, so at 14 GHz a spiral end loads its node with
 about a third of its oxide capacitance. And the turns lose more than the estimate's Q of
 15 to 47: at 14 GHz the port spiral has a Q of 13 and the arm spiral 19, the small
@@ -191,7 +191,7 @@ recorded.
 | 3 | as 2 | five and the three crossings | 0.295, 0.342 with mismatch (sp64, commit 643e8cd) | 2.69 at fast_cold_wcs |
 
 Attempt 2 was kept over attempt 1, since one port spiral serves all three large cells
-within 0.006 dB. It raised C_B of the 2 dB cell from 34 to 42 fF, which brought back the
+within 0.002 dB on the cascade model. It raised C_B of the 2 dB cell from 34 to 42 fF, which brought back the
 phase lag of entry 11 at the fast, wcs crossing. Attempt 3 held the phase error under
 2.7 deg at every crossing and gave C_B 38.5 fF. The design is that of attempt 3. Its
 worst RMS amplitude error is below the landed 0.365 dB, because the spirals load their
@@ -201,7 +201,7 @@ nodes less than the estimate did.
 The first spiral leaves had a closed p+ tie ring around the marker. The method solves a
 closed ring as a loop coupled to the turn, and the ring's eddy current raised the 14 GHz
 resistance of an arm spiral (w 10 um, d 145 um) from 1.44 to 1.74 ohm, Q from 20.2 to
-16.7. The tie ring of every spiral leaf is now cut open by 4 um at the middle of its
+16.7 (python3 -m skydsa.spiral on the drawn leaf with its ring open and closed). The tie ring of every spiral leaf is now cut open by 4 um at the middle of its
 north side.
 
 ## 14. The ring's cut was drawn off the grid
