@@ -429,18 +429,14 @@ def driver(name="dsa_drv"):
 
 
 # ---- spiral leaf -----------------------------------------------------------
-def grid_fix(value):
-    return math.floor(value / GRID + 1e-6) * GRID
-
-
 def inductor_min_d(w, s):
     """Smallest inner diameter of a one-turn inductor2, as the kit's PCell computes it."""
-    return grid_fix((s + 2 * w) * (1 + math.sqrt(2)) / 2 + 2 * PCELL_GRID) * 2
+    return snap((s + 2 * w) * (1 + math.sqrt(2)) / 2 + 2 * PCELL_GRID) * 2
 
 
 def octagon(d, y=0.0):
     """Octagon of inner width d across flats, standing on y, as the PCell draws its marker."""
-    side = grid_fix(d / (2 * (1 + math.sqrt(2)))) * 2
+    side = snap(d / (2 * (1 + math.sqrt(2)))) * 2
     leg = (d - side) / 2
     return [(side / 2, y), (d / 2, y + leg), (d / 2, y + leg + side), (side / 2, y + d),
             (-side / 2, y + d), (-d / 2, y + leg + side), (-d / 2, y + leg), (-side / 2, y)]
@@ -465,11 +461,11 @@ def spiral(name):
     var = 1 + root2
 
     # turn, two halves and the top bar, PCell coordinates
-    side = grid_fix(d / (2 * var)) * 2
+    side = snap(d / (2 * var)) * 2
     leg = (d - side) / 2
-    cross = grid_fix(w / root2 + s / 2)
-    x_via = cross + grid_fix(s * 0.4143) + 2 * PCELL_GRID
-    bend = grid_fix(w * 0.4143) + PCELL_GRID
+    cross = snap(w / root2 + s / 2)
+    x_via = cross + snap(s * 0.4143) + 2 * PCELL_GRID
+    bend = snap(w * 0.4143) + PCELL_GRID
     lead = SHORT_LEAD.get(name, LEAD)
     y = lead
     half = [(s / 2, y), (s / 2, y + w), (side / 2, y + w), (d / 2, y + w + leg),

@@ -86,16 +86,13 @@ def source(bench):
     """What each bench simulated: the model, or the circuit with the drawn leaves extracted."""
     if bench == "model":
         return "model"
-    runs = [RUN / bench / corner / "cells.spice" for corner in CORNERS if (RUN / bench / corner).is_dir()]
-    if not runs:
+    corners = [corner for corner in CORNERS if (RUN / bench / corner).is_dir()]
+    if not corners:
         sys.exit(f"results_table: no run of {bench} under {RUN}")
-    for cells in runs:
-        if not cells.is_file():
-            sys.exit(f"results_table: {cells} is missing")
-        text = cells.read_text()
-        drawn = [leaf for leaf in LEAVES if re.search(rf"(?m)^\*\s*{leaf}, extracted by", text)]
+    for corner in corners:
+        drawn = extracted_leaves(bench, corner)
         if drawn != LEAVES:
-            sys.exit(f"results_table: {cells} has {drawn or 'no leaves'} extracted")
+            sys.exit(f"results_table: {RUN / bench / corner / 'cells.spice'} has {drawn or 'no leaves'} extracted")
     return "extracted"
 
 
