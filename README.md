@@ -56,7 +56,9 @@ Section 6.
 
 The following table lists the blocks. The leaves marked drawn are laid out by
 tools/layout.py, which reads every device size and spiral geometry from the leaf's netlist
-in spice/.
+in spice/. The values are those of the netlists, except the spirals' inductance and Q,
+which are at tt and 14 GHz from the leaf_ind benches of the CI run named above, on the
+spirals' own extracted netlists.
 
 | block | contents |
 |---|---|

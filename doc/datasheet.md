@@ -239,7 +239,9 @@ The leaves are signed off in their own configurations, at tt, slow_hot and fast_
 the same CI run. The reference loss of each shunt leaf across a 50 ohm line is held to its
 share of the noise budget. Each spiral is signed off on its own extracted netlist, and its
 series inductance at 14 GHz is held within 5 % of the value that the cells were tuned on.
-The spirals' figures at 14 GHz and tt are given in the following table (leaf_ind benches).
+The spirals' figures at 14 GHz and tt are given in the following table, from the leaf_ind
+benches of the same CI run on the spirals' own extracted netlists. The capacitances are
+those that python3 -m skydsa.spiral prints for the same GDS.
 
 | spiral | drawn shape | inductance | series resistance | Q | oxide capacitance (Magic's count) |
 |---|---|---|---|---|---|
