@@ -10,14 +10,14 @@ SMALLEST  ?= slow_hot
 BOUNDS    ?= slow_hot,fast_cold
 MOVES     := l+ l- r+ r- c+ c-
 MODEL_RUN ?= build/signoff/skydsa/spec/model
-BENCHES   := sp64 nf settle iq func p1db model \
+BENCHES   := sp64 nf settle iq func p1db model serial ctrl_bridge \
              cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv \
              leaf_shunt05 leaf_shunt1 leaf_shunt2
 CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 
-.PHONY: test pytest gds spirals signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states spiral_bounds $(BENCHES)
+.PHONY: test pytest gds spirals ctrl ctrl_netlist ctrl_sim signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states spiral_bounds $(BENCHES)
 
-test: pytest spirals signoff
+test: pytest spirals ctrl signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -31,13 +31,27 @@ spirals: gds
 	mkdir -p build/spirals
 	for cell in $(SPIRALS); do python3 -m skydsa.spiral build/gds/$$cell.gds --out build/spirals/$$cell.spice || exit 1; done
 
+# the control block through the stock flow into build/ctrl, with its SPICE
+# netlist and its Icarus build for the benches
+ctrl:
+	tools/ctrl_flow.sh
+
+# spice/dsa_ctrl.sp from the last make ctrl
+ctrl_netlist:
+	python3 tools/ctrl_netlist.py
+
+# the control block's testbenches on the RTL
+ctrl_sim:
+	tools/ctrl_sim.sh
+
 # every configuration in signoff/, the whole circuit first
-signoff: spirals
+signoff: spirals ctrl
 	signoff run $(CONFIG)
 	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || exit 1; done
 
 # one bench at one corner, e.g. make sp64 CORNER=fast_cold
 $(BENCHES): spirals
+	test -f build/ctrl/dsa_ctrl_cosim.vvp || $(MAKE) ctrl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # recorded compression sweep, no row
@@ -63,6 +77,7 @@ spiral_bounds: spirals
 
 # corner crossings outside CI
 crossings: spirals
+	test -f build/ctrl/dsa_ctrl_cosim.vvp || $(MAKE) ctrl
 	signoff sim $(CROSSINGS) $(CELLS) sp64 model --corner fast_cold_wcs,fast_hot_low,slow_cold_bcs
 
 tables:

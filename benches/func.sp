@@ -21,7 +21,11 @@ rd3   c3   d3  1k
 rd4   c4   d4  1k
 rd5   c5   d5  1k
 
-xdut  rfin  rfout  d0 d1 d2 d3 d4 d5  vdd  0  skydsa
+* the whole circuit, its control block run in Icarus
+.include ctrl_cosim.inc
+xctrl  rstb ps si sclk le d0 d1 d2 d3 d4 d5 so b0 b1 b2 b3 b4 b5  vdd  0  dsa_ctrl_cosim
+xdut   rfin rfout b0 b1 b2 b3 b4 b5  vdd  0  skydsa_rf
+.include parallel_pins.inc
 
 * 14 GHz tone at -20 dBm available, 50 ohm ports
 v1  p1     0      sin(0 63.2m 14e9)

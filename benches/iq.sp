@@ -20,7 +20,8 @@ rd3   c3   d3  1k
 rd4   c4   d4  1k
 rd5   c5   d5  1k
 
-xdut  rfin  rfout  d0 d1 d2 d3 d4 d5  vdd  0  skydsa
+xdut  rfin  rfout  d0 d1 d2 d3 d4 d5  ps si sclk le so rstb  vdd  0  skydsa
+.include parallel_pins.inc
 
 * terminated ports, no tone
 r1  rfin   0  50

@@ -14,7 +14,8 @@ rd3   c    d3  1k
 rd4   c    d4  1k
 rd5   c    d5  1k
 
-xdut  rfin  rfout  d0 d1 d2 d3 d4 d5  vdd  0  skydsa
+xdut  rfin  rfout  d0 d1 d2 d3 d4 d5  ps si sclk le so rstb  vdd  0  skydsa
+.include parallel_pins.inc
 
 * noiseless 50 ohm ports
 * ngspice would take the port noise at the circuit temperature, not at 290 K,

@@ -7,15 +7,19 @@ p1db: compression of a 14 GHz tone at -20 and +5 dBm in codes 0 and 63
 * one copy per state and power, each with its own ports
 * -20 dBm available is 63.2 mV peak EMF, +5 dBm is 1.125 V
 vvdd  vdd  0  {vdd}
+
+* Each copy's bit lines are held as the sg13g2_buf_1 outputs of dsa_ctrl hold
+* them in parallel mode, at the rail through 2 kohm (ctrl_bridge). The four
+* copies of the block's 560 transistors made this run four times longer.
 vlo   lo   0  0
 vhi   hi   0  {vdd}
-rlo   lo   dlo  1k
-rhi   hi   dhi  1k
+rlo   lo   blo  2k
+rhi   hi   bhi  2k
 
-xref_low   in_ref_low   out_ref_low   dlo dlo dlo dlo dlo dlo  vdd  0  skydsa
-xref_high  in_ref_high  out_ref_high  dlo dlo dlo dlo dlo dlo  vdd  0  skydsa
-xfs_low    in_fs_low    out_fs_low    dhi dhi dhi dhi dhi dhi  vdd  0  skydsa
-xfs_high   in_fs_high   out_fs_high   dhi dhi dhi dhi dhi dhi  vdd  0  skydsa
+xref_low   in_ref_low   out_ref_low   blo blo blo blo blo blo  vdd  0  skydsa_rf
+xref_high  in_ref_high  out_ref_high  blo blo blo blo blo blo  vdd  0  skydsa_rf
+xfs_low    in_fs_low    out_fs_low    bhi bhi bhi bhi bhi bhi  vdd  0  skydsa_rf
+xfs_high   in_fs_high   out_fs_high   bhi bhi bhi bhi bhi bhi  vdd  0  skydsa_rf
 
 vs1  s1  0  sin(0 63.2m 14e9)
 vs2  s2  0  sin(0 1.125 14e9)

@@ -5,13 +5,16 @@ p1db_sweep: compression of a 14 GHz tone from -20 to +15 dBm in codes 0 and 63
 .include ../spice/skydsa.sp
 
 vvdd  vdd  0  {vdd}
+
+* bit lines held as the sg13g2_buf_1 outputs of dsa_ctrl hold them in
+* parallel mode, at the rail through 2 kohm (ctrl_bridge)
 vlo   lo   0  0
 vhi   hi   0  {vdd}
-rlo   lo   dlo  1k
-rhi   hi   dhi  1k
+rlo   lo   blo  2k
+rhi   hi   bhi  2k
 
-xref  in_ref  out_ref  dlo dlo dlo dlo dlo dlo  vdd  0  skydsa
-xfs   in_fs   out_fs   dhi dhi dhi dhi dhi dhi  vdd  0  skydsa
+xref  in_ref  out_ref  blo blo blo blo blo blo  vdd  0  skydsa_rf
+xfs   in_fs   out_fs   bhi bhi bhi bhi bhi bhi  vdd  0  skydsa_rf
 
 vsref  sref  0  sin(0 63.2m 14e9)
 vsfs   sfs   0  sin(0 63.2m 14e9)

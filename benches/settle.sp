@@ -3,15 +3,17 @@ settle: 14 GHz tone through the code change from 31 to 32
 * settle.sp  settling after the code 31 to 32 edge
 * ----------------------------------------------------------------------------
 .include ../spice/skydsa.sp
-.param tedge=5n trise=0.2n
+.param tstart=0.1n tedge=20n trise=0.2n
 
-* supply and control pins through 1 kohm, 0.2 ns edges at tedge
+* supply and control pins through 1 kohm, 0.2 ns edges
+* Code 31 is set at tstart, whose edge also starts the Icarus run of the
+* control block, and has settled long before the edge at tedge.
 vvdd  vdd  0   {vdd}
-vd0   c0   0   pwl(0 {vdd} {tedge} {vdd} {tedge+trise} 0)
-vd1   c1   0   pwl(0 {vdd} {tedge} {vdd} {tedge+trise} 0)
-vd2   c2   0   pwl(0 {vdd} {tedge} {vdd} {tedge+trise} 0)
-vd3   c3   0   pwl(0 {vdd} {tedge} {vdd} {tedge+trise} 0)
-vd4   c4   0   pwl(0 {vdd} {tedge} {vdd} {tedge+trise} 0)
+vd0   c0   0   pwl(0 0 {tstart} 0 {tstart+trise} {vdd} {tedge} {vdd} {tedge+trise} 0)
+vd1   c1   0   pwl(0 0 {tstart} 0 {tstart+trise} {vdd} {tedge} {vdd} {tedge+trise} 0)
+vd2   c2   0   pwl(0 0 {tstart} 0 {tstart+trise} {vdd} {tedge} {vdd} {tedge+trise} 0)
+vd3   c3   0   pwl(0 0 {tstart} 0 {tstart+trise} {vdd} {tedge} {vdd} {tedge+trise} 0)
+vd4   c4   0   pwl(0 0 {tstart} 0 {tstart+trise} {vdd} {tedge} {vdd} {tedge+trise} 0)
 vd5   c5   0   pwl(0 0 {tedge} 0 {tedge+trise} {vdd})
 rd0   c0   d0  1k
 rd1   c1   d1  1k
@@ -20,7 +22,11 @@ rd3   c3   d3  1k
 rd4   c4   d4  1k
 rd5   c5   d5  1k
 
-xdut  rfin  rfout  d0 d1 d2 d3 d4 d5  vdd  0  skydsa
+* the whole circuit, its control block run in Icarus
+.include ctrl_cosim.inc
+xctrl  rstb ps si sclk le d0 d1 d2 d3 d4 d5 so b0 b1 b2 b3 b4 b5  vdd  0  dsa_ctrl_cosim
+xdut   rfin rfout b0 b1 b2 b3 b4 b5  vdd  0  skydsa_rf
+.include parallel_pins.inc
 
 * 14 GHz tone at -20 dBm available, 50 ohm ports
 v1  p1     0      sin(0 63.2m 14e9)
@@ -29,7 +35,7 @@ r2  rfout  0      50
 
 .options method=gear reltol=1e-4
 .save v(rfout)
-.tran 1p 55n 0 2p
+.tran 1p 70n 0 2p
 
 .control
 set num_threads=1

@@ -280,8 +280,8 @@ different frequencies, so the carry column is a bound, not the model's step.
 The landed design with its shunt leaves and drivers drawn was reviewed on its netlists,
 benches and waveforms, and the plan's sections on drawn spirals, drawn large cells and
 serial control were read against the specification, with cases worked on copies. The
-table below lists the findings. R4-7, R4-9, R4-10 and R4-11 concern the drawn large cells
-and the serial control, which later work builds, and their status says so.
+table below lists the findings. R4-7 concerns the drawn large cells, which later work
+builds, and its status says so. R4-9 to R4-11 were closed with the serial control.
 
 .. list-table::
    :header-rows: 1
@@ -384,18 +384,32 @@ and the serial control, which later work builds, and their status says so.
    * - R4-9
      - The rules for RSTB, LE and PS contradicted each other in static parallel use.
      - serious
-     - One applied-code register with the rules of SKYDSA architecture, Section 14.
-     - the control block's Icarus bench and the func row, with the serial control
-     - open, for the serial control
+     - One applied-code register with the rules of SKYDSA architecture, Section 14: a
+       mode latch open while LE is low, so that a PS change reaches the bits only
+       through the next LE pulse, and the code latch open while LE is high, both reset
+       by RSTB (rtl/dsa_ctrl.sv).
+     - the control block's testbench (ctrl_testbench and ctrl_gate_testbench: static
+       parallel use from reset with PS and LE high, both mode changes with and without
+       a following LE), the reset test, and the func row, in parallel mode through the
+       routed netlist
+     - met. See SKYDSA datasheet, Section 7, for the run
    * - R4-10
      - The LE register was untimed, with SCLK the only clock.
      - serious
-     - LE is a clock of its own in the constraints, with its relation to SCLK stated.
-     - the flow's slack at the slow and fast corners with the derate
-     - open, for the serial control
+     - LE is a clock of its own in flow/dsa_ctrl/constraint.sdc, rising 10 ns after an
+       SCLK edge, and the code latches may not borrow, so the word is timed to be
+       settled when LE rises. The same-edge path from the mode latch, which opens when
+       LE falls, to the code latches, which close on that edge, is a hold check there
+       too, with 0.24 ns of slack at the fast corner (OpenSTA's report_checks from the
+       mode latch, on the routed netlist that make ctrl writes).
+     - the flow's setup and hold slack at the slow and fast corners with the 5 %
+       derate (ctrl_setup_slow to ctrl_hold_fast)
+     - met. See SKYDSA datasheet, Section 7, for the run
    * - R4-11
      - SO launched on the rising edge of SCLK leaves a daisy chain little hold margin.
      - suspicion
      - SO changes on the falling edge of SCLK.
-     - the Icarus bench's daisy-chain case
-     - open, for the serial control
+     - the testbench's daisy-chain case of two blocks on one SCLK and LE, the planted
+       fault tests/faults/ctrl_so_rising_edge.patch, which the testbench catches, and the
+       SO output delay of the flow's constraints
+     - met. See SKYDSA datasheet, Section 7, for the run

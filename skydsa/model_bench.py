@@ -45,9 +45,9 @@ def netlist_sources(netlist):
     return {name: found.get(name, "schematic") for name in NEEDED}
 
 
-def own_subcircuit(name):
+def own_subcircuit(name, file=None):
     """One level's own subcircuit from spice/, without its includes, so that its leaves come from the run's netlist."""
-    path = SPICE / f"{name}.sp"
+    path = SPICE / f"{file or name}.sp"
     found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", path.read_text())
     if not found:
         raise MeasureError(f"{path}: no .subckt {name}")
@@ -57,7 +57,7 @@ def own_subcircuit(name):
 def cell_deck(header, netlist, vdd):
     """Each cell in both states as its own circuit, with 50 ohm ports and control through 1 kohm."""
     lines = [f"* model bench block simulations", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [own_subcircuit(name) for name in LEVELS + ["skydsa"]]
+    lines += [own_subcircuit(name) for name in LEVELS + ["dsa_ctrl", "skydsa"]] + [own_subcircuit("skydsa_rf", "skydsa")]
     probes, sources = [], []
     for name, _ in CASCADE:
         for state in (0, 1):
@@ -74,7 +74,11 @@ def cell_deck(header, netlist, vdd):
             probes += [f"v(a_{tag})", f"v(b_{tag})"]
             sources.append(tag)
     lines += [f"vvdd vdd 0 {vdd}", *(f"vd{bit} cd{bit} 0 0" for bit in range(6)), *(f"rd{bit} cd{bit} d{bit} 1k" for bit in range(6)),
-              "xdut rfin rfout d0 d1 d2 d3 d4 d5 vdd 0 skydsa",
+              f"vctl ctl 0 {vdd}", "rps ctl ps 1k", "rle ctl le 1k", "rsi si 0 1k", "rsclk sclk 0 1k",
+              f"brstb crstb 0 v = {vdd} * pow(max(v(vdd), 0) / {vdd}, 20)", "rrstb crstb rstb 1k",
+              # the control block's operating point is found by stepping the supplies, with RSTB released at the top
+              ".options noopiter gminsteps=0",
+              "xdut rfin rfout d0 d1 d2 d3 d4 d5 ps si sclk le so rstb vdd 0 skydsa", "xso so 0 cparasitic c=5f",
               "vp1_top p1_top 0 dc 0 ac 1", "rp1_top p1_top rfin 50", "vp2_top p2_top 0 dc 0 ac 0", "rp2_top p2_top rfout 50"]
     probes += ["v(rfin)", "v(rfout)"]
     sources.append("top")

@@ -124,6 +124,26 @@ def func(arguments):
     show("state_err_db", float(np.max(np.abs(error[1:]))))
 
 
+def serial(arguments):
+    """Level at code 31 through the shift, settling after LE, and the code that RSTB applies."""
+    time, vectors = transient("serial.txt")
+    value = vectors["v(rfout)"]
+    if not arguments.tone + 4e-9 < arguments.latch < arguments.reset < time[-1] - FINAL_WINDOW:
+        raise MeasureError("serial: tone, latch and reset times out of order or outside the run")
+    _, amplitude = envelope.envelope(time, value, TONE_HZ, arguments.tone + 1e-9, arguments.latch)
+    level = 20 * np.log10(amplitude)
+    start = 20 * np.log10(envelope.tone_amplitude(time, value, TONE_HZ, arguments.latch - 3e-9, arguments.latch))
+    centres, amplitude = envelope.envelope(time, value, TONE_HZ, arguments.latch - 2e-9, arguments.reset)
+    settled, final = envelope.settling_time(centres, 20 * np.log10(amplitude), arguments.latch, SETTLE_DB, FINAL_WINDOW)
+    reset = 20 * np.log10(envelope.tone_amplitude(time, value, TONE_HZ, time[-1] - FINAL_WINDOW, time[-1]))
+    step_32, step_63 = start - final, start - reset
+    show("shift_disturb_db", float(np.max(np.abs(level - start))))
+    show("settle_ns", settled * 1e9)
+    show("step_31_32_db", step_32)
+    show("step_31_63_db", step_63)
+    show("state_err_db", max(abs(step_32 - STEP_DB), abs(step_63 - 32 * STEP_DB)))
+
+
 def p1db(arguments):
     time, vectors = transient("p1db.txt", "v(out_ref_low)")
     worst = -np.inf
@@ -190,6 +210,11 @@ def main(argv=None):
     one.add_argument("--window", type=float, default=3e-9, help="measuring window at the end of each hold, s")
     one.add_argument("--codes", type=int, nargs="+", required=True)
     one.set_defaults(run=func)
+    one = benches.add_parser("serial")
+    one.add_argument("--tone", type=float, required=True, help="start of the tone, s")
+    one.add_argument("--latch", type=float, required=True, help="rising edge of LE, s")
+    one.add_argument("--reset", type=float, required=True, help="falling edge of RSTB, s")
+    one.set_defaults(run=serial)
     one = benches.add_parser("p1db")
     one.add_argument("--low-dbm", type=float, required=True)
     one.add_argument("--high-dbm", type=float, required=True)

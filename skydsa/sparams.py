@@ -26,7 +26,7 @@ def from_port_voltages(forward, reverse):
     return s
 
 
-def read_states(path, port1="v(rfin)", port2="v(rfout)", states=CODES):
+def read_states(path, port1="rfin", port2="rfout", states=CODES):
     """Networks of each state from a wrdata file of forward and reverse AC runs, state by state."""
     blocks = read_blocks(path)
     if len(blocks) != 2 * states:

@@ -21,7 +21,7 @@ def figures(capsys):
 
 def write_sp64(path, grid, attenuation_db):
     """sp64.txt of matched states with these attenuations, forward and reverse run per state."""
-    names = "frequency v(rfin) v(rfin) v(rfout) v(rfout)"
+    names = "frequency rfin rfin rfout rfout"
     blocks = []
     for row in attenuation_db:
         half = 0.5 * 10 ** (-row / 20) * np.exp(-1j * np.radians(3 * row))
@@ -113,3 +113,35 @@ def test_sp64_fails_without_its_data(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["sp64"]) == 1
     assert "sp64.txt: no such file" in capsys.readouterr().err
+
+
+def serial_tone(bump_db, step_error_db, reset_error_db, settle_ns):
+    """Code 31 with a bump in the shift, a settling step to code 32 at 120 ns and RSTB at 150 ns."""
+    time = np.arange(0, 170e-9, 2e-12)
+    level = np.full(len(time), -20.0)
+    level[(time > 105e-9) & (time < 107e-9)] += bump_db
+    after = time >= 120e-9
+    level[after] = -20.5 - step_error_db + 3.0 * (time[after] >= 120e-9) * (time[after] < 120e-9 + settle_ns * 1e-9)
+    level[time >= 150e-9] = -36.0 - reset_error_db
+    return time, 10 ** (level / 20) * np.sin(2 * np.pi * TONE * time)
+
+
+@pytest.mark.parametrize("errors", [(0.2, -0.4), (-0.4, 0.2)])
+def test_serial_reports_the_worse_step_and_the_settling(tmp_path, monkeypatch, capsys, errors):
+    time, value = serial_tone(0.05, *errors, settle_ns=6)
+    write_table(tmp_path / "serial.txt", time, {"v(rfout)": value})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["serial", "--tone", "100e-9", "--latch", "120e-9", "--reset", "150e-9"]) == 0
+    found = figures(capsys)
+    assert found["state_err_db"] == pytest.approx(0.4, abs=1e-3)
+    assert found["step_31_32_db"] == pytest.approx(0.5 + errors[0], abs=1e-3)
+    assert found["step_31_63_db"] == pytest.approx(16 + errors[1], abs=1e-3)
+    assert found["settle_ns"] == pytest.approx(6, abs=0.3)
+    assert found["shift_disturb_db"] == pytest.approx(0.05, abs=0.01)
+
+
+def test_serial_fails_when_the_times_are_out_of_order(tmp_path, monkeypatch):
+    time, value = serial_tone(0.0, 0.0, 0.0, settle_ns=6)
+    write_table(tmp_path / "serial.txt", time, {"v(rfout)": value})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["serial", "--tone", "100e-9", "--latch", "160e-9", "--reset", "150e-9"]) != 0

@@ -18,14 +18,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from skydsa import CODES, MeasureError, noise, post, sparams  # noqa: E402
+from skydsa import CODES, MeasureError, envelope, noise, post, sparams  # noqa: E402
 from skydsa.wrdata import complex_columns, read_blocks, real_columns  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "cross_hot"]
 COLOURS = dict(zip(CORNERS, ["C0", "C3", "C2", "C1", "C4"]))
-SETTLE_EDGE = 5e-9          # the settle bench's tedge, as its post line gives it
+SETTLE_EDGE = 20e-9         # the settle bench's tedge, as its post line gives it
 STRETCH_DBM = 5.0           # drive of the compression_stretch row
 SWEEP_HEADER = ["input_dbm", "gain_ref_db", "gain_fs_db"]
+SERIAL_TONE, SERIAL_LATCH = 100e-9, 120.5e-9    # the serial bench's tone start and LE edge
+SERIAL_TRACES = ["v(sclk)", "v(si)", "v(len)", "v(ps)", "v(rstb)", "v(xdut.b0)", "v(xdut.b5)", "v(so)"]
 
 
 # ---- inputs ------------------------------------------------------------------
@@ -138,11 +140,45 @@ def settling(curves, note, path):
         axis.axvline(SETTLE_EDGE * 1e9, color="0.4", ls=":", lw=0.8)
         axis.set(xlabel="time (ns)", ylabel="14 GHz output level re final (dB)")
         axis.grid(color="0.9")
-    axes[0].set_xlim(SETTLE_EDGE * 1e9 - 2, 30)
+    axes[0].set_xlim(SETTLE_EDGE * 1e9 - 2, SETTLE_EDGE * 1e9 + 25)
     axes[0].set_title(f"code 31 to 32 at {SETTLE_EDGE * 1e9:g} ns, re mean of the last {post.FINAL_WINDOW * 1e9:g} ns")
-    axes[1].set(xlim=(SETTLE_EDGE * 1e9 - 2, 30), ylim=(-5 * post.SETTLE_DB, 5 * post.SETTLE_DB))
+    axes[1].set(xlim=(SETTLE_EDGE * 1e9 - 2, SETTLE_EDGE * 1e9 + 25), ylim=(-5 * post.SETTLE_DB, 5 * post.SETTLE_DB))
     axes[1].set_title(f"band +-{post.SETTLE_DB:g} dB, dot at the settling time")
     axes[1].legend(fontsize=7, loc="lower right", title="settling time", title_fontsize=7)
+    finish(figure, note, path)
+
+
+# ---- serial load ---------------------------------------------------------------
+
+def serial_run(run):
+    path = bench_folder(run, "serial", "tt") / "serial.txt"
+    time, vectors = real_columns(*read_blocks(path)[-1])
+    missing = [name for name in ["v(rfout)", *SERIAL_TRACES] if name not in vectors]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} missing")
+    return time, vectors
+
+
+def serial_timing(time, vectors, note, path):
+    figure, axes = plt.subplots(1, 2, figsize=(11, 4.5), gridspec_kw={"width_ratios": [3, 2]})
+    for index, name in enumerate(SERIAL_TRACES):
+        offset = 1.5 * (len(SERIAL_TRACES) - 1 - index)
+        trace = vectors[name] / max(vectors[name].max(), 1e-3)
+        axes[0].plot(time * 1e9, trace + offset, color="C0" if index < 5 else "C3", lw=0.9)
+        label = {"v(len)": "LE"}.get(name, name[2:-1].replace("xdut.", "").upper())
+        axes[0].text(-2, offset + 0.4, label, ha="right", va="center", fontsize=8)
+    axes[0].set(xlabel="time (ns)", yticks=[], xlim=(0, time[-1] * 1e9))
+    axes[0].set_title("pins through 1 kohm (blue) and bits of dsa_ctrl (red), tt", fontsize=9)
+    axes[0].grid(axis="x", color="0.9")
+
+    centres, amplitude = envelope.envelope(time, vectors["v(rfout)"], post.TONE_HZ, SERIAL_TONE + 1e-9, time[-1])
+    level = 20 * np.log10(amplitude)
+    code31 = np.interp(SERIAL_LATCH - 1e-9, centres, level)
+    axes[1].plot(centres * 1e9, code31 - level, color="C0", lw=0.9)
+    axes[1].axvline(SERIAL_LATCH * 1e9, color="0.4", ls=":", lw=0.8)
+    axes[1].set(xlabel="time (ns)", ylabel="attenuation re code 31 (dB)")
+    axes[1].set_title("14 GHz tone: code 31, 32 after LE, 63 after RSTB", fontsize=9)
+    axes[1].grid(color="0.9")
     finish(figure, note, path)
 
 
@@ -198,6 +234,7 @@ def main():
         tables = {corner: states(arguments.run, corner) for corner in dict.fromkeys(["tt", *arguments.corners])}
         figures = {corner: noise_figure(arguments.run, corner) for corner in arguments.corners}
         curves = {corner: settle_curve(arguments.run, corner) for corner in arguments.corners}
+        serial = serial_run(arguments.run)
     except MeasureError as error:
         sys.exit(f"plots: {error}")
     sweeps = {} if arguments.no_sweep else {corner: sweep_table(arguments.sweep, corner) for corner in arguments.sweep_corners}
@@ -205,6 +242,7 @@ def main():
     states_and_errors(tables, arguments.corners, note, arguments.out / "states_and_errors.png")
     noise_and_match(figures, tables, note, arguments.out / "noise_and_match.png")
     settling(curves, note, arguments.out / "settling.png")
+    serial_timing(*serial, f"whole circuit, dsa_ctrl at transistor level, {arguments.label}", arguments.out / "serial.png")
     if arguments.no_sweep:
         print("plots: compression.png not drawn (--no-sweep)")
     else:

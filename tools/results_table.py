@@ -72,6 +72,34 @@ HEADLINE = [
     ("quiescent supply current", "uA", "iq", "idd_ua", max, ["tt"]),
 ]
 
+# control block: words, unit, bench, figure, source; every figure from the run at tt
+CONTROL = [
+    ("testbench failures", "count", "ctrl_logic", "failures", "RTL, Icarus"),
+    ("testbench checks", "count", "ctrl_logic", "checks", "RTL, Icarus"),
+    ("unknown output bits from RSTB on", "count", "ctrl_logic", "unknown_outputs", "RTL, Icarus"),
+    ("code while RSTB is low", "code", "ctrl_logic", "reset_code", "RTL, Icarus"),
+    ("testbench failures", "count", "ctrl_flow", "gate_failures", "routed netlist, Icarus"),
+    ("unknown output bits from RSTB on", "count", "ctrl_flow", "gate_unknown_outputs", "routed netlist, Icarus"),
+    ("detailed-route violations", "count", "ctrl_flow", "route_violations", "stock flow"),
+    ("DRC errors, density rules left out", "count", "ctrl_flow", "drc_errors", "routed GDS, kit's KLayout deck"),
+    ("density errors of the block alone", "count", "ctrl_flow", "density_errors", "routed GDS, kit's KLayout deck"),
+    ("setup slack, slow corner", "ns", "ctrl_flow", "setup_slack_slow_ns", "OpenSTA, routed, 5 % derate"),
+    ("hold slack, slow corner", "ns", "ctrl_flow", "hold_slack_slow_ns", "OpenSTA, routed, 5 % derate"),
+    ("setup slack, fast corner", "ns", "ctrl_flow", "setup_slack_fast_ns", "OpenSTA, routed, 5 % derate"),
+    ("hold slack, fast corner", "ns", "ctrl_flow", "hold_slack_fast_ns", "OpenSTA, routed, 5 % derate"),
+    ("SCLK falling to SO, slow corner", "ns", "ctrl_flow", "so_delay_max_slow_ns", "OpenSTA, routed, 5 % derate"),
+    ("SCLK falling to SO, fast corner", "ns", "ctrl_flow", "so_delay_min_fast_ns", "OpenSTA, routed, 5 % derate"),
+    ("LE rising to B0 to B5, slow corner", "ns", "ctrl_flow", "bits_delay_max_slow_ns", "OpenSTA, routed, 5 % derate"),
+    ("LE rising to B0 to B5, fast corner", "ns", "ctrl_flow", "bits_delay_min_fast_ns", "OpenSTA, routed, 5 % derate"),
+    ("standard-cell area", "um^2", "ctrl_flow", "area_um2", "stock flow"),
+    ("standard cells", "count", "ctrl_flow", "cells", "stock flow"),
+    ("settling to 0.1 dB after LE applies code 32 over code 31", "ns", "serial", "settle_ns", "whole circuit, extracted"),
+    ("step from code 31 to 32", "dB", "serial", "step_31_32_db", "whole circuit, extracted"),
+    ("step from code 31 to 63 at RSTB", "dB", "serial", "step_31_63_db", "whole circuit, extracted"),
+    ("change of the tone while the word is shifted in", "dB", "serial", "shift_disturb_db", "whole circuit, extracted"),
+]
+OWN = ROOT / "signoff" / "skydsa.toml"
+
 # rows of the drawn leaves' own configurations
 LEAF_ROWS = [("dsa_shunt05", "leaf_ref_loss"), ("dsa_shunt1", "leaf_ref_loss"), ("dsa_shunt2", "leaf_ref_loss"),
              ("dsa_drv", "driver_skew")] + [(spiral, "leaf_inductance") for spiral in SPIRALS]
@@ -179,6 +207,20 @@ def characteristics():
             cells = [number(log_figure(bench, name, corner)) for corner in CORNERS]
         limit = limit_text(row) if row else ""
         print(f"| {words} | {unit} | {limit} | {figure_source(bench, name)} | " + " | ".join(cells) + " |")
+
+
+def control():
+    """The control block's figures at tt, each with the project's own row that holds it."""
+    rows = {row["figure"]: row for row in tomllib.loads(OWN.read_text())["spec"]}
+    print("| figure | unit | value | limit | source |")
+    print("|---|---|---|---|---|")
+    for words, unit, bench, name, where in CONTROL:
+        value = log_figure(bench, name, "tt")
+        row = rows.get(f"{bench}.{name}")
+        limit = ""
+        if row:
+            limit = ", ".join(f"{text} {row[key]:g}" for key, text in (("min", "at least"), ("max", "at most")) if key in row)
+        print(f"| {words} | {unit} | {number(value)} | {limit} | {where} |")
 
 
 def bit_errors():
@@ -290,7 +332,7 @@ def headline():
 
 
 MODES = {"bits": bit_sums, "characteristics": characteristics, "bit-errors": bit_errors,
-         "beside": beside, "leaves": leaves, "truth": truth, "headline": headline}
+         "beside": beside, "leaves": leaves, "truth": truth, "headline": headline, "control": control}
 
 
 def fill(path):

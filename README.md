@@ -7,10 +7,13 @@ from one 1.2 V supply with no current but the drivers' leakage at rest. The 0.5,
 bits are simplified T cells, whose shunt branch carries a bypass MIM capacitor C_B across
 its resistor and whose through path has no switch. The 4 and 8 dB bits are switched pi
 cells and the 16 dB bit is a switched-path cell. Each bit is driven from its 1.2 V pin by a
-complementary inverter buffer through rhigh gate feeds.
+complementary inverter buffer through rhigh gate feeds. A control block in front of the
+drivers takes the code from the six parallel pins or from a serial bus with a latch
+strobe and a daisy-chain output, and applies 31.5 dB at power-up.
 
 ```
- D0..D5 ──> 6 x dsa_drv ──EN, ENB──> cells
+ D0..D5, PS, SI, SCLK, LE, RSTB ──> dsa_ctrl ──B0..B5──> 6 x dsa_drv ──EN, ENB──> cells
+                                        └──> SO
 
  RFIN ─> dsa_att4 ─> dsa_att1 ─> dsa_att16 ─> dsa_att2 ─> dsa_att8 ─> dsa_att05 ─> RFOUT
           4 dB pi     1 dB sT     16 dB SP     2 dB sT     8 dB pi     0.5 dB sT
@@ -76,6 +79,7 @@ spirals' own extracted netlists.
 | dsa_att8 | 125 um bypass, 34 um series switch with 46 ohm R_s, dsa_ind_line as a phase trim and 2.1 fF across, shunt legs of 96 and 111 ohm, dsa_ind_port at both ports |
 | dsa_att16 | through and pi arms with 110 um switches, each arm a two-section line on two dsa_ind_arm, pi pad of 140 ohm and 60 ohm with 38 fF line capacitors, idle-arm grounding, dsa_ind_port at both ports |
 | dsa_drv | drawn: two inverters, D to ENB to EN, nmos 4 um and pmos 8 um, sized for the 0.31 mA that the 16 dB cell's gate feeds draw at an edge |
+| dsa_ctrl | rtl/dsa_ctrl.sv through the kit's stock OpenROAD flow: a 6-bit shift register on SCLK, SO on the falling edge, a mode latch open while LE is low and the applied-code latch open while LE is high, reset to code 63; spice/dsa_ctrl.sp is its routed gate netlist with the routed wire capacitance |
 
 A spiral's figures come from python3 -m skydsa.spiral, which reads the drawn polygons
 from the GDS. It takes the inductance from the partial self and mutual inductances of the
@@ -121,6 +125,10 @@ configurations are run.
 | signoff/skydsa.toml | models | every row of the locked limits (signoff/skydsa.limits.toml) on the whole circuit at five corners, with the drawn leaves extracted |
 | signoff/dsa_shunt05.toml, dsa_shunt1.toml, dsa_shunt2.toml | analog | DRC, LVS and extraction of each shunt leaf, and its reference loss against its share of the noise budget (0.1, 0.1 and 0.15 dB) at tt, slow_hot and fast_cold |
 | signoff/dsa_drv.toml | analog | DRC, LVS and extraction of the driver, and its EN to ENB skew (at most 50 ps) |
+
+The control block has no configuration of its own. Its testbench and its flow are command
+benches of signoff/skydsa.toml with no corners, and their rows, like the serial bench's,
+are the project's own and stand in that file beside the included limits.
 | signoff/dsa_ind_line.toml, dsa_ind_line2.toml, dsa_ind_port.toml, dsa_ind_arm.toml | analog | DRC and LVS of each spiral (the kit's KLayout deck, which knows inductor2), its own extracted netlist against the schematic and against Magic's capacitance, and its inductance at 14 GHz within 5 % of the value that the cells were tuned on |
 
 The drawn leaves are dsa_shunt05, dsa_shunt1, dsa_shunt2, dsa_drv and the four spirals.
@@ -139,27 +147,48 @@ method.
 
 | bench | analysis | figures |
 |---|---|---|
-| sp64 | AC, both ports, 64 codes, 10 to 18 GHz | return loss, RMS amplitude and phase error, each bit's error, worst state error, largest and smallest step |
+| sp64 | S-parameters (sp analysis), both ports, 64 codes, 10 to 18 GHz | return loss, RMS amplitude and phase error, each bit's error, worst state error, largest and smallest step |
 | nf | AC and .noise in code 0, noiseless ports | noise figure against 290 K |
 | settle | transient, 14 GHz tone, code 31 to 32 | settling time within 0.1 dB |
 | iq | transient at rest in codes 0, 21, 42, 63 | supply current |
 | func | transient, 14 GHz tone, pins stepping 0, 21, 42, 63 | worst held-state error |
 | p1db | transient, 14 GHz at -20 and +5 dBm, codes 0 and 63 | compression |
+| serial | transient at tt, 14 GHz tone at code 31, code 32 shifted in and latched by LE, then RSTB | settling after LE, step errors, disturbance of the tone during the shift |
+| ctrl_logic | command: tools/ctrl_sim.sh, Icarus testbench and reset test of the RTL | failures, unknown outputs after RSTB, reset code |
+| ctrl_flow | command: tools/ctrl_flow.sh, the stock flow on dsa_ctrl, KLayout DRC, OpenSTA at slow and fast with a 5 % derate, and the two testbenches on the routed netlist | route violations, DRC errors, setup and hold slack, area, gate-level failures |
+| ctrl_bridge | the bit buffer of dsa_ctrl into a driver, recorded, used by no row | edges and output resistance behind the Icarus bridges |
 | model | each cell in both states, then the 64-state cascade | non-monotone steps, smallest step, agreement with the transistors |
 | cell_* | each cell on its own, both states and both ports | step and phase error, return loss |
 | leaf_shunt* | each shunt leaf across a 50 ohm line | reference loss, step at 14 GHz |
 | leaf_ind_* | each spiral with LB grounded | series inductance, resistance and Q at 14 GHz |
 
-Three planted faults are run, each a patch that signoff applies to a copy of the project.
+The benches drive the top cell in parallel mode, with PS, LE and RSTB held high through
+1 kohm, and RSTB follows the supply as at power-up while the operating point is found.
+nf, iq, the model bench and the serial bench simulate dsa_ctrl at transistor level, as
+the kit's standard cells extracted from the kit's layout by Magic. In settle and func,
+where a 14 GHz tone holds the step at 2 ps, the routed gate netlist runs in Icarus under
+ngspice (d_cosim) behind bridges whose edges and source resistance are those of the bit
+buffer (benches/ctrl_cosim.inc). sp64, with 64 operating points a run, and p1db, with
+four copies of the circuit, drive the bit lines of skydsa_rf as the block's output
+buffers hold them in parallel mode, from the rail through 2 kohm. Design failures,
+entries 15 to 17, give the run times behind these choices.
+
+Four planted faults are run, each a patch that signoff applies to a copy of the project.
 
 | patch | slip | must fail |
 |---|---|---|
 | tests/faults/att16_enable_crossed.patch | EN and ENB of the 16 dB bit crossed at its cell | function_tt |
 | tests/faults/att8_series_resistor_decimal.patch | R_s of the 8 dB cell drawn 1.052 um wide instead of 10.52 um | monotonic, at every corner, through the cascade model |
 | tests/faults/shunt_drain_via2_missing.patch | Via2 left out of the switch drain's stack in the layout script | LVS of dsa_shunt2 |
+| tests/faults/ctrl_so_rising_edge.patch | SO launched on the rising edge of SCLK | the control block's testbench (ctrl_testbench) |
 
-The specification asks for no logic, so the project has no RTL, no logic bench and no
-OpenROAD flow.
+The control block is synthesisable SystemVerilog (rtl/dsa_ctrl.sv) with a self-checking
+Icarus testbench around a reference model of its register (benches/dsa_ctrl_tb.sv), a
+reset test that fails on any unknown output (benches/dsa_ctrl_reset_tb.sv) and the kit's
+stock OpenROAD flow (flow/dsa_ctrl, run by tools/ctrl_flow.sh) with SCLK at 50 MHz, LE
+timed as a clock of its own, and the slow and fast corners. spice/dsa_ctrl.sp is written
+from the flow's routed netlist by tools/ctrl_netlist.py, and signoff compares it with the
+one that CI rebuilds.
 
 `signoff run --release` applies the release bars, under which nothing may stand open. Its
 result on the commit of the datasheet's run is given in SKYDSA datasheet, Section 7.
@@ -171,20 +200,25 @@ The test command is
     make test
 
 which runs the Python tests, writes the GDS of the drawn leaves into build/gds (`make gds`),
-extracts the spirals from it into build/spirals (`make spirals`) and then runs `signoff
-run` on every configuration in signoff/, the whole circuit first. It needs Python 3.11
-with numpy, scikit-rf, matplotlib, pytest and gdstk, which .ci/run installs.
+extracts the spirals from it into build/spirals (`make spirals`), takes the control block
+through the stock flow into build/ctrl (`make ctrl`) and then runs `signoff run` on every
+configuration in signoff/, the whole circuit first. It needs Python 3.11 with numpy,
+scikit-rf, matplotlib, pytest and gdstk, which .ci/run installs, and the stock flow under
+$FLOW_HOME with OpenROAD, Yosys, OpenSTA and Icarus Verilog.
 
 The other targets are given in the following table.
 
 | target | what it does |
 |---|---|
-| `make sp64 CORNER=fast_cold` | one bench at one corner (any bench of signoff/skydsa.toml) |
+| `make sp64 CORNER=fast_cold` | one bench at one corner (any deck bench of signoff/skydsa.toml) |
 | `make model_states CORNER=slow_hot` | the cascade model's 64 Touchstone files and table at one corner, from the last signoff run (below) |
 | `make p1db_sweep` | recorded compression sweep, -20 to +15 dBm at 14 GHz, tt and slow_hot |
 | `make crossings` | the cell benches, sp64 and the model at the three corner crossings outside CI |
 | `make model_mismatch` | the model bench with 20 fixed-seed mismatch samples at the corner of its smallest step (SMALLEST, slow_hot by default) |
 | `make spiral_bounds` | sp64 and the model with every spiral's L, R or C moved by the method's error bound, each way, at the corners of the worst RMS amplitude error and of the smallest step (BOUNDS, slow_hot and fast_cold by default) |
+| `make ctrl` | the control block through the stock flow into build/ctrl, with its figures, its SPICE netlist and its Icarus build for settle and func |
+| `make ctrl_netlist` | spice/dsa_ctrl.sp from the last `make ctrl` |
+| `make ctrl_sim` | the control block's testbench and reset test on the RTL |
 | `make tables` | the sizing tables in tables/ |
 | `make plots LABEL="..." SWEEP_LABEL="..."` | the datasheet's curves, each labelled with its run |
 | `make layout_plots` | the pictures of the drawn leaves |

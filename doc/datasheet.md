@@ -10,7 +10,9 @@ branch of switch and rppd resistor with a MIM capacitor C_B across the resistor,
 switch in the through path. C_B cancels the phase lead of the attenuated state. The 4 and
 8 dB bits are switched pi cells and the 16 dB bit switches between a through line and a
 pi pad. Each bit has its own CMOS inverter driver with rhigh gate feeds, and the block
-draws only the drivers' leakage at rest.
+draws only the leakage of the drivers and of its control logic at rest. The code comes
+from six parallel pins or from a serial bus with a latch strobe and a daisy-chain output,
+and the block powers up at 31.5 dB.
 
 Features:
 - 0.5 dB step, 64 states, 31.5 dB range, no trim
@@ -18,7 +20,8 @@ Features:
 - return loss of at least 12.5 dB in every state
 - RMS amplitude error of at most 0.35 dB and RMS phase error of at most 2.3 deg, with mismatch, over 10 to 18 GHz
 - one 1.2 V supply (1.08 to 1.32 V), -40 to 105 C, quiescent current under 0.1 uA at tt
-- settling to 0.1 dB in under 11 ns after the major carry
+- settling to 0.1 dB in under 13 ns after the major carry
+- parallel or serial control at up to 50 MHz, latched by LE, with a daisy-chain output and 31.5 dB at reset
 
 The figures are those of the CI run named in Section 3, and that section gives them at
 every corner.
@@ -27,7 +30,8 @@ The RF path is a cascade of six two-state cells. The matched 4, 8 and 16 dB cell
 the ports and between the shunt cells, so that the shunt cells' reflections are separated.
 
 ```
- D0..D5 ──> 6 x dsa_drv ──EN, ENB──> cells
+ D0..D5, PS, SI, SCLK, LE, RSTB ──> dsa_ctrl ──B0..B5──> 6 x dsa_drv ──EN, ENB──> cells
+                                        └──> SO
 
  RFIN ─> dsa_att4 ─> dsa_att1 ─> dsa_att16 ─> dsa_att2 ─> dsa_att8 ─> dsa_att05 ─> RFOUT
           4 dB pi     1 dB sT     16 dB SP     2 dB sT     8 dB pi     0.5 dB sT
@@ -41,15 +45,65 @@ The top cell `skydsa` (spice/skydsa.sp) has the following pins.
 |---|---|---|
 | RFIN | RF, 50 ohm | input, held at 0 V DC inside the block |
 | RFOUT | RF, 50 ohm | output, held at 0 V DC inside the block; the path is passive and can be used in either direction |
-| D0 to D5 | 1.2 V CMOS input | attenuation control, D0 the 0.5 dB bit and D5 the 16 dB bit, high to attenuate |
-| VDD | supply, 1.08 to 1.32 V | feeds the six drivers only |
+| D0 to D5 | 1.2 V CMOS input | parallel code, D0 the 0.5 dB bit and D5 the 16 dB bit, high to attenuate |
+| PS | 1.2 V CMOS input | high for parallel control by D0 to D5, low for serial control, taken at the rising edge of LE |
+| SI | 1.2 V CMOS input | serial data, shifted in on the rising edge of SCLK, most significant bit (D5) first |
+| SCLK | 1.2 V CMOS input | serial clock, at most 50 MHz |
+| LE | 1.2 V CMOS input | latch enable, see below |
+| SO | 1.2 V CMOS output | the bit shifted out of the serial register, changed on the falling edge of SCLK, for the SI of the next channel |
+| RSTB | 1.2 V CMOS input | asynchronous reset, low at power-up |
+| VDD | supply, 1.08 to 1.32 V | feeds the control block and the six drivers only |
 | VSS | ground | RF ground and p-substrate |
 
-The control pins are static, with no clock or latch. Each pin drives one inverter gate
-(4 um NMOS, 8 um PMOS) and must be driven at all times. Code k = D5..D0 as a binary number
-gives k times 0.5 dB over code 0, the reference state. The following table gives every
-code with its attenuation at tt, relative to code 0 (whole circuit, drawn leaves
-extracted, from the run of Section 3).
+Every input must be driven at all times. Code k = D5..D0 as a binary number gives k
+times 0.5 dB over code 0, the reference state. One applied-code register drives the bits.
+RSTB low forces it to code 63 (31.5 dB) and selects parallel control, whatever the other
+pins do. The register then works as follows.
+
+- Parallel control (PS high). The register follows D0 to D5 while LE is high and holds
+  while LE is low. With PS and LE tied high the block is a static parallel attenuator
+  from the release of RSTB, with no LE edge.
+- Serial control (PS low). A 6-bit word is shifted in on SI, most significant bit first,
+  and the rising edge of LE applies it. SCLK must be held while LE is high.
+- A change of PS takes effect only at the next rising edge of LE, so a mode change
+  never applies a word by itself. The edge that applies a new mode applies that mode's
+  word.
+- SO presents each bit on the falling edge of SCLK before the rising edge that shifts
+  it out, so the next channel samples it six rising edges after it entered SI, half a
+  period after SO changed. Channels chained SO to SI on one SCLK and LE form one
+  register of 6 bits a channel.
+  The first word shifted in reaches the channel at the far end of the chain.
+
+The timing that the block needs is given in the following table. The limits are those
+that the stock flow's constraints time at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners with a 5 % derate, and the delays are the flow's OpenSTA figures on the
+routed netlist (Section 3.6).
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| SCLK frequency | | 50 | MHz |
+| SCLK high and low time | 10 | | ns |
+| SI setup to the rising edge of SCLK | 2 | | ns |
+| SI hold after the rising edge of SCLK | 2 | | ns |
+| rising edge of LE after the last rising edge of SCLK | 10 | | ns |
+| LE high time | 10 | | ns |
+| next rising edge of SCLK after the falling edge of LE | 10 | | ns |
+| PS setup to the rising edge of LE | 5 | | ns |
+| PS hold after the rising edge of LE | 5 | | ns |
+| D0 to D5 setup to the rising edge of LE, with LE pulsed | 5 | | ns |
+| D0 to D5 hold after the falling edge of LE | 5 | | ns |
+| RSTB low time | 20 | | ns |
+| RSTB release before the next rising edge of SCLK or LE | 10 | | ns |
+| SO after the falling edge of SCLK | 0.28 | 0.74 | ns |
+| B0 to B5 after the rising edge of LE | 0.31 | 0.84 | ns |
+
+The serial load is shown below at tt, from the serial bench of the run of Section 3:
+code 31 is held while code 32 is shifted in, LE applies it, and RSTB then applies code 63.
+
+![serial load](plots/serial.png)
+
+The following table gives every code with its attenuation at tt, relative to code 0
+(whole circuit, drawn leaves extracted, from the run of Section 3).
 
 <!-- generated: truth -->
 | code | D5 D4 D3 D2 D1 D0 | nominal (dB) | 10 GHz | 14 GHz | 18 GHz |
@@ -334,6 +388,23 @@ The steps are most sensitive to the spirals' inductance: 5 % more moves the RMS 
 error at fast_cold from 0.295 to 0.344 dB and the smallest step there from 0.338 to 0.270
 dB.
 
+### 3.6 Control block
+
+dsa_ctrl is rtl/dsa_ctrl.sv taken through the kit's stock OpenROAD flow with SCLK at
+50 MHz, LE timed as a clock of its own and the slow and fast Liberty corners. Its core is
+60 um square inside a die of 100.3 by 105.8 um that holds the flow's power ring. Density
+is left to the chip's fill, so the density rules of the kit's deck, which the block alone
+misses, are counted apart from the other rules. The following table gives its figures
+from the run of Section 3, each with the project's own row that holds it. The serial
+figures are of the whole circuit at tt with dsa_ctrl at transistor level, its kit cells
+extracted from the kit's layout.
+
+<!-- generated: control -->
+<!-- end -->
+
+The logic's leakage is part of the quiescent current of Section 3.1, which iq measures on
+the whole circuit with dsa_ctrl at transistor level.
+
 ## 4. Typical performance curves
 
 The curves are drawn by tools/plots.py from the run of Section 3, except the compression
@@ -374,13 +445,16 @@ tens of nanoseconds on every control change.
 
 ### 5.2 Control timing and the major carry
 
-A new code takes effect as soon as the pins change, and settles to 0.1 dB within the time
-of Section 3.1. At the 31 to 32 carry five bits fall while D5 rises, and the cells do not
+In parallel mode with LE high a new code takes effect as soon as the pins change, and
+settles to 0.1 dB within the time of Section 3.1. In serial mode, or in parallel mode with
+LE pulsed, the six bits change together at the rising edge of LE, within the spread of
+the bit buffers' delays (Section 3.6). At the 31 to 32 carry five bits fall while D5 rises, and the cells do not
 switch at the same instant, so the output swings by several decibels for a few
 nanoseconds before it settles (the excursion row of Section 3.1 and the settling curve of
-Section 4). Codes should be changed between radar chirps or in a blanking interval, and all
-six pins should change within a few hundred picoseconds of each other. Pins that change
-far apart pass through intermediate codes.
+Section 4). Codes should be changed between radar chirps or in a blanking interval. With
+LE held high all six pins should change within a few hundred picoseconds of each other,
+since pins that change far apart pass through intermediate codes. An array that changes
+every channel at once shifts each channel's word in and strobes LE on all of them.
 
 ### 5.3 Placement behind the LNA
 
@@ -409,6 +483,15 @@ noise figure, the worst 6.0 dB of Section 3.1 raises the channel's noise figure 
 - The figures of Section 3 hold for the block as drawn so far. Drawing the large cells
   will replace their estimated wire loads with extracted ones, and may move the steps and
   the match.
+- dsa_ctrl is simulated at transistor level in nf, iq, the model bench and the serial
+  bench. settle and func run its routed netlist in Icarus with no cell delays, behind
+  bridges that take 0.5 ns from pin to bit and drive each bit line from the rail through
+  2 kohm with 0.2 ns ramps. settle then reads 8.0 ns at tt, where the block at
+  transistor level gave 6.9 ns (Design failures, entry 16). sp64 and p1db drive the bit lines as the
+  block holds them in parallel mode. The serial bench runs at tt only, and the logic's
+  timing at the other corners is the flow's.
+- The layout of dsa_ctrl is the stock flow's and is not placed beside the drivers yet, so
+  the wires from its bit outputs to the drivers carry no estimate beyond its own routing.
 - The noise figure is from .noise with noiseless ports referred to 290 K. ngspice devices
   are silent in transient, so the settling and compression runs carry no noise.
 

@@ -209,3 +209,52 @@ The first cut put the ring's two ends at half the ring's width, off the 5 nm gri
 left Activ flush with pSD at the cut. KLayout's DRC failed all four spiral leaves on the
 grid rules, on pSD.c1 and on Cnt.b. The cut is now snapped to the grid, and Activ and
 Metal1 stop 0.03 um inside pSD at both ends.
+
+## 15. The control block's operating point diverged from a zero start
+With the routed dsa_ctrl (60 cells, about 560 transistors) in the top cell, Newton's
+method failed on every operating point and ngspice fell back to dynamic gmin stepping,
+about 350 iterations and 1.2 s an operating point. One sp64 run at tt took 155 s
+against 18 s before (signoff sim, uncommitted working tree). A chain of five
+sg13g2_inv_1 alone fails the same way from the zero start and converges from a nodeset
+of its own solution, so the kit's PSP models under OSDI, which limit no Newton step,
+diverge on CMOS gates rather than on anything in the block. Source stepping converges in
+about 110 iterations but ignores nodesets, and at fast_cold one mismatch sample of the
+model bench came up with the mode latch in serial mode and 2.0 dB of model disagreement.
+The benches that carry the block at transistor level now step the supplies
+(noopiter gminsteps=0) and feed RSTB from the supply raised to the 20th power, so the
+block is held in reset while the supplies rise and released near the top, as at
+power-up. The netlist keeps the nodesets of its storage cells for gmin stepping.
+
+## 16. The transistor-level logic made every run of sp64 and the tone transients slow
+Even with the operating point of entry 15, one sp64 run at tt took 54 s, and the 105 runs
+of the mismatch row alone would have taken about 1.6 h of CPU time. settle, func and p1db
+took 447, 480 and 376 s at tt against 94, 119 and 84 s, because a 14 GHz tone holds the
+step at 2 ps and every step evaluates the block's 560 transistors. sp64 now takes one
+operating point for both ports of a code (ngspice's sp analysis, the same figures to the
+last printed digit), and sp64 and p1db drive the bit lines of skydsa_rf as the block's
+output buffers do, from the rail through 2 kohm. settle and func run the routed gate
+netlist in Icarus under ngspice (d_cosim). iq, nf, the model bench and the serial bench
+keep the block at transistor level. The bridges are set on the slow side (0.5 ns from pin
+to bit, 0.2 ns ramps behind 2 kohm), so settle reads 8.0 ns at tt, against 6.9 ns with
+the block at transistor level and 6.4 ns with the pins wired to the drivers.
+
+## 17. Four traps of the Icarus co-simulation
+- Compiled with -g2012, the gate netlist got a $unit scope ahead of its top module, which
+  the co-simulation took as the top and found no ports. The netlist is plain Verilog and
+  is compiled without it.
+- The bits stay at 0 from the operating point until the first input edge reaches Icarus,
+  and every latch starts unknown. The wrapper asserts RSTB for zero time at power-up, and
+  settle now sets code 31 at 0.1 ns and moves its edge from 5 to 20 ns, so that code 31
+  has settled first.
+- XSPICE cut trtol to 1 and doubled the steps of func (261 s against 119 s). The option
+  xtrtol=7 restores them, and the 2 ps cap of the benches still places the bridge edges.
+- One Icarus runs in each ngspice process, for one analysis, so p1db's four copies and
+  sp64's 64 analyses cannot use it.
+
+## 18. Synthesis through read_slang lost the latches' reset
+Synthesised through read_slang, each always_latch with an asynchronous reset became a
+plain latch whose enable was LE or RSTB low and whose data was a mux of the reset code
+and the word. Releasing RSTB with LE low then closes the latch while its data changes,
+which could latch the word in place of code 63. The stock flow reads the RTL with
+read_verilog, which gives latches with a reset pin (sg13g2_dlhrq_1 for the code,
+sg13g2_dllrq_1 for the mode), and the routed netlist holds only those.
