@@ -220,7 +220,8 @@ def control():
         limit = ""
         if row:
             limit = ", ".join(f"{text} {row[key]:g}" for key, text in (("min", "at least"), ("max", "at most")) if key in row)
-        print(f"| {words} | {unit} | {number(value)} | {limit} | {where} |")
+        shown = f"{value:.0f}" if unit in ("count", "code") else number(value)
+        print(f"| {words} | {unit} | {shown} | {limit} | {where} |")
 
 
 def bit_errors():

@@ -20,10 +20,10 @@ strobe and a daisy-chain output, and applies 31.5 dB at power-up.
 ```
 
 The headline figures are given in the following table, each the worst over the five
-corners, from the CI run of commit 68e6975. The last column names the run's folder under
+corners, from the CI run of commit ec9276f. The last column names the run's folder under
 build/signoff/skydsa/spec. Extracted means that every drawn leaf was simulated from its
-layout: the shunt leaves and the drivers as Magic extracts them, and the spirals from the
-project's own extracted netlists. The switches, resistors and MIM capacitors of the 4, 8
+layout: the shunt leaves, the drivers and the kit cells of the control block as Magic
+extracts them, and the spirals from the project's own extracted netlists. The switches, resistors and MIM capacitors of the 4, 8
 and 16 dB cells, and the wires between the leaves, are schematic estimates.
 
 <!-- generated: headline -->
@@ -36,8 +36,8 @@ and 16 dB cells, and the wires between the leaves, are schematic estimates.
 | RMS amplitude error, worst of 20 mismatch samples | dB | 0.342 | fast_cold | extracted | sp64/fast_cold_sample_1 |
 | RMS phase error, 63 states | deg | 2.17 | cross_hot | extracted | sp64/cross_hot |
 | smallest step between adjacent codes | dB | 0.29 | slow_hot | model, extracted | model/slow_hot |
-| settling to 0.1 dB after the 31 to 32 edge | ns | 10.2 | slow_cold | extracted | settle/slow_cold |
-| quiescent supply current | uA | 0.0238 | tt | extracted | iq/tt |
+| settling to 0.1 dB after the 31 to 32 edge | ns | 11.9 | slow_cold | extracted | settle/slow_cold |
+| quiescent supply current | uA | 0.0356 | tt | extracted | iq/tt |
 <!-- end -->
 
 The SKYDSA datasheet, in doc/ with the other documents, gives the pins and the control truth table, the
