@@ -401,7 +401,7 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
        settled when LE rises. The same-edge path from the mode latch, which opens when
        LE falls, to the code latches, which close on that edge, is a hold check there
        too, with 0.24 ns of slack at the fast corner (OpenSTA's report_checks from the
-       mode latch, on the routed netlist that make ctrl writes).
+       mode latch, on the routed netlist that make ctrl writes on commit ec9276f).
      - the flow's setup and hold slack at the slow and fast corners with the 5 %
        derate (ctrl_setup_slow to ctrl_hold_fast)
      - met. See SKYDSA datasheet, Section 7, for the run

@@ -22,6 +22,7 @@ from .names import CASCADE, CELLS, CORNER_FILE, ROOT, TONE_HZ, WHOLE, cell_file
 from .wrdata import complex_columns, read_blocks
 
 SPICE = ROOT / "spice"
+PINS = ROOT / "benches" / "parallel_pins.inc"
 LEVELS = ["dsa_att05", "dsa_att1", "dsa_att2", "dsa_att4", "dsa_att8", "dsa_att16"]
 SWITCHED = {"dsa_att4", "dsa_att8", "dsa_att16"}
 NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm", "dsa_drv"]
@@ -74,11 +75,7 @@ def cell_deck(header, netlist, vdd):
             probes += [f"v(a_{tag})", f"v(b_{tag})"]
             sources.append(tag)
     lines += [f"vvdd vdd 0 {vdd}", *(f"vd{bit} cd{bit} 0 0" for bit in range(6)), *(f"rd{bit} cd{bit} d{bit} 1k" for bit in range(6)),
-              f"vctl ctl 0 {vdd}", "rps ctl ps 1k", "rle ctl le 1k", "rsi si 0 1k", "rsclk sclk 0 1k",
-              f"brstb crstb 0 v = {vdd} * pow(max(v(vdd), 0) / {vdd}, 20)", "rrstb crstb rstb 1k",
-              # the control block's operating point is found by stepping the supplies, with RSTB released at the top
-              ".options noopiter gminsteps=0",
-              "xdut rfin rfout d0 d1 d2 d3 d4 d5 ps si sclk le so rstb vdd 0 skydsa", "xso so 0 cparasitic c=5f",
+              "xdut rfin rfout d0 d1 d2 d3 d4 d5 ps si sclk le so rstb vdd 0 skydsa", f'.include "{PINS}"',
               "vp1_top p1_top 0 dc 0 ac 1", "rp1_top p1_top rfin 50", "vp2_top p2_top 0 dc 0 ac 0", "rp2_top p2_top rfout 50"]
     probes += ["v(rfin)", "v(rfout)"]
     sources.append("top")

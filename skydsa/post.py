@@ -84,9 +84,9 @@ def transient(name, vector="v(rfout)"):
     return time, vectors
 
 
-def settling(time, value, edge, final_window):
-    """Tone level in dB from 2 ns before the edge on, with the settling time and the final level."""
-    centres, amplitude = envelope.envelope(time, value, TONE_HZ, edge - 2e-9, time[-1])
+def settling(time, value, edge, final_window, stop=None):
+    """Tone level in dB from 2 ns before the edge to stop (the end of the run), with the settling time and the final level."""
+    centres, amplitude = envelope.envelope(time, value, TONE_HZ, edge - 2e-9, time[-1] if stop is None else stop)
     level = 20 * np.log10(amplitude)
     settled, final = envelope.settling_time(centres, level, edge, SETTLE_DB, final_window)
     return centres, level, settled, final
@@ -133,8 +133,7 @@ def serial(arguments):
     _, amplitude = envelope.envelope(time, value, TONE_HZ, arguments.tone + 1e-9, arguments.latch)
     level = 20 * np.log10(amplitude)
     start = 20 * np.log10(envelope.tone_amplitude(time, value, TONE_HZ, arguments.latch - 3e-9, arguments.latch))
-    centres, amplitude = envelope.envelope(time, value, TONE_HZ, arguments.latch - 2e-9, arguments.reset)
-    settled, final = envelope.settling_time(centres, 20 * np.log10(amplitude), arguments.latch, SETTLE_DB, FINAL_WINDOW)
+    _, _, settled, final = settling(time, value, arguments.latch, FINAL_WINDOW, arguments.reset)
     reset = 20 * np.log10(envelope.tone_amplitude(time, value, TONE_HZ, time[-1] - FINAL_WINDOW, time[-1]))
     step_32, step_63 = start - final, start - reset
     show("shift_disturb_db", float(np.max(np.abs(level - start))))

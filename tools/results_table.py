@@ -188,10 +188,13 @@ def row_values(run=None):
     return table
 
 
-def limit_text(name):
-    row = spec_rows()[name]
-    words = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+def bound_text(row):
+    words = ", ".join(f"{text} {row[key]:g}" for key, text in (("min", "at least"), ("max", "at most")) if key in row)
     return words + (" (stretch)" if row.get("stretch") else "")
+
+
+def limit_text(name):
+    return bound_text(spec_rows()[name])
 
 
 def characteristics():
@@ -217,9 +220,7 @@ def control():
     for words, unit, bench, name, where in CONTROL:
         value = log_figure(bench, name, "tt")
         row = rows.get(f"{bench}.{name}")
-        limit = ""
-        if row:
-            limit = ", ".join(f"{text} {row[key]:g}" for key, text in (("min", "at least"), ("max", "at most")) if key in row)
+        limit = bound_text(row) if row else ""
         shown = f"{value:.0f}" if unit in ("count", "code") else number(value)
         print(f"| {words} | {unit} | {shown} | {limit} | {where} |")
 

@@ -214,7 +214,8 @@ Metal1 stop 0.03 um inside pSD at both ends.
 With the routed dsa_ctrl (60 cells, about 560 transistors) in the top cell, Newton's
 method failed on every operating point and ngspice fell back to dynamic gmin stepping,
 about 350 iterations and 1.2 s an operating point. One sp64 run at tt took 155 s
-against 18 s before (signoff sim, uncommitted working tree). A chain of five
+against 18 s before. The figures of entries 15 to 17 are from signoff sim at tt on the
+working tree that became commit ec9276f. A chain of five
 sg13g2_inv_1 alone fails the same way from the zero start and converges from a nodeset
 of its own solution, so the kit's PSP models under OSDI, which limit no Newton step,
 diverge on CMOS gates rather than on anything in the block. Source stepping converges in
