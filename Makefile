@@ -66,12 +66,14 @@ model_mismatch: spirals
 model_states:
 	python3 -m skydsa.model --corner $(CORNER) --run $(MODEL_RUN)
 
-# recorded run with every spiral's L, R or C moved by the method's error bound, at the
-# corners of the worst RMS amplitude error and of the smallest step (BOUNDS)
+# recorded run with every spiral's L, R or C moved by the method's error bound, and with
+# the chip's back side floating, at the corners of the worst RMS amplitude error and of
+# the smallest step (BOUNDS)
 spiral_bounds: spirals
-	for move in $(MOVES); do \
+	for move in $(MOVES) floating; do \
 	    mkdir -p build/spirals_$$move; \
-	    for cell in $(SPIRALS); do python3 -m skydsa.spiral build/gds/$$cell.gds --move $$move --out build/spirals_$$move/$$cell.spice > /dev/null || exit 1; done; \
+	    if [ $$move = floating ]; then option="--backside floating"; else option="--move $$move"; fi; \
+	    for cell in $(SPIRALS); do python3 -m skydsa.spiral build/gds/$$cell.gds $$option --out build/spirals_$$move/$$cell.spice > /dev/null || exit 1; done; \
 	    signoff sim $(CONFIG) sp64 model -D spirals=build/spirals_$$move --corner $(BOUNDS) --samples 0 --out build/signoff/spiral_bounds_$$move || exit 1; \
 	done
 

@@ -298,9 +298,9 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
        from model.py and the file layout from model_bench.py, so the modules imported
        each other in a circle.
      - minor
-     - The cascade order, the file names and the 14 GHz tone live in skydsa/names.py,
-       and the command's entry point in skydsa/model.py, the module that
-       ``python3 -m skydsa.model`` runs.
+     - The file names and the 14 GHz tone live in skydsa/names.py, the cascade order
+       is read from spice/skydsa.sp by skydsa/wiring.py (R5-6), and the command's entry
+       point is in skydsa/model.py, the module that ``python3 -m skydsa.model`` runs.
      - ``tests/test_imports.py`` walks the package's imports and fails on any module
        that reaches itself
      - met

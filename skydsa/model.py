@@ -18,8 +18,8 @@ from pathlib import Path
 import numpy as np
 
 from . import CODES, MeasureError
-from . import model_states, noise, sparams
-from .names import CASCADE, CELLS, OUT, ROOT, RUN, TABLE, TONE_HZ
+from . import model_states, noise, sparams, wiring
+from .names import CELLS, OUT, ROOT, RUN, TABLE, TONE_HZ
 
 
 def s_to_t(s):
@@ -55,15 +55,18 @@ def cascade(parts):
     return t_to_s(total)
 
 
-def states(cells, order=CASCADE):
+def states(cells, order):
     """S of all codes from each cell's two states, shape (code, frequency, 2, 2).
 
-    cells maps a cell name to its S array (state, frequency, 2, 2), state 0 the reference.
+    cells maps a cell name to its S array (state, frequency, 2, 2), state 0 with EN low.
+    order is the RF path as wiring.cascade() reads it. A cell driven from ENB takes
+    state 1 when its bit is 0.
     """
-    missing = [name for name, _ in order if name not in cells]
+    missing = [stage.name for stage in order if stage.name not in cells]
     if missing:
         raise MeasureError(f"no S-parameters of {', '.join(missing)}")
-    return np.stack([cascade([cells[name][(code >> bit) & 1] for name, bit in order]) for code in range(2 ** len(order))])
+    return np.stack([cascade([cells[stage.name][((code >> stage.bit) & 1) ^ stage.inverted] for stage in order])
+                     for code in range(2 ** len(order))])
 
 
 def figures(s, kelvin):
@@ -98,9 +101,10 @@ def run(corner, run_folder, out):
     folder = Path(run_folder) / corner
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no such corner folder in the run")
+    order = wiring.cascade()
     kelvin, sources = model_states.read_corner(folder)
-    grid, cells = model_states.read_cells(folder)
-    s = states(cells)
+    grid, cells = model_states.read_cells(folder, order)
+    s = states(cells, order)
     if len(s) != CODES or not np.all(np.isfinite(s)):
         raise MeasureError(f"the cascade of {folder / CELLS} gives no finite S of {CODES} codes")
     found = figures(s, kelvin)
@@ -113,6 +117,7 @@ def run(corner, run_folder, out):
     target = model_states.publish(out, corner, lambda building: model_states.write_states(building, grid, s, title))
     print(f"cascade model at {corner} ({kelvin:g} K) from {folder / CELLS}: "
           f"{CODES} states and {TABLE} in {target}")
+    print(f"RF path from {wiring.TOP.relative_to(ROOT)}: {wiring.describe(order)}")
     print("figures of the cascade model, not of the whole circuit:")
     for name, value in found.items():
         print(f"  {name} = {value:.6g}")

@@ -8,6 +8,10 @@ the same run simulate, so a leaf drawn and extracted there is extracted here too
 missing from it stops the bench rather than fall back to a schematic. The small cells are
 levels above their drawn branches and are read from spice/, as the decks include them.
 The cells' S-parameters are left in cells/ for `python3 -m skydsa.model`.
+
+The transistor circuit's 64 states are simulated here as well, from the body of
+benches/sp64.sp on the same netlist, so that the cascade can be compared with them
+state by state.
 """
 import os
 import re
@@ -17,14 +21,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, model, sparams
-from .names import CASCADE, CELLS, CORNER_FILE, ROOT, TONE_HZ, WHOLE, cell_file
+from . import CODES, MeasureError, model, sparams, wiring
+from .names import CELLS, CORNER_FILE, ROOT, TONE_HZ, WHOLE, cell_file
 from .wrdata import complex_columns, read_blocks
 
 SPICE = ROOT / "spice"
 PINS = ROOT / "benches" / "parallel_pins.inc"
+STATES_DECK = ROOT / "benches" / "sp64.sp"
 LEVELS = ["dsa_att05", "dsa_att1", "dsa_att2", "dsa_att4", "dsa_att8", "dsa_att16"]
-SWITCHED = {"dsa_att4", "dsa_att8", "dsa_att16"}
 NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm", "dsa_drv"]
 FREQUENCIES = "lin 33 10e9 18e9"
 
@@ -55,21 +59,26 @@ def own_subcircuit(name, file=None):
     return found[0]
 
 
-def cell_deck(header, netlist, vdd):
+def levels():
+    return [own_subcircuit(name) for name in LEVELS + ["dsa_ctrl", "skydsa"]] + [own_subcircuit("skydsa_rf", "skydsa")]
+
+
+def cell_deck(header, netlist, vdd, order):
     """Each cell in both states as its own circuit, with 50 ohm ports and control through 1 kohm."""
-    lines = [f"* model bench block simulations", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [own_subcircuit(name) for name in LEVELS + ["dsa_ctrl", "skydsa"]] + [own_subcircuit("skydsa_rf", "skydsa")]
+    lines = [f"* model bench block simulations", f'.include "{header}"', f'.include "{netlist}"'] + levels()
     probes, sources = [], []
-    for name, _ in CASCADE:
+    for stage in order:
         for state in (0, 1):
-            tag = f"{name}_{state}"
+            tag = f"{stage.name}_{state}"
+            nodes = {"a": f"a_{tag}", "b": f"b_{tag}", "en": f"en_{tag}", "enb": f"enb_{tag}", "vss": "0"}
+            unknown = [pin.upper() for pin in stage.pins if pin not in nodes]
+            if unknown:
+                raise MeasureError(f"{stage.name} has pins {', '.join(unknown)}, which the block simulation does not drive")
             enable, disable = (vdd, 0) if state else (0, vdd)
             lines += [f"ven_{tag} cen_{tag} 0 {enable}", f"ren_{tag} cen_{tag} en_{tag} 1k"]
-            pins = f"en_{tag}"
-            if name in SWITCHED:
+            if "enb" in stage.pins:
                 lines += [f"venb_{tag} cenb_{tag} 0 {disable}", f"renb_{tag} cenb_{tag} enb_{tag} 1k"]
-                pins += f" enb_{tag}"
-            lines += [f"x_{tag} a_{tag} b_{tag} {pins} 0 {name}",
+            lines += [f"x_{tag} {' '.join(nodes[pin] for pin in stage.pins)} {stage.name}",
                       f"vp1_{tag} p1_{tag} 0 dc 0 ac 1", f"rp1_{tag} p1_{tag} a_{tag} 50",
                       f"vp2_{tag} p2_{tag} 0 dc 0 ac 0", f"rp2_{tag} p2_{tag} b_{tag} 50"]
             probes += [f"v(a_{tag})", f"v(b_{tag})"]
@@ -87,14 +96,28 @@ def cell_deck(header, netlist, vdd):
     return "\n".join(lines + control) + "\n"
 
 
-def simulate(folder, deck):
-    (folder / "model.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
-    (folder / "model.log").write_text(done.stdout + done.stderr)
+def states_deck(header, netlist):
+    """benches/sp64.sp on this run's netlist: its body, without title and top-level include, after the levels."""
+    lines = STATES_DECK.read_text().splitlines()
+    body = lines[1:]
+    top = [line for line in body if re.fullmatch(r"(?i)\s*\.include\s+[\"']?\S*/spice/skydsa\.sp[\"']?\s*", line)]
+    if len(top) != 1:
+        raise MeasureError(f"{STATES_DECK}: {len(top)} lines include spice/skydsa.sp, expected 1 to replace")
+    if not re.search(r"(?im)^\s*wrdata\s+sp64\.txt\b", "\n".join(body)):
+        raise MeasureError(f"{STATES_DECK}: writes no sp64.txt")
+    head = [f"* model bench transistor states from {STATES_DECK.relative_to(ROOT)}", f'.include "{header}"', f'.include "{netlist}"']
+    return "\n".join(head + levels() + [line for line in body if line not in top]) + "\n"
+
+
+def simulate(folder, name, deck):
+    """Run folder/NAME.sp in batch mode, its output in NAME.log."""
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     problems = re.findall(r"(?im)^.*\berror\b.*$", done.stdout + done.stderr)
     if done.returncode or problems:
-        raise MeasureError(f"ngspice failed ({done.returncode}): {problems[:2]}")
-    return read_blocks(folder / "model.txt")
+        raise MeasureError(f"ngspice failed on {name}.sp ({done.returncode}): {problems[:2]}")
 
 
 def two_port(blocks, port1, port2):
@@ -109,12 +132,33 @@ def save_cells(folder, frequency, cells, whole, kelvin, sources):
     """
     target = Path(folder) / CELLS
     networks = [sparams.network(frequency, cells[name][state], cell_file(name, state)[:-4])
-                for name, _ in CASCADE for state in (0, 1)]
+                for name in cells for state in (0, 1)]
     networks.append(sparams.network(frequency, whole, WHOLE))
     paths = sparams.write_touchstone(networks, target)
     lines = [f"kelvin = {float(kelvin)!r}"] + [f"leaf {name} = {source}" for name, source in sources.items()]
     (target / CORNER_FILE).write_text("\n".join(lines) + "\n")
     return paths + [target / CORNER_FILE]
+
+
+def shared_points(grid, other):
+    """Indices into grid and into other of the frequencies that both hold."""
+    grid, other = np.asarray(grid, float), np.asarray(other, float)
+    pairs = [(int(np.argmin(np.abs(grid - hertz))), index) for index, hertz in enumerate(other)]
+    pairs = [(mine, theirs) for mine, theirs in pairs if abs(grid[mine] - other[theirs]) <= 1e-6 * other[theirs]]
+    if not pairs:
+        raise MeasureError("the model's and the transistor states' frequency grids share no point")
+    return tuple(np.array(side) for side in zip(*pairs))
+
+
+def states_error(modelled, model_grid, simulated, simulated_grid):
+    """Largest absolute insertion-loss difference over the codes and shared frequencies, as (dB, code, Hz)."""
+    if len(modelled) != len(simulated):
+        raise MeasureError(f"{len(modelled)} modelled states against {len(simulated)} simulated")
+    mine, theirs = shared_points(model_grid, simulated_grid)
+    loss = [-20 * np.log10(np.abs(s[:, points, 1, 0])) for s, points in ((modelled, mine), (simulated, theirs))]
+    difference = np.abs(loss[0] - loss[1])
+    code, point = np.unravel_index(np.argmax(difference), difference.shape)
+    return float(difference[code, point]), int(code), float(np.asarray(simulated_grid)[theirs][point])
 
 
 def main():
@@ -124,22 +168,32 @@ def main():
     missing = [name for name in NEEDED if name not in defined_cells(netlist)]
     if missing:
         raise MeasureError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}, so the model would not be this run's circuit")
+    order = wiring.cascade()
+    print(f"RF path from {wiring.TOP.relative_to(ROOT)}: {wiring.describe(order)}")
     sources = netlist_sources(netlist)
     for name, source in sources.items():
         print(f"leaf {name}: {source}")
-    blocks = simulate(folder, cell_deck(header, netlist, float(environment("SIGNOFF_VDD"))))
+
+    # cells, whole circuit at code 0, then the 64 transistor states
+    simulate(folder, "model", cell_deck(header, netlist, float(environment("SIGNOFF_VDD")), order))
+    blocks = read_blocks(folder / "model.txt")
     if len(blocks) != 2:
         raise MeasureError(f"model.txt holds {len(blocks)} tables, expected 2")
+    simulate(folder, "sp64", states_deck(header, netlist))
+    grid, transistor_states = sparams.stack(sparams.read_states(folder / "sp64.txt"))
 
     cells = {}
-    for name, _ in CASCADE:
-        parts = [two_port(blocks, f"v(a_{name}_{state})", f"v(b_{name}_{state})") for state in (0, 1)]
+    for stage in order:
+        parts = [two_port(blocks, f"v(a_{stage.name}_{state})", f"v(b_{stage.name}_{state})") for state in (0, 1)]
         frequency = parts[0][0]
-        cells[name] = np.stack([s for _, s in parts])
+        cells[stage.name] = np.stack([s for _, s in parts])
     frequency, transistor = two_port(blocks, "v(rfin)", "v(rfout)")
     save_cells(folder, frequency, cells, transistor, kelvin, sources)
 
-    s = model.states(cells)
+    # figures
+    s = model.states(cells, order)
+    if len(s) != CODES:
+        raise MeasureError(f"the cascade gives {len(s)} states, not {CODES}")
     tone = int(np.argmin(np.abs(frequency - TONE_HZ)))
     modelled = -20 * np.log10(abs(s[0, tone, 1, 0]))
     simulated = -20 * np.log10(abs(transistor[tone, 1, 0]))
@@ -148,6 +202,10 @@ def main():
     print(f"il_ref_model_db = {modelled:.6g}")
     print(f"il_ref_transistor_db = {simulated:.6g}")
     print(f"il_ref_err_db = {abs(modelled - simulated):.6g}")
+    error, code, hertz = states_error(s, frequency, transistor_states, grid)
+    print(f"states_err_db = {error:.6g}")
+    print(f"# states_err_db is in code {code} at {hertz / 1e9:g} GHz")
+    print(f"nonmonotone_steps_transistor = {sparams.nonmonotone_steps(sparams.relative_attenuation_db(transistor_states))}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, sparams
-from .names import CASCADE, CELLS, CORNER_FILE, TABLE, cell_file
+from .names import CELLS, CORNER_FILE, TABLE, cell_file
 
 TABLE_HZ = (10e9, 14e9, 18e9)
 
@@ -39,11 +39,14 @@ def read_corner(folder):
     return kelvin, sources
 
 
-def read_cells(folder):
-    """The frequency grid and each cell's S (state, frequency, 2, 2) from a corner's cells/ folder."""
+def read_cells(folder, order):
+    """The frequency grid and each cell's S (state, frequency, 2, 2) from a corner's cells/ folder.
+
+    order is the RF path as wiring.cascade() reads it.
+    """
     cells_folder = Path(folder) / CELLS
     first, grid, cells = None, None, {}
-    for name, _ in CASCADE:
+    for name in (stage.name for stage in order):
         paths = [cells_folder / cell_file(name, state) for state in (0, 1)]
         networks = sparams.read_touchstone(paths)
         for path, network in zip(paths, networks):

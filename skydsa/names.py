@@ -1,12 +1,9 @@
 # ----------------------------------------------------------------------------
-# names.py  cascade order and the model's file names
+# names.py  the cascade model's file names and tone
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# RF path from RFIN to RFOUT, with the bit that each cell carries
-CASCADE = [("dsa_att4", 3), ("dsa_att1", 1), ("dsa_att16", 5), ("dsa_att2", 2), ("dsa_att8", 4), ("dsa_att05", 0)]
 
 TONE_HZ = 14e9
 

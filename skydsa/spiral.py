@@ -8,6 +8,7 @@ it costs up to a third of Q at 14 GHz on the largest spiral. A failed run also r
 earlier netlist at OUT, so that no stale spiral reaches the benches.
 """
 import argparse
+import functools
 import math
 import os
 import sys
@@ -23,6 +24,7 @@ import gdstk
 import numpy as np
 
 from . import MeasureError
+from .field import Conductor, Layer, Section
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "spirals"
@@ -45,7 +47,13 @@ STACK = (
     ("ox5",          1.340, 4.10),
     ("oxTopMetal1",  4.800, 4.10),
 )
-OXIDE_PERMITTIVITY = 4.1
+
+# Above the bottom of TopMetal2, from the same file: oxide beside the metal, the
+# nitride passivation over it, then air.
+ABOVE_STACK = (
+    ("oxTopMetal2",  3.000, 4.10),
+    ("nitTop",       0.400, 6.60),
+)
 
 
 @dataclass(frozen=True)
@@ -78,10 +86,17 @@ TM2_TC1 = 3.8e-3
 MAGIC_TM2 = (3.233, 31.175)
 MAGIC_TM1 = (5.649, 37.383)
 
-# SG13G2 Process Specification, Section 2.13, RSBLK 37.5 to 62.5 ohm cm
+# SG13G2 Process Specification, Section 2.13, RSBLK 37.5 to 62.5 ohm cm. The chip
+# is 280 um thick, as in the kit's own openEMS stack for SG13G2. Its back side is
+# grounded through a conductive die attach in the netlists that CI simulates, and
+# floating in the bound run.
 SUBSTRATE_OHM_M = 0.50
 SILICON_PERMITTIVITY = 11.9
+SUBSTRATE_UM = 280.0
+BACKSIDES = ("grounded", "floating")
+INTEGRATION = "grounded"
 TIE_WIDTH_UM = 2.0
+TAP_DEPTH_UM = 0.2
 
 EPSILON0_F_UM = 8.8541878128e-18
 MU0_4PI_H_UM = 1e-13
@@ -109,6 +124,11 @@ ANGLE_TOLERANCE = 0.01
 FREQUENCIES_HZ = (0.0, 2e9, 6e9, 10e9, 14e9, 18e9, 24e9, 30e9)
 FIT_HZ = 14e9
 BAND_HZ = (10e9, 18e9)
+SHUNT_HZ = (10e9, 14e9, 18e9)
+OXIDE_HZ = 1e6
+FIELD_CELL_UM = 0.1
+FIELD_MARGIN_UM = 300.0
+AIR_UM = 300.0
 
 # Error bounds of the method, in percent, for moving every spiral both ways.
 # L: the mitered corners (a square loop lands up to 2 % from Grover's bars
@@ -120,13 +140,14 @@ L_BOUND_PCT = 5.0
 # solution), current crowding in the corners, the ladder's fit (0.5 % in the
 # band) and the TopVia2 arrays and TopMetal1 under the landings, left out.
 R_BOUND_PCT = 10.0
-# C: Sakurai and Tamaru's fringe outside its stated range (w/h and t/h below
-# 0.3), TopMetal2 over the landings' TopMetal1 taken as shielded, and the turn
-# and tie taken as concentric rings for csa and csb, which move the shunt
-# capacitance at 14 GHz by up to a fifth.
-C_BOUND_PCT = 20.0
-# rsa and rsb scale with the substrate resistivity, 37.5 to 62.5 ohm cm. The
-# shunt capacitance at 14 GHz moves under 1 % over that spread.
+# C: the shunt admittance at 14 GHz. Placing the ring tie at the drawn tie's flats
+# instead of its mean distance moves it by up to 7 %, halving or doubling the tie's
+# distance beside the leads and landings by under 2 %, and the field solve holds its
+# known answers to 2 %. The back side, floating instead of grounded, lowers it by 7
+# to 15 % and is a bound run of its own (make spiral_bounds).
+C_BOUND_PCT = 15.0
+# rsa and rsb scale with the substrate resistivity, 37.5 to 62.5 ohm cm, which moves
+# the shunt capacitance at 14 GHz by under 1 %.
 SUBSTRATE_BOUND_PCT = 25.0
 
 
@@ -226,7 +247,8 @@ class Spiral:
     width: float
     space: float
     diameter: float
-    tie: tuple
+    tie_box: tuple
+    tie_width: float
     loops: list = field(default_factory=list)
     landing_tm1: dict = field(default_factory=dict)
 
@@ -439,15 +461,20 @@ def spiral_of(cell):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         return x0 <= mx0 + 1e-6 and y0 <= my0 + 1e-6 and x1 >= mx1 - 1e-6 and y1 >= my1 - 1e-6
 
+    # The tie's centre line is the rectangle midway through the Activ ring's width.
+    # Without a ring the tie is taken at the marker's edge.
     ring = [polygon for polygon in gdstk.boolean(placed(ACTIV), [], "or") if encloses(polygon)]
     if ring:
         perimeter = sum(polygon.perimeter() for polygon in ring) / 2
-        tie = (perimeter / (2 * math.pi), area_of(ring) / perimeter)
+        tie_width = area_of(ring) / perimeter
+        (x0, y0), (x1, y1) = gdstk.Polygon(np.vstack([polygon.points for polygon in ring])).bounding_box()
+        tie_box = ((x0 + tie_width / 2, y0 + tie_width / 2), (x1 - tie_width / 2, y1 - tie_width / 2))
     else:
-        tie = (marker.perimeter() / (2 * math.pi), TIE_WIDTH_UM)
+        tie_width = TIE_WIDTH_UM
+        tie_box = ((mx0 - tie_width / 2, my0 - tie_width / 2), (mx1 + tie_width / 2, my1 + tie_width / 2))
     loops = [loop for polygon in gdstk.boolean(placed(METAL1), [], "or") if encloses(polygon)
              for loop in [tie_loop(polygon, centre)] if loop]
-    return Spiral(cell.name, bars, width, space, diameter, tie, loops, landing_tm1)
+    return Spiral(cell.name, bars, width, space, diameter, tie_box, tie_width, loops, landing_tm1)
 
 
 def kit_parameters(turn):
@@ -730,7 +757,7 @@ def ladder(frequencies, values, band=BAND_HZ):
 
 
 # ----------------------------------------------------------------------------
-# capacitance and substrate
+# substrate field
 # ----------------------------------------------------------------------------
 def area_capacitance(metal):
     """Parallel-plate capacitance of the stack under a metal, F/um2."""
@@ -738,67 +765,128 @@ def area_capacitance(metal):
     return EPSILON0_F_UM / sum(thickness / permittivity for _, thickness, permittivity in STACK[:names.index(metal.below) + 1])
 
 
-def line_capacitance(length, width, metal, ends=0.0):
-    """Sakurai and Tamaru's line over a plane, C/l = e (1.15 w/h + 2.80 (t/h)^0.222), half the fringe at open ends."""
-    permittivity = OXIDE_PERMITTIVITY * EPSILON0_F_UM
-    height = permittivity / area_capacitance(metal)
-    fringe = 2.80 * (metal.thickness / height) ** 0.222
-    return permittivity * (length * (1.15 * width / height + fringe) + ends * fringe / 2)
-
-
 def bar_capacitance(bar, tm1_share=0.0):
-    """A bar's capacitance to substrate and Magic's count of the same metal, F."""
-    length = bar.area / bar.width
-    drawn = [line_capacitance(length, bar.width, metal, bar.ends) for metal in (TOPMETAL2_METAL, TOPMETAL1_METAL)]
+    """Magic's count of a bar's capacitance to substrate, its TopMetal1 share counted as TopMetal1, F."""
     magic = [(area * bar.area + perimeter * bar.edge_length) * 1e-18 for area, perimeter in (MAGIC_TM2, MAGIC_TM1)]
-    shares = (1 - tm1_share, tm1_share)
-    drawn, magic = np.dot(shares, drawn), np.dot(shares, magic)
-    return max(drawn, magic), magic
+    return float(np.dot((1 - tm1_share, tm1_share), magic))
 
 
-def capacitance(spiral):
-    """Capacitance to substrate at LA and at LB, and Magic's count of the same metal, F."""
-    turn = [index for index, bar in enumerate(spiral.bars) if not bar.landing]
-    lengths = np.array([spiral.bars[index].length for index in turn])
-    toward_b = dict(zip(turn, (np.cumsum(lengths) - lengths / 2) / lengths.sum()))
-    ports, magic = np.zeros(2), 0.0
-    for index, bar in enumerate(spiral.bars):
-        value, counted = bar_capacitance(bar, spiral.landing_tm1.get(index, 0.0))
-        magic += counted
-        if bar.landing:
-            ports[0 if bar.landing == "LA" else 1] += value
-        else:
-            ports += value * np.array([1 - toward_b[index], toward_b[index]])
-    return ports, magic
+def field_layers():
+    """The kit's stack from the back side of the chip to the air above the passivation."""
+    layers = [Layer("substrate", -SUBSTRATE_UM, 0.0, SILICON_PERMITTIVITY, 1 / SUBSTRATE_OHM_M)]
+    for name, thickness, permittivity in STACK + ABOVE_STACK:
+        layers.append(Layer(name, layers[-1].top, layers[-1].top + thickness, permittivity))
+    layers.append(Layer("air", layers[-1].top, layers[-1].top + AIR_UM, 1.0))
+    return layers
 
 
-def elliptic_k(modulus):
-    a, b = 1.0, math.sqrt(1 - modulus * modulus)
-    while abs(a - b) > 1e-15 * a:
-        a, b = (a + b) / 2, math.sqrt(a * b)
-    return math.pi / (2 * a)
+def tie_post(centre, width):
+    """The tie ring in section, its p+ tap and Metal1 held at ground."""
+    return Conductor(centre - width / 2, centre + width / 2, -TAP_DEPTH_UM, METAL1_METAL.bottom + METAL1_METAL.thickness, 0.0)
 
 
-def ring_resistance(radius, width):
-    """Spreading resistance of a thin ring on a half-space, from Smythe's ring capacitance 4 pi^2 e b / ln(8b/a), a = w/4."""
-    return SUBSTRATE_OHM_M * math.log(8 * radius / (width / 4)) / (2 * math.pi ** 2 * radius * 1e-6)
+def metal_span(metal, tm1_share):
+    """Bottom and top of a conductor, from TopMetal1 where the landing holds it."""
+    top = TOPMETAL2_METAL.bottom + TOPMETAL2_METAL.thickness
+    return (TOPMETAL1_METAL.bottom if tm1_share > 0.5 else metal.bottom), top
 
 
-def substrate(spiral):
-    """Resistance and silicon capacitance from each port's half of the turn to the tie, ohm and F.
+@functools.lru_cache(maxsize=None)
+def turn_admittance(radius, width, tie_radius, tie_width, backside, frequencies):
+    """The turn as a ring about its centre inside a ring tie, S at each frequency."""
+    bottom, top = metal_span(TOPMETAL2_METAL, 0.0)
+    conductors = [Conductor(radius - width / 2, radius + width / 2, bottom, top, 1.0), tie_post(tie_radius, tie_width)]
+    section = Section(field_layers(), conductors, (0.0, tie_radius + FIELD_MARGIN_UM), backside == "grounded",
+                            axisymmetric=True, fine=FIELD_CELL_UM)
+    return np.array([section.admittance(hertz) for hertz in frequencies])
 
-    Turn and tie are taken as concentric rings on a half-space, R = R11 + R22 - 2 R12, with
-    R12 = rho / (2 pi) * 2 K(k) / (pi (b1 + b2)). The silicon capacitance follows from R C = rho e.
+
+@functools.lru_cache(maxsize=None)
+def pair_admittance(width, space, tie_space, tie_width, tm1_share, backside, frequencies):
+    """The two leads side by side, each strip's admittance, S per um at each frequency."""
+    bottom, top = metal_span(TOPMETAL2_METAL, tm1_share)
+    centre = (width + space) / 2
+    tie = centre + width / 2 + tie_space + tie_width / 2
+    conductors = [Conductor(-centre - width / 2, -centre + width / 2, bottom, top, 1.0),
+                  Conductor(centre - width / 2, centre + width / 2, bottom, top, 1.0),
+                  tie_post(-tie, tie_width), tie_post(tie, tie_width)]
+    section = Section(field_layers(), conductors, (-tie - FIELD_MARGIN_UM, tie + FIELD_MARGIN_UM),
+                            backside == "grounded", fine=FIELD_CELL_UM)
+    return np.array([section.admittance(hertz) for hertz in frequencies]) / 2
+
+
+def tie_distance(spiral, point, away):
+    """Distance from a point to the tie ring's centre line along a direction."""
+    (x0, y0), (x1, y1) = spiral.tie_box
+    reach = []
+    for axis, low, high in ((0, x0, x1), (1, y0, y1)):
+        if abs(away[axis]) > 1e-9:
+            reach += [(edge - point[axis]) / away[axis] for edge in (low, high)]
+    ahead = [value for value in reach if value > 1e-9]
+    if not ahead:
+        raise MeasureError("the tie ring does not close around the turn")
+    return min(ahead)
+
+
+def shunt(spiral, backside, frequencies=SHUNT_HZ):
+    """Admittance from LA and from LB to the tie at each frequency, S.
+
+    The octagon is solved as a ring of its own centre-line length in a ring tie at the mean
+    distance of the drawn tie along the turn's normals. The leads and landings are solved as
+    the drawn pair of strips, with the tie beside each strip at the distance of the nearest
+    tie from the bar's middle, but never under 1 um.
     """
-    turn = 8 * math.tan(math.pi / 8) * (spiral.diameter + spiral.width) / (2 * math.pi)
-    tie, tie_width = spiral.tie
-    modulus = 2 * math.sqrt(turn * tie) / (turn + tie)
-    mutual = SUBSTRATE_OHM_M / (2 * math.pi) * 2 / math.pi * elliptic_k(modulus) / ((turn + tie) * 1e-6)
-    total = ring_resistance(turn, spiral.width) + ring_resistance(tie, tie_width) - 2 * mutual
-    if not total > 0:
-        raise MeasureError(f"the tie ({tie:.3g} um) sits on the turn ({turn:.3g} um), so no substrate resistance follows")
-    port = 2 * total
-    return port, SUBSTRATE_OHM_M * SILICON_PERMITTIVITY * EPSILON0_F_UM * 1e6 / port
+    frequencies = tuple(float(hertz) for hertz in frequencies)
+    turn = [index for index, bar in enumerate(spiral.bars) if not bar.landing]
+    leads = {turn[0], turn[-1]}
+    octagon = [spiral.bars[index] for index in turn if index not in leads]
+    width = spiral.width + TOPMETAL2_METAL.width_delta
+    radius = 8 * math.tan(math.pi / 8) * (spiral.diameter + spiral.width) / (2 * math.pi)
+    centre = np.mean([bar.outline.mean(axis=0) for bar in octagon], axis=0)
+    lengths = np.array([bar.length for bar in octagon])
+    gaps = []
+    for bar in octagon:
+        middle = bar.outline.mean(axis=0)
+        normal = np.array([-bar.direction[1], bar.direction[0]])
+        normal = normal if normal @ (middle - centre) > 0 else -normal
+        gaps.append(tie_distance(spiral, middle, normal))
+    gap = float(np.dot(lengths, gaps) / lengths.sum())
+    tie_width = spiral.tie_width
+    if gap < spiral.width / 2 + tie_width / 2 + 0.5:
+        raise MeasureError(f"the tie ring sits {gap:.3g} um from the turn's centre line, on the turn")
+    ports = turn_admittance(round(radius, 3), round(width, 3), round(radius + gap, 3), round(tie_width, 3), backside, frequencies)[None, :] / 2
+    ports = np.repeat(ports, 2, axis=0)
+    for index in [*leads, *(index for index, bar in enumerate(spiral.bars) if bar.landing)]:
+        bar = spiral.bars[index]
+        middle = bar.outline.mean(axis=0)
+        nearest = min(tie_distance(spiral, middle, np.array(away, float)) for away in ((1, 0), (-1, 0), (0, 1), (0, -1)))
+        space = max(nearest - spiral.width / 2 - tie_width / 2, 1.0)
+        share = spiral.landing_tm1.get(index, 0.0)
+        strip = pair_admittance(round(width, 3), round(spiral.space - TOPMETAL2_METAL.width_delta, 3), round(space, 1),
+                                round(tie_width, 3), round(share), backside, frequencies)
+        port = 0 if index == turn[0] or bar.landing == "LA" else 1
+        ports[port] += strip * bar.area / bar.width
+    return np.array(frequencies), ports
+
+
+def fit_port(admittance, oxide, hertz=FIT_HZ):
+    """rsa and csa of one end, ohm and F, that give its admittance at one frequency behind cla.
+
+    cla is the end's capacitance with the silicon as a conductor, which the field gives
+    at OXIDE_HZ, so the silicon branch takes the rest of the admittance at 14 GHz.
+    """
+    omega = 2 * math.pi * hertz
+    rest = 1 / (1 / complex(admittance) - 1 / (1j * omega * oxide))
+    if rest.real <= 0 or rest.imag <= 0:
+        raise MeasureError(f"an end's admittance of {admittance:.4g} S at {hertz / 1e9:g} GHz behind "
+                           f"{oxide * 1e15:.4g} fF of oxide leaves no silicon resistance and capacitance")
+    return oxide, 1 / rest.real, rest.imag / omega
+
+
+def network_admittance(values, hertz):
+    oxide, resistance, silicon = values
+    omega = 2 * math.pi * np.asarray(hertz, float)
+    return 1 / (1 / (1j * omega * oxide) + 1 / (1 / resistance + 1j * omega * silicon))
 
 
 # ----------------------------------------------------------------------------
@@ -810,27 +898,47 @@ class Extraction:
     frequencies: np.ndarray
     impedance: np.ndarray
     ladder: tuple
-    ports: np.ndarray
     magic: float
-    substrate: tuple
+    backside: str
+    shunt_hz: np.ndarray
+    shunt: dict                    # back side: admittance of each end, (2, frequency)
+    ends: list                     # cla, rsa, csa of each end, for this back side
 
     def at(self, hertz):
         return self.impedance[int(np.argmin(np.abs(self.frequencies - hertz)))]
 
+    def effective(self, backside):
+        """Shunt capacitance (F) and conductance (S) of both ends together at 14 GHz."""
+        total = self.shunt[backside][:, int(np.argmin(np.abs(self.shunt_hz - FIT_HZ)))].sum()
+        return total.imag / (2 * math.pi * FIT_HZ), total.real
+
+    def fit_error_pct(self):
+        """Largest error of the ends' networks against the field over the band, capacitance or conductance."""
+        worst = 0.0
+        for end, values in enumerate(self.ends):
+            solved = self.shunt[self.backside][end]
+            fitted = network_admittance(values, self.shunt_hz)
+            worst = max(worst, *np.abs(fitted.imag / solved.imag - 1), *np.abs(fitted.real / solved.real - 1))
+        return 100 * worst
+
     def figures(self):
         dc, fit = self.at(0.0), self.at(FIT_HZ)
-        return {
+        values = {
             "l_dc_ph":     dc.imag * 1e12,
             "l_14_ph":     fit.imag * 1e12,
             "r_dc_ohm":    dc.real,
             "r_14_ohm":    fit.real,
             "q_14":        2 * math.pi * FIT_HZ * fit.imag / fit.real,
-            "c_total_ff":  self.ports.sum() * 1e15,
+            "c_total_ff":  sum(values[0] for values in self.ends) * 1e15,
             "c_magic_ff":  self.magic * 1e15,
-            "l_bound_pct": L_BOUND_PCT,
-            "r_bound_pct": R_BOUND_PCT,
-            "c_bound_pct": C_BOUND_PCT,
         }
+        for backside in BACKSIDES:
+            capacitance, conductance = self.effective(backside)
+            values[f"c14_{backside}_ff"] = capacitance * 1e15
+            values[f"g14_{backside}_us"] = conductance * 1e6
+        values["fit_err_pct"] = self.fit_error_pct()
+        values.update(l_bound_pct=L_BOUND_PCT, r_bound_pct=R_BOUND_PCT, c_bound_pct=C_BOUND_PCT)
+        return values
 
 
 def solve(spiral, frequencies=FREQUENCIES_HZ):
@@ -843,12 +951,21 @@ def solve(spiral, frequencies=FREQUENCIES_HZ):
     return impedance(bars, filaments, partial_inductance(bars, filaments), frequencies, len(loop))
 
 
-def extract(path, cell=None, frequencies=FREQUENCIES_HZ):
+def extract(path, cell=None, frequencies=FREQUENCIES_HZ, backside=INTEGRATION):
+    if backside not in BACKSIDES:
+        raise MeasureError(f"'{backside}' is not a back side; give {' or '.join(BACKSIDES)}")
     spiral = read_spiral(path, cell)
     frequencies = np.array(frequencies, float)
     values = solve(spiral, frequencies)
-    result = Extraction(spiral, frequencies, values, ladder(frequencies, values), *capacitance(spiral), substrate(spiral))
-    numbers = [*result.figures().values(), *result.ladder, *result.ports, *result.substrate]
+    magic = sum(bar_capacitance(bar, spiral.landing_tm1.get(index, 0.0)) for index, bar in enumerate(spiral.bars))
+    shunts = {}
+    for side in BACKSIDES:
+        shunt_hz, shunts[side] = shunt(spiral, side)
+    _, oxide = shunt(spiral, backside, (OXIDE_HZ,))
+    fit = int(np.argmin(np.abs(shunt_hz - FIT_HZ)))
+    ends = [fit_port(shunts[backside][end][fit], oxide[end][0].imag / (2 * math.pi * OXIDE_HZ)) for end in (0, 1)]
+    result = Extraction(spiral, frequencies, values, ladder(frequencies, values), magic, backside, shunt_hz, shunts, ends)
+    numbers = [*result.figures().values(), *result.ladder, *(value for end in ends for value in end)]
     if not all(math.isfinite(number) for number in numbers):
         raise MeasureError(f"{path}: a figure of the extraction is not finite")
     return result
@@ -869,29 +986,26 @@ def factors(moves):
 
 
 def netlist(result, source, moves=()):
+    """The spiral's subcircuit. A move of C scales each end's whole shunt admittance."""
     spiral = result.spiral
     scale = factors(moves)
     rs, ls, lp, rp = result.ladder
     rs, rp = rs * scale["r"], rp * scale["r"]
     ls, lp = ls * scale["l"], lp * scale["l"]
-    resistance, silicon = result.substrate
-    silicon *= scale["c"]
-    ca, cb = (port * scale["c"] for port in result.ports)
     geometry = f"w={spiral.width:.4g}u s={spiral.space:.4g}u d={spiral.diameter:.4g}u nr_r=1"
     values = f"ls={ls * 1e12:.5g}p rs={rs:.5g} lp={lp * 1e12:.5g}p rp={rp:.5g}"
-    return "\n".join([
-        f"* {spiral.cell}  written by python3 -m skydsa.spiral from {source}" + (f", moved {' '.join(moves)}" if moves else ""),
-        f".subckt {spiral.cell} LA LB VSS",
-        f"xl1   LA    LB    VSS  inductor2  {geometry} {values}",
-        f"cla   LA    suba  {ca * 1e15:.5g}f",
-        f"rsa   suba  VSS   {resistance:.5g}",
-        f"csa   suba  VSS   {silicon * 1e15:.5g}f",
-        f"clb   LB    subb  {cb * 1e15:.5g}f",
-        f"rsb   subb  VSS   {resistance:.5g}",
-        f"csb   subb  VSS   {silicon * 1e15:.5g}f",
-        f".ends {spiral.cell}",
-        "",
-    ])
+    notes = [f"moved {' '.join(moves)}"] if moves else []
+    if result.backside != INTEGRATION:
+        notes.append(f"back side {result.backside}")
+    lines = [f"* {spiral.cell}  written by python3 -m skydsa.spiral from {source}" + "".join(f", {note}" for note in notes),
+             f".subckt {spiral.cell} LA LB VSS",
+             f"xl1   LA    LB    VSS  inductor2  {geometry} {values}"]
+    for end, (oxide, resistance, silicon) in zip("ab", result.ends):
+        port = f"L{end.upper()}"
+        lines += [f"cl{end}   {port}    sub{end}  {oxide * scale['c'] * 1e15:.5g}f",
+                  f"rs{end}   sub{end}  VSS   {resistance / scale['c']:.5g}",
+                  f"cs{end}   sub{end}  VSS   {silicon * scale['c'] * 1e15:.5g}f"]
+    return "\n".join(lines + [f".ends {spiral.cell}", ""])
 
 
 def write(text, out):
@@ -908,11 +1022,12 @@ def main(argv=None):
     parser.add_argument("--cell")
     parser.add_argument("--out")
     parser.add_argument("--move", action="append", default=[], help="l, r or c with + or -: move by the method's error bound")
+    parser.add_argument("--backside", default=INTEGRATION, help=f"the chip's back side, {' or '.join(BACKSIDES)} (default {INTEGRATION})")
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else OUT / f"{args.cell or Path(args.gds).stem}.spice"
     try:
         factors(args.move)
-        result = extract(args.gds, args.cell)
+        result = extract(args.gds, args.cell, backside=args.backside)
         write(netlist(result, args.gds, args.move), out)
     except MeasureError as error:
         out.unlink(missing_ok=True)

@@ -19,7 +19,7 @@
 .subckt dsa_att16 A B EN ENB VSS
 
 * line inductors
-xlinl   A      left   VSS  dsa_ind_port     $ 186 pH, Q 13, absorbs the SPDT common
+xlinl   A      left   VSS  dsa_ind_port     $ 216 pH, Q 13, absorbs the SPDT common
 xlinr   right  B      VSS  dsa_ind_port     $ as xlinl, the cell is symmetric
 
 * through arm, on in reference

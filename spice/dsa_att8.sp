@@ -6,7 +6,7 @@
 .subckt dsa_att8 A B EN ENB VSS
 
 * line inductors
-xlinl   A      left   VSS  dsa_ind_port    $ 186 pH, Q 13 at 14 GHz, absorbs left node
+xlinl   A      left   VSS  dsa_ind_port    $ 216 pH, Q 13 at 14 GHz, absorbs left node
 xlinr   right  B      VSS  dsa_ind_port    $ as xlinl
 
 * bypass, on in reference

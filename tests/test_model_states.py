@@ -9,10 +9,11 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from skydsa import model, model_bench, model_states, sparams
+from skydsa import model, model_bench, model_states, sparams, wiring
 
 FREQUENCY = np.linspace(10e9, 18e9, 9)
 KELVIN = 378.15
+ORDER = wiring.cascade()
 
 
 def pad(loss_db):
@@ -25,8 +26,8 @@ def pad(loss_db):
 @pytest.fixture
 def run(tmp_path):
     """A model bench folder of one corner, tt, whose cells are ideal pads of 0.5 * 2^bit dB."""
-    cells = {name: np.stack([pad(0.0), pad(0.5 * (1 << bit))]) for name, bit in model.CASCADE}
-    model_bench.save_cells(tmp_path / "run" / "tt", FREQUENCY, cells, model.states(cells)[0], KELVIN, {"dsa_att4": "schematic"})
+    cells = {stage.name: np.stack([pad(0.0), pad(0.5 * (1 << stage.bit))]) for stage in ORDER}
+    model_bench.save_cells(tmp_path / "run" / "tt", FREQUENCY, cells, model.states(cells, ORDER)[0], KELVIN, {"dsa_att4": "schematic"})
     return tmp_path / "run"
 
 
@@ -148,7 +149,7 @@ def test_a_table_frequency_off_the_grid_fails(tmp_path, capsys):
     frequency = np.linspace(10e9, 18e9, 6)
     s = np.zeros((6, 2, 2), complex)
     s[:, 0, 1] = s[:, 1, 0] = 1
-    cells = {name: np.stack([s, s]) for name, _ in model.CASCADE}
+    cells = {stage.name: np.stack([s, s]) for stage in ORDER}
     model_bench.save_cells(tmp_path / "run" / "tt", frequency, cells, s, 300.0, {})
     assert model_main(["--corner", "tt", "--run", tmp_path / "run", "--out", tmp_path / "out"]) == 1
     assert "no point at 14 GHz" in capsys.readouterr().err

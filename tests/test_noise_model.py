@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 import skrf
 
-from skydsa import model, noise, post
+from skydsa import model, noise, post, wiring
 
 PAD_105C_DB = 10 * np.log10(1 + (10 ** 0.3 - 1) * 378.15 / 290)
 PAD_6DB_MINUS40C_DB = 10 * np.log10(1 + (10 ** 0.6 - 1) * 233.15 / 290)
@@ -120,8 +120,9 @@ def test_cascade_agrees_with_scikit_rf():
 
 
 def test_states_pick_each_bit_of_the_code():
-    cells = {name: np.stack([pad(0.0), pad(0.5 * (1 << bit))]) for name, bit in model.CASCADE}
-    s = model.states(cells)
+    order = wiring.cascade()
+    cells = {stage.name: np.stack([pad(0.0), pad(0.5 * (1 << stage.bit))]) for stage in order}
+    s = model.states(cells, order)
     loss = -20 * np.log10(np.abs(s[:, 0, 1, 0]))
     assert loss == pytest.approx(0.5 * np.arange(64), abs=1e-9)
     assert model.figures(s, 300.0)["nonmonotone_steps"] == 0
@@ -129,4 +130,4 @@ def test_states_pick_each_bit_of_the_code():
 
 def test_states_need_every_cell():
     with pytest.raises(Exception):
-        model.states({"dsa_att4": np.stack([pad(0), pad(4)])})
+        model.states({"dsa_att4": np.stack([pad(0), pad(4)])}, wiring.cascade())

@@ -252,30 +252,68 @@ def test_the_stack_gives_magics_area_coefficient(metal, magic):
     assert spiral.area_capacitance(metal) * 1e18 == pytest.approx(magic[0], rel=0.002)
 
 
-def test_the_capacitance_is_at_least_magics(drawn):
-    assert drawn.ports.sum() >= drawn.magic
-    assert drawn.ports[0] == pytest.approx(drawn.ports[1], rel=1e-6)
+def test_magics_count_of_a_bar():
     bar = spiral.bars_along([(0, 0), (100, 0)], 8.0)[0]
     assert bar.edge_length == pytest.approx(200.0)
-    assert spiral.bar_capacitance(bar)[1] == pytest.approx((3.233 * 800 + 31.175 * 200) * 1e-18)
+    assert spiral.bar_capacitance(bar) == pytest.approx((3.233 * 800 + 31.175 * 200) * 1e-18)
+
+
+def test_the_oxide_capacitance_holds_magics_count(drawn):
+    oxide = sum(end[0] for end in drawn.ends)
+    assert drawn.ends[0] == pytest.approx(drawn.ends[1], rel=1e-6)
+    assert 0.8 * drawn.magic < oxide < 1.2 * drawn.magic
+
+
+def test_the_field_spreads_beyond_the_metal(drawn):
+    footprint = sum(bar.area for bar in drawn.spiral.bars) * spiral.area_capacitance(spiral.TOPMETAL2_METAL)
+    assert sum(end[0] for end in drawn.ends) > 1.3 * footprint
+
+
+def test_a_grounded_back_side_adds_capacitance(drawn):
+    grounded, floating = drawn.effective("grounded"), drawn.effective("floating")
+    assert 1.03 * floating[0] < grounded[0] < 1.3 * floating[0]
+    assert drawn.backside == spiral.INTEGRATION == "grounded"
+
+
+def test_the_end_networks_follow_the_field_over_the_band(drawn):
+    assert drawn.fit_error_pct() < 1.0
+    for end, values in enumerate(drawn.ends):
+        solved = drawn.shunt["grounded"][end]
+        fitted = spiral.network_admittance(values, drawn.shunt_hz)
+        assert fitted == pytest.approx(solved, rel=0.01)
+
+
+def test_an_end_network_gives_back_its_admittance():
+    values = (20e-15, 1500.0, 40e-15)
+    admittance = spiral.network_admittance(values, spiral.FIT_HZ)
+    assert spiral.fit_port(admittance, values[0]) == pytest.approx(values, rel=1e-9)
+    with pytest.raises(MeasureError, match="no silicon"):
+        spiral.fit_port(1j * 2 * math.pi * spiral.FIT_HZ * 30e-15, 20e-15)
 
 
 def test_unequal_landings_go_to_their_own_port(tmp_path):
     long_a = spiral.extract(draw(tmp_path / "a.gds", landings=(12.0, 3.0)))
     long_b = spiral.extract(draw(tmp_path / "b.gds", landings=(3.0, 12.0)))
-    assert long_a.ports[0] > long_a.ports[1]
-    assert long_b.ports[1] > long_b.ports[0]
-    assert long_a.ports[0] == pytest.approx(long_b.ports[1], rel=1e-6)
+    ends_a, ends_b = long_a.shunt["grounded"], long_b.shunt["grounded"]
+    assert abs(ends_a[0, 1]) > abs(ends_a[1, 1])
+    assert abs(ends_b[1, 1]) > abs(ends_b[0, 1])
+    assert ends_a[0] == pytest.approx(ends_b[1], rel=1e-6)
 
 
-def test_the_substrate_network():
-    assert spiral.elliptic_k(1 / math.sqrt(2)) == pytest.approx(1.8540746773, rel=1e-9)
-    ring = spiral.ring_resistance(50.0, 4.0)
-    assert ring == pytest.approx(0.5 * math.log(400) / (2 * math.pi ** 2 * 50e-6), rel=1e-9)
-    shape = spiral.Spiral("x", [], 8.0, 2.1, 60.0, (72.0, 2.0))
-    resistance, silicon = spiral.substrate(shape)
-    assert resistance * silicon == pytest.approx(0.5 * 11.9 * 8.8541878128e-12, rel=1e-6)
-    assert 2e3 < resistance < 2e4
+def test_the_tie_ring_is_read_as_drawn(drawn):
+    (x0, y0), (x1, y1) = drawn.spiral.tie_box
+    assert drawn.spiral.tie_width == pytest.approx(2.0, rel=0.02)
+    assert x1 - x0 == pytest.approx(60 + 8 * 2 + 0.02 + 60 + 10 - 2, abs=0.05)
+    far = spiral.tie_distance(drawn.spiral, np.array([0.0, (y0 + y1) / 2]), np.array([1.0, 0.0]))
+    assert far == pytest.approx(x1, abs=1e-6)
+
+
+def test_the_turn_sees_the_tie(tmp_path):
+    near = spiral.extract(draw(tmp_path / "near.gds", w=6.0, d=80.0))
+    alone = spiral.shunt(near.spiral, "floating")[1].sum(axis=0)
+    shape = dataclasses.replace(near.spiral, tie_box=((-400.0, -400.0), (400.0, 600.0)))
+    far = spiral.shunt(shape, "floating")[1].sum(axis=0)
+    assert far[1].imag < 0.95 * alone[1].imag
 
 
 # ----------------------------------------------------------------------------
@@ -288,6 +326,7 @@ def test_the_command_writes_the_netlist(tmp_path):
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
     assert list(values) == ["l_dc_ph", "l_14_ph", "r_dc_ohm", "r_14_ohm", "q_14", "c_total_ff", "c_magic_ff",
+                            "c14_grounded_ff", "g14_grounded_us", "c14_floating_ff", "g14_floating_us", "fit_err_pct",
                             "l_bound_pct", "r_bound_pct", "c_bound_pct"]
     lines = out.read_text().splitlines()
     assert lines[0] == f"* dsa_ltest  written by python3 -m skydsa.spiral from {gds}"
@@ -298,7 +337,7 @@ def test_the_command_writes_the_netlist(tmp_path):
     assert lines[9] == ".ends dsa_ltest"
     capacitors = sum(float(line.split()[3].rstrip("f")) for line in lines if line.startswith(("cla", "clb")))
     assert capacitors == pytest.approx(values["c_total_ff"], rel=1e-3)
-    assert capacitors >= values["c_magic_ff"]
+    assert capacitors >= 0.5 * values["c_magic_ff"]
 
 
 def ngspice(folder, deck):

@@ -104,5 +104,7 @@ def test_a_moved_netlist_carries_the_moved_values(tmp_path):
 
     assert number(moved, "ls") == pytest.approx(number(plain, "ls") * 1.05, rel=1e-4)
     assert number(moved, "rs") == pytest.approx(number(plain, "rs"), rel=1e-4)
-    assert capacitor(moved, "cla") == pytest.approx(capacitor(plain, "cla") * 0.8, rel=1e-4)
+    scale = 1 - spiral.C_BOUND_PCT / 100
+    assert capacitor(moved, "cla") == pytest.approx(capacitor(plain, "cla") * scale, rel=1e-4)
+    assert capacitor(moved, "csa") == pytest.approx(capacitor(plain, "csa") * scale, rel=1e-4)
     assert "moved l+ c-" in moved.splitlines()[0]

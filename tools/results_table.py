@@ -39,6 +39,7 @@ CHARACTERISTICS = [
     ("sp64", "state_err_max_db", "worst state error against code times 0.5 dB, 63 states", "dB", None),
     ("sp64", "step_max_db", "largest step between adjacent codes", "dB", None),
     ("sp64", "step_min_db", "smallest step between adjacent codes", "dB", None),
+    ("sp64", "nonmonotone_steps_sp64", "non-monotone code pairs", "count", "sp64_monotonic"),
     ("model", "nonmonotone_steps", "non-monotone code pairs", "count", "monotonic"),
     ("model", "model_min_step_db", "smallest step between adjacent codes", "dB", None),
     ("settle", "settle_ns", "settling to 0.1 dB after the 31 to 32 edge", "ns", "settling"),
@@ -48,6 +49,7 @@ CHARACTERISTICS = [
     ("func", "state_err_db", "held-state error of codes 21, 42, 63", "dB", "function"),
     ("p1db", "comp_5dbm_db", "compression at +5 dBm input, codes 0 and 63", "dB", "compression_stretch"),
     ("model", "il_ref_err_db", "model against transistors, reference loss at 14 GHz", "dB", "model_agreement"),
+    ("model", "states_err_db", "model against transistors, insertion loss of all 64 states", "dB", "model_states_agreement"),
 ]
 
 # model and transistor figures side by side: words, unit, (bench, figure) of each
@@ -167,8 +169,9 @@ def figure_source(bench, name):
 
 @cache
 def spec_rows():
-    """The specification's rows by name, from the locked limits."""
-    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    """Every row by name, the specification's from the locked limits and the project's own."""
+    rows = {row["name"]: row for row in tomllib.loads(OWN.read_text()).get("spec", [])}
+    return rows | {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
 
 
 def row_values(run=None):

@@ -85,9 +85,14 @@ A spiral's figures come from python3 -m skydsa.spiral, which reads the drawn pol
 from the GDS. It takes the inductance from the partial self and mutual inductances of the
 turn's bars, the resistance over frequency from a filament mesh of every bar with skin
 and proximity effects, fitted by a two-branch R-L ladder (spice/inductor2.lib), and the
-capacitance of turn, leads and landings to the substrate, never less than Magic counts,
-in series with the silicon under it. Its stated error bounds are 5 % on L, 10 % on R and
-20 % on C. No field solver is available, so every spiral figure is the method's estimate.
+shunt admittance of turn, leads and landings from a quasi-static solve of their field over
+the kit's stack (skydsa/field.py), with the silicon 280 um thick at 50 ohm cm. The octagon
+is solved as a ring inside a ring tie, the leads and landings as the drawn pair of strips.
+Each end gets its oxide capacitance in series with a silicon branch that gives the solved
+admittance at 14 GHz. The chip's back side is taken as grounded through its die attach,
+and the floating back side is a bound run. The stated error bounds are 5 % on L, 10 % on R
+and 15 % on the shunt admittance. No full-wave field solver is available, so every spiral
+figure is the method's estimate.
 
 Every rppd is 1.6 um long, so that its two heads, which the kit's corners hold fixed, stay
 under 15 % of its value (tests/test_heads.py). SKYDSA contains no feedback amplifier and no
@@ -128,7 +133,11 @@ configurations are run.
 
 The control block has no configuration of its own. Its testbench and its flow are command
 benches of signoff/skydsa.toml with no corners, and their rows, like the serial bench's,
-are the project's own and stand in that file beside the included limits.
+are the project's own and stand in that file beside the included limits. Two more rows
+of the project's own hold the transistor circuit's steps: sp64's non-monotone count is
+zero at every corner, and the model's 64 states agree with the transistor circuit's
+within 0.05 dB of insertion loss, because reference loss alone cannot see the bit
+mapping.
 | signoff/dsa_ind_line.toml, dsa_ind_line2.toml, dsa_ind_port.toml, dsa_ind_arm.toml | analog | DRC and LVS of each spiral (the kit's KLayout deck, which knows inductor2), its own extracted netlist against the schematic and against Magic's capacitance, and its inductance at 14 GHz within 5 % of the value that the cells were tuned on |
 
 The drawn leaves are dsa_shunt05, dsa_shunt1, dsa_shunt2, dsa_drv and the four spirals.
@@ -147,7 +156,7 @@ method.
 
 | bench | analysis | figures |
 |---|---|---|
-| sp64 | S-parameters (sp analysis), both ports, 64 codes, 10 to 18 GHz | return loss, RMS amplitude and phase error, each bit's error, worst state error, largest and smallest step |
+| sp64 | S-parameters (sp analysis), both ports, 64 codes, 10 to 18 GHz | return loss, RMS amplitude and phase error, each bit's error, worst state error, largest and smallest step, non-monotone code pairs |
 | nf | AC and .noise in code 0, noiseless ports | noise figure against 290 K |
 | settle | transient, 14 GHz tone, code 31 to 32 | settling time within 0.1 dB |
 | iq | transient at rest in codes 0, 21, 42, 63 | supply current |
@@ -157,7 +166,7 @@ method.
 | ctrl_logic | command: tools/ctrl_sim.sh, Icarus testbench and reset test of the RTL | failures, unknown outputs after RSTB, reset code |
 | ctrl_flow | command: tools/ctrl_flow.sh, the stock flow on dsa_ctrl, KLayout DRC, OpenSTA at slow and fast with a 5 % derate, and the two testbenches on the routed netlist | route violations, DRC errors, setup and hold slack, area, gate-level failures |
 | ctrl_bridge | the bit buffer of dsa_ctrl into a driver, recorded, used by no row | edges and output resistance behind the Icarus bridges |
-| model | each cell in both states, then the 64-state cascade | non-monotone steps, smallest step, agreement with the transistors |
+| model | each cell in both states, then the 64-state cascade in the order and bit mapping read from spice/skydsa.sp, and the transistor circuit in 64 states from sp64's deck | non-monotone steps, smallest step, agreement with the transistors on reference loss and on every state |
 | cell_* | each cell on its own, both states and both ports | step and phase error, return loss |
 | leaf_shunt* | each shunt leaf across a 50 ohm line | reference loss, step at 14 GHz |
 | leaf_ind_* | each spiral with LB grounded | series inductance, resistance and Q at 14 GHz |
@@ -173,11 +182,12 @@ four copies of the circuit, drive the bit lines of skydsa_rf as the block's outp
 buffers hold them in parallel mode, from the rail through 2 kohm. Design failures,
 entries 15 to 17, give the run times behind these choices.
 
-Four planted faults are run, each a patch that signoff applies to a copy of the project.
+Five planted faults are run, each a patch that signoff applies to a copy of the project.
 
 | patch | slip | must fail |
 |---|---|---|
 | tests/faults/att16_enable_crossed.patch | EN and ENB of the 16 dB bit crossed at its cell | function_tt |
+| tests/faults/att05_att1_enables_swapped.patch | enables of the 0.5 and 1 dB cells swapped in the top cell | sp64_monotonic, the transistor circuit's own steps |
 | tests/faults/att8_series_resistor_decimal.patch | R_s of the 8 dB cell drawn 1.052 um wide instead of 10.52 um | monotonic, at every corner, through the cascade model |
 | tests/faults/shunt_drain_via2_missing.patch | Via2 left out of the switch drain's stack in the layout script | LVS of dsa_shunt2 |
 | tests/faults/ctrl_so_rising_edge.patch | SO launched on the rising edge of SCLK | the control block's testbench (ctrl_testbench) |
@@ -215,7 +225,7 @@ The other targets are given in the following table.
 | `make p1db_sweep` | recorded compression sweep, -20 to +15 dBm at 14 GHz, tt and slow_hot |
 | `make crossings` | the cell benches, sp64 and the model at the three corner crossings outside CI |
 | `make model_mismatch` | the model bench with 20 fixed-seed mismatch samples at the corner of its smallest step (SMALLEST, slow_hot by default) |
-| `make spiral_bounds` | sp64 and the model with every spiral's L, R or C moved by the method's error bound, each way, at the corners of the worst RMS amplitude error and of the smallest step (BOUNDS, slow_hot and fast_cold by default) |
+| `make spiral_bounds` | sp64 and the model with every spiral's L, R or C moved by the method's error bound, each way, and with the chip's back side floating, at the corners of the worst RMS amplitude error and of the smallest step (BOUNDS, slow_hot and fast_cold by default) |
 | `make ctrl` | the control block through the stock flow into build/ctrl, with its figures, its SPICE netlist and its Icarus build for settle and func |
 | `make ctrl_netlist` | spice/dsa_ctrl.sp from the last `make ctrl` |
 | `make ctrl_sim` | the control block's testbench and reset test on the RTL |

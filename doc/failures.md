@@ -259,3 +259,58 @@ and the word. Releasing RSTB with LE low then closes the latch while its data ch
 which could latch the word in place of code 63. The stock flow reads the RTL with
 read_verilog, which gives latches with a reset pin (sg13g2_dlhrq_1 for the code,
 sg13g2_dllrq_1 for the mode), and the routed netlist holds only those.
+
+## 19. The spirals' substrate branch was two to five times too weak
+The spiral method took the silicon under a turn as two thin concentric rings, the turn
+and its tie, on a half-space, and the oxide as Sakurai and Tamaru's line over a plane.
+The thin rings leave out the field's spread beyond the metal, so the silicon branch
+(csa, rsa) was two to five times too weak, and at 14 GHz each spiral's shunt
+capacitance was 43 to 46 % below a solve of its drawn footprint with the back side
+grounded, and its conductance up to 5.8 times too high on the small line spirals. The
+method now solves the field of the footprint over the kit's stack (skydsa/field.py):
+the octagon as an axisymmetric ring inside a ring tie, the leads and landings as the
+drawn pair of strips, the silicon 280 um thick at 50 ohm cm, the passivation and air
+above the metal, and both back sides. Its known answers are Hammerstad and Jensen's
+microstrip, Kirchhoff's disc and the closed form of oxide over a lossy layer
+(tests/test_field.py). Each end keeps its oxide capacitance, from the field with the
+silicon conducting, and takes a silicon branch that gives the solved admittance at
+14 GHz, within 0.1 % over the band. The shunt capacitance at 14 GHz rose by 76 to 84 %.
+
+With the corrected spirals and the cells as they were, the return loss fell from 12.6 to
+11.6 dB (code 3, output, 18 GHz, slow_cold) and the worst RMS amplitude error moved
+from 0.295 dB at fast_cold to 0.344 dB at slow_hot. The rows still held. Four attempts
+were recorded, each by sp64 and nf at the five corners without mismatch on the working
+tree of commit COMMIT with the attempt's change alone. The first two rows were run on a
+first fit of the end networks, which held the silicon branch to the relaxation time of
+the silicon. It gave the same admittance at 14 GHz and was within 2 % of the field over
+the band.
+
+| attempt | change | return loss (dB) | worst RMS amplitude error (dB) | RMS phase error (deg) |
+|---|---|---|---|---|
+| none | corrected spirals | 11.57 | 0.344 | 2.33 |
+| 1 | the 16 dB cell's line MIMs less the spirals' added 14 GHz capacitance | 10.77 | 0.329 | 1.96 |
+| 2 | port spiral d 82 to 93 um (186 to 216 pH) | 14.39 | 0.354 | 2.18 |
+| 3 | as 2, and R_s of the 16 dB cell 3 % lower | 14.39 | 0.398 | 2.13 |
+| 4 | as 2, and R_sh of the 2 dB branch 185 to 174 ohm | 14.19 | 0.323 | 2.26 |
+
+Attempt 1 took back the MIMs that the larger spiral capacitance replaces node for node,
+which moved the 16 dB cell's delay and with it the phase at which the neighbouring
+cells' reflections meet, so the return loss fell. The ports of the matched cells carry
+no trim. Their spirals now see about 4 fF more at each end, and a lumped line needs L =
+Z0^2 C to stay at 50 ohm, so the port spiral was enlarged instead. Its inductance was
+swept on copies of its netlist, and the return loss peaked at 14.3 dB between 16 and
+20 % more. The 16 dB step's positive bias offsets the shunt cells' shortfall in the
+states that hold both, so lowering it (attempt 3) raised the error at slow_hot. Raising
+the 2 dB step instead brought the worst error back to 0.323 dB. The design is that of
+attempt 4.
+
+## 20. A swap of two bits' enables passed every row
+On a copy with the enables of the 0.5 and 1 dB cells swapped in the top cell, sp64
+counted 16 non-monotone code pairs at tt (smallest step -0.68 dB, codes 4k+1 to 4k+2),
+while every row passed. The model cascaded its cells in the order of a second,
+hand-typed list of cells and bits, so it modelled the intended wiring, and the
+reference loss that it is held to cannot see the bit mapping. The model now reads the
+cascade and each cell's bit from spice/skydsa.sp (skydsa/wiring.py), sp64's own
+non-monotone count is a row held at zero at every corner, the model's 64 states are
+held against the transistor circuit's, and the swap is a planted fault
+(tests/faults/att05_att1_enables_swapped.patch).
