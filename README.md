@@ -151,7 +151,7 @@ bench from its extracted netlist. The model bench writes the source of every lea
 log at each corner.
 
 The benches are plain ngspice decks in benches/. Their raw data are reduced by the skydsa
-Python package (numpy, scikit-rf), which also holds the cascade model and the spiral
+Python package (numpy, scipy, scikit-rf), which also holds the cascade model and the spiral
 method.
 
 | bench | analysis | figures |
@@ -213,7 +213,7 @@ which runs the Python tests, writes the GDS of the drawn leaves into build/gds (
 extracts the spirals from it into build/spirals (`make spirals`), takes the control block
 through the stock flow into build/ctrl (`make ctrl`) and then runs `signoff run` on every
 configuration in signoff/, the whole circuit first. It needs Python 3.11 with numpy,
-scikit-rf, matplotlib, pytest and gdstk, which .ci/run installs, and the stock flow under
+scipy, scikit-rf, matplotlib, pytest and gdstk, which .ci/run installs, and the stock flow under
 $FLOW_HOME with OpenROAD, Yosys, OpenSTA and Icarus Verilog.
 
 The other targets are given in the following table.
