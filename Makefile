@@ -17,7 +17,11 @@ CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_
 
 .PHONY: test pytest gds spirals ctrl ctrl_netlist ctrl_sim signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states spiral_bounds $(BENCHES)
 
-test: pytest spirals ctrl signoff
+# The tests, the spirals and the control block's flow are independent, so they run side
+# by side before signoff.
+test:
+	$(MAKE) --jobs=3 pytest spirals ctrl
+	$(run_signoff)
 
 pytest:
 	python3 -m pytest -q tests
@@ -45,9 +49,13 @@ ctrl_sim:
 	tools/ctrl_sim.sh
 
 # every configuration in signoff/, the whole circuit first
-signoff: spirals ctrl
+define run_signoff
 	signoff run $(CONFIG)
 	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || exit 1; done
+endef
+
+signoff: spirals ctrl
+	$(run_signoff)
 
 # one bench at one corner, e.g. make sp64 CORNER=fast_cold
 $(BENCHES): spirals
