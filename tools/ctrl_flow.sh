@@ -26,8 +26,10 @@ drc_deck=${PDK_ROOT:-}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 [ -x "${PYTHON_EXE:-}" ] || fail "\$PYTHON_EXE is not set"
 "$PYTHON_EXE" -c "import klayout.db, klayout.rdb" 2> /dev/null || fail "\$PYTHON_EXE has no klayout module"
 
+# A parent make's jobserver would reach the stock flow through MAKEFLAGS and run its
+# steps out of order, so the flow gets a clean make environment.
 flow() {
-    make -s -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" "$@"
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" "$@"
 }
 
 setting() {
