@@ -12,13 +12,15 @@ The plan was reviewed before any circuit was drawn, by hand calculation on concr
 cases, with no simulation. A second reading of the plan added the case R2-1. The first
 whole circuit was then reviewed on its netlists, benches and waveforms, with cases run
 on copies, which gave R3-1 to R3-6 (Section 4). The design with its shunt leaves and
-drivers drawn was reviewed in turn, which gave R4-1 to R4-11 (Section 7). Each finding is
+drivers drawn was reviewed in turn, which gave R4-1 to R4-11 (Section 7), and the design
+with its spirals drawn and the plan of the phase-shifter pairing gave R5-1 to R5-6
+(Section 8). Each finding is
 listed with its failing case, its severity, the fix taken and the bench or test that now
 covers it. The status columns are the result of the CI run named in SKYDSA datasheet,
 Section 3: the three shunt leaves, the drivers and the spirals extracted from their
 layout, the spirals by the project's own method, and the switches, resistors and MIMs of
 the 4, 8 and 16 dB cells and the wires between the leaves as schematic estimates, five
-corners. The crossing figures come from ``make crossings`` on commit 643e8cd, which has
+corners. The crossing figures come from ``make crossings`` on commit ce3808d, which has
 the same circuit.
 
 2. Findings
@@ -69,7 +71,7 @@ The table below lists every finding.
      - Return loss budgeted with phases at fast_cold. Large cells better than 26 dB in
        reference. The 2 dB cell is split into two half branches joined by an inductor.
      - sp64 prints rl_code4_db, rl_code7_db and rl_code39_db at every corner
-     - met. At fast_cold codes 4, 7 and 39 read 13.2, 14.3 and 16.1 dB, and the worst state 12.9 dB
+     - met. At fast_cold codes 4, 7 and 39 read 14.7, 15.2 and 16.0 dB, and the worst state 14.2 dB
    * - DR-5
      - Inductors, wire loads and DC returns placed at the top level would be missing
        from the model's cascade of cells.
@@ -83,13 +85,13 @@ The table below lists every finding.
      - serious
      - Signed per-bit budget, combined state by state.
      - rms_amp_err row at every corner
-     - met. Worst RMS amplitude error 0.295 dB (fast_cold)
+     - met. Worst RMS amplitude error 0.323 dB (slow_hot)
    * - DR-7
      - A phase budget of 2 degrees per cell sums to 6.5 degrees.
      - serious
      - 1.5 degrees per cell, 0.9 degrees for the stretch row.
      - rms_phase_err rows, dphi figures of each cell bench
-     - met. Worst RMS phase error 2.17 deg (cross_hot), so the stretch row holds too. The crossing fast_cold_wcs read 3.89 deg, over the stretch bar, before the fix of Design failures, entry 11, and 3.38 deg again after the first retune on the drawn spirals (entry 12). It reads 2.69 deg on commit 643e8cd
+     - met. Worst RMS phase error 2.26 deg (cross_hot), so the stretch row holds too. The crossing fast_cold_wcs read 3.89 deg, over the stretch bar, before the fix of Design failures, entry 11, and 3.38 deg again after the first retune on the drawn spirals (entry 12). It reads 2.63 deg on commit ce3808d
    * - DR-8
      - rhigh at slow_cold is 1.455 times typical, which slows the gate feeds.
      - serious
@@ -102,7 +104,7 @@ The table below lists every finding.
      - Both added as budget lines. The spirals carry the loss that their own method
        extracts from the drawn turns.
      - nf at slow_hot
-     - met. 5.87 dB at slow_hot and 5.99 dB at cross_hot. The drawn spirals' Q of 13 to
+     - met. 5.88 dB at slow_hot and 5.99 dB at cross_hot. The drawn spirals' Q of 13 to
        19 (large cells) and 5 to 6 (small cells) raised it by about 1.3 dB against the
        lumped estimate
    * - R2-1
@@ -160,7 +162,7 @@ The table below lists the findings of the review of the first whole circuit.
      - serious
      - The locked row runs its 20 samples at every corner.
      - rms_amp_err_mismatch
-     - met. Worst 0.342 dB (fast_cold)
+     - met. Worst 0.350 dB (slow_hot)
    * - R3-3
      - The smallest step of the model was 0.097 dB at fast_cold and 0.047 dB in the
        worst mismatch sample. The 2 dB bit spanned -0.54 to +0.28 dB in the cascade,
@@ -171,8 +173,8 @@ The table below lists the findings of the review of the first whole circuit.
        rematched over the corners. The steps were biased so that the smallest step is at
        least 0.2 dB at every corner with the leaves extracted.
      - monotonic row, model_min_step_db at every corner, ``make model_mismatch``
-     - met. Smallest step 0.290 dB (slow_hot) to 0.338 dB (fast_cold). 20 samples at
-       slow_hot keep 0.280 dB
+     - met. Smallest step 0.300 dB (slow_hot) to 0.341 dB (cross_hot). 20 samples at
+       slow_hot keep 0.290 dB
    * - R3-4
      - A drawn small cell with its 30 to 44 pH spiral inside would extract the spiral as
        a wire joining A to B and fail LVS.
@@ -189,8 +191,8 @@ The table below lists the findings of the review of the first whole circuit.
      - With the switch at 14 % of each branch and the heads at 15 %, a design centred
        at tt lost the 31 to 32, 15 to 16 and 7 to 8 steps at fast_cold.
      - serious
-     - The switch share is 7 to 10 % (Ron 35, 42 and 22 ohm against 437, 384 and
-       185 ohm). C_B is larger than the phase needs, so that each branch moves less
+     - The switch share is 7 to 11 % (Ron 35, 42 and 22 ohm against 437, 384 and
+       174 ohm). C_B is larger than the phase needs, so that each branch moves less
        with the passive corner and its step rises with frequency. The biases were
        chosen from the signed bit errors at fast_cold and slow_hot (Section 6). The
        2 dB cell's C_B is held to 38.5 fF by the phase at the fast, wcs crossing
@@ -329,7 +331,7 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
      - ``make p1db_sweep``. The probe decks of the trace were run on copies outside the
        repository and are not committed
      - met as a trace. With the drawn spirals the input P1dB in code 0 at slow_hot is
-       +9.4 dBm (make p1db_sweep on commit 643e8cd); the node's swing there was not
+       +8.9 dBm (make p1db_sweep on commit ce3808d); the node's swing there was not
        measured again
    * - R4-4
      - tools/layout.py kept a second table of every device size, so a resized netlist
@@ -347,8 +349,8 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
        smallest steps with their code pair and frequency, and the datasheet's table of
        characteristics gives them at every corner.
      - sp64 at every corner; ``tests/test_post.py``
-     - met. Worst state error 0.599 dB (code 7, 18 GHz, slow_hot), largest step 1.35 dB
-       (code 47 to 48, 18 GHz, slow_hot)
+     - met. Worst state error 0.720 dB (code 7, 18 GHz, slow_hot), largest step 1.41 dB
+       (code 31 to 32, 18 GHz, slow_hot)
    * - R4-6
      - A drawn spiral's capacitance to the substrate, as Magic counts it, is 1.6 to 4.6
        times what the lumped estimate assumed. With it, the landed cells gave an RMS
@@ -360,9 +362,11 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
        the five corners and the three crossings (Design failures, entries 12 to 14).
      - sp64, model and nf at every corner with the spirals extracted; one configuration
        of kind analog for each spiral leaf; ``make spiral_bounds``
-     - met. Worst RMS amplitude error 0.295 dB (fast_cold), 0.342 dB with mismatch, return
-       loss 12.6 dB, smallest step 0.290 dB. With every spiral moved by the method's
-       bounds the error stays within 0.344 dB and the step above 0.27 dB (commit 643e8cd)
+     - met. Worst RMS amplitude error 0.323 dB (slow_hot), 0.350 dB with mismatch, return
+       loss 14.2 dB, smallest step 0.300 dB, with the spirals' substrate of R5-1. With
+       every spiral moved by the method's bounds, or the back side floating, the error
+       stays within 0.351 dB and the step above 0.24 dB (make spiral_bounds on commit
+       a4d5ed2)
    * - R4-7
      - The carry's dip after the 31 to 32 and 32 to 31 edges cannot be ordered by fixed
        gate feeds.
@@ -371,7 +375,7 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
        when the large cells are drawn (SKYDSA architecture, Section 13).
      - the settle bench on both edges, with the drawn large cells
      - open, for the drawing of the large cells. The excursion after the 31 to 32 edge
-       is -5.6 to -9.2 dB at the five corners
+       is -5.5 to -9.3 dB at the five corners
    * - R4-8
      - The small cells' spirals of 33 to 52 pH at w 8 um cannot be drawn as one-turn
        octagons, whose smallest inner diameter is 43.7 um at that width.
@@ -413,3 +417,89 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
        fault tests/faults/ctrl_so_rising_edge.patch, which the testbench catches, and the
        SO output delay of the flow's constraints
      - met. See SKYDSA datasheet, Section 7, for the run
+
+8. Review of the drawn spirals and the pairing plan
+---------------------------------------------------
+
+The design with its spirals drawn was reviewed against two independent quasi-static
+solves of the drawn spirals and with the top cell's wiring changed on copies, and the
+plan's section on the phase-shifter pairing was worked by ideal calculation. R5-1 and
+R5-6 are fixed in this design. R5-2 to R5-5 concern the phase shifter and the pair, which
+later work builds, and are listed as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R5-1
+     - Each drawn spiral's shunt capacitance at 14 GHz was 23 to 47 % below solves of
+       its drawn footprint, and its substrate conductance up to five times too high,
+       because the thin concentric rings of the substrate model left out the field's
+       spread beyond the metal. The stated 20 % bound on C did not hold.
+     - serious
+     - The method solves the field of the drawn footprint over the kit's stack
+       (skydsa/field.py), the octagon as a ring inside a ring tie and the leads and
+       landings as the drawn pair of strips, with the back side grounded and floating.
+       The netlists take the grounded back side, the floating one is a bound run, and
+       the C bound is restated as 15 % of the shunt admittance. The port spiral was
+       enlarged and the 2 dB step re-biased on the corrected spirals (Design failures,
+       entry 19).
+     - the solver's known answers (``tests/test_field.py``); the spirals' own tests
+       (``tests/test_spiral.py``); sp64, nf and the model at every corner;
+       ``make spiral_bounds`` with both back sides
+     - met. The field solver's known-answer tests pass. The shunt capacitance at 14 GHz
+       rose by 76 to 84 %, and with the port spiral enlarged and the 2 dB step
+       re-biased the return loss is 14.2 dB and the worst RMS amplitude error 0.323 dB,
+       0.350 dB with mismatch. Every row of sp64 and the model holds with the back side
+       floating and with every spiral moved by its bounds (make spiral_bounds on commit
+       a4d5ed2)
+   * - R5-2
+     - One high-pass/low-pass section cannot make a flat 180 degree bit over 10 to
+       18 GHz.
+     - serious
+     - Every bit's networks are to be chosen by an ideal calculation over the band
+       before any transistor (SKYDSA architecture, Section 15.1).
+     - the phase shifter's sizing script and ps64
+     - not built
+   * - R5-3
+     - The phase budgets failed the RMS row with one shared sign and the step row with
+       opposed signs.
+     - serious
+     - Budgets of 3.5, 2.0, 1.0, 0.7, 0.4 and 0.3 degrees (SKYDSA architecture,
+       Section 15.2).
+     - ps64's RMS phase and smallest-step rows
+     - not built
+   * - R5-4
+     - The pair rows of 0.1 dB and 0.5 degrees against each block alone cannot be met.
+     - serious
+     - Each block holds its own limits in the cascade, with an interface budget on the
+       product of reflections (SKYDSA architecture, Section 15.2).
+     - the pair's rows from the two blocks' 64-state S-parameters
+     - not built
+   * - R5-5
+     - The phase shifter's reset state contradicted the reused control block.
+     - serious
+     - dsa_ctrl takes its reset code as a parameter, 63 for the attenuator and 0 for
+       the phase shifter.
+     - the reset test of each instance
+     - not built
+   * - R5-6
+     - With the enables of the 0.5 and 1 dB cells swapped in the top cell, sp64 counted
+       16 non-monotone code pairs while every row passed, because the model cascaded a
+       hand-typed list of cells and bits.
+     - serious
+     - The model reads the cascade order and each cell's bit from spice/skydsa.sp
+       (skydsa/wiring.py), sp64's non-monotone count is held at zero at every corner
+       (sp64_monotonic), and the model's 64 states are held against the transistor
+       circuit's within 0.05 dB (model_states_agreement).
+     - the planted fault tests/faults/att05_att1_enables_swapped.patch, caught by
+       sp64_monotonic; ``tests/test_wiring.py``
+     - met. sp64_monotonic catches the planted fault, sp64 counts no non-monotone pair at
+       any corner, and the model's 64 states agree with the transistor circuit's within
+       0.031 dB (cross_hot)

@@ -20,7 +20,7 @@ strobe and a daisy-chain output, and applies 31.5 dB at power-up.
 ```
 
 The headline figures are given in the following table, each the worst over the five
-corners, from the CI run of commit ec9276f. The last column names the run's folder under
+corners, from the CI run of commit ce3808d. The last column names the run's folder under
 build/signoff/skydsa/spec. Extracted means that every drawn leaf was simulated from its
 layout: the shunt leaves, the drivers and the kit cells of the control block as Magic
 extracts them, and the spirals from the project's own extracted netlists. The switches, resistors and MIM capacitors of the 4, 8
@@ -29,13 +29,13 @@ and 16 dB cells, and the wires between the leaves, are schematic estimates.
 <!-- generated: headline -->
 | figure | unit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| reference insertion loss, worst over 10 to 18 GHz | dB | 5.25 | cross_hot | extracted | sp64/cross_hot |
+| reference insertion loss, worst over 10 to 18 GHz | dB | 5.21 | cross_hot | extracted | sp64/cross_hot |
 | reference noise figure, worst over 10 to 18 GHz | dB | 5.99 | cross_hot | extracted | nf/cross_hot |
-| return loss, both ports, all 64 states | dB | 12.6 | slow_cold | extracted | sp64/slow_cold |
-| RMS amplitude error, 63 states | dB | 0.295 | fast_cold | extracted | sp64/fast_cold |
-| RMS amplitude error, worst of 20 mismatch samples | dB | 0.342 | fast_cold | extracted | sp64/fast_cold_sample_1 |
-| RMS phase error, 63 states | deg | 2.17 | cross_hot | extracted | sp64/cross_hot |
-| smallest step between adjacent codes | dB | 0.29 | slow_hot | model, extracted | model/slow_hot |
+| return loss, both ports, all 64 states | dB | 14.2 | fast_cold | extracted | sp64/fast_cold |
+| RMS amplitude error, 63 states | dB | 0.323 | slow_hot | extracted | sp64/slow_hot |
+| RMS amplitude error, worst of 20 mismatch samples | dB | 0.35 | slow_hot | extracted | sp64/slow_hot_sample_19 |
+| RMS phase error, 63 states | deg | 2.26 | cross_hot | extracted | sp64/cross_hot |
+| smallest step between adjacent codes | dB | 0.3 | slow_hot | model, extracted | model/slow_hot |
 | settling to 0.1 dB after the 31 to 32 edge | ns | 11.9 | slow_cold | extracted | settle/slow_cold |
 | quiescent supply current | uA | 0.0356 | tt | extracted | iq/tt |
 <!-- end -->
@@ -67,10 +67,10 @@ spirals' own extracted netlists.
 |---|---|
 | dsa_shunt05 | drawn: 437 ohm rppd with 13 fF C_B across it, 18 um switch (Ron 35 ohm), 33 kohm R_G, 33 kohm line DC return |
 | dsa_shunt1 | drawn: 384 ohm rppd, 17.5 fF C_B, 14.8 um switch (Ron 42 ohm), 33 kohm R_G |
-| dsa_shunt2 | drawn: 185 ohm rppd, 38.5 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
+| dsa_shunt2 | drawn: 174 ohm rppd, 38.5 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
 | dsa_ind_line | drawn: one-turn inductor2, w 2 um, d 14.76 um, 1.75 um leads: 25 pH, Q 4.7 at 14 GHz |
 | dsa_ind_line2 | drawn: one-turn inductor2, w 3 um, d 19.6 um, 1 um leads: 33 pH, Q 6.1 |
-| dsa_ind_port | drawn: one-turn inductor2, w 6 um, d 82 um, the PCell's 30 um leads: 186 pH, Q 13 |
+| dsa_ind_port | drawn: one-turn inductor2, w 6 um, d 93 um, the PCell's 30 um leads: 216 pH, Q 13.5 |
 | dsa_ind_arm | drawn: one-turn inductor2, w 10 um, d 133 um, 30 um leads: 299 pH, Q 19 |
 | dsa_att05 | dsa_shunt05 on port A, dsa_ind_line as the line |
 | dsa_att1 | two mirrored dsa_shunt1 joined by dsa_ind_line |

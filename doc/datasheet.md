@@ -17,8 +17,8 @@ and the block powers up at 31.5 dB.
 Features:
 - 0.5 dB step, 64 states, 31.5 dB range, no trim
 - reference insertion loss of at most 5.3 dB and noise figure of at most 6.0 dB over the corners
-- return loss of at least 12.5 dB in every state
-- RMS amplitude error of at most 0.35 dB and RMS phase error of at most 2.3 deg, with mismatch, over 10 to 18 GHz
+- return loss of at least 14 dB in every state
+- RMS amplitude error of at most 0.35 dB and RMS phase error of at most 2.4 deg, with mismatch, over 10 to 18 GHz
 - one 1.2 V supply (1.08 to 1.32 V), -40 to 105 C, quiescent current under 0.1 uA at tt
 - settling to 0.1 dB in under 13 ns after the major carry
 - parallel or serial control at up to 50 MHz, latched by LE, with a daisy-chain output and 31.5 dB at reset
@@ -109,80 +109,80 @@ The following table gives every code with its attenuation at tt, relative to cod
 | code | D5 D4 D3 D2 D1 D0 | nominal (dB) | 10 GHz | 14 GHz | 18 GHz |
 |---|---|---|---|---|---|
 | 0 | 0 0 0 0 0 0 | 0.0 | 0.00 | 0.00 | 0.00 |
-| 1 | 0 0 0 0 0 1 | 0.5 | 0.40 | 0.38 | 0.34 |
-| 2 | 0 0 0 0 1 0 | 1.0 | 0.95 | 0.97 | 0.99 |
-| 3 | 0 0 0 0 1 1 | 1.5 | 1.37 | 1.35 | 1.31 |
-| 4 | 0 0 0 1 0 0 | 2.0 | 1.86 | 1.86 | 1.90 |
-| 5 | 0 0 0 1 0 1 | 2.5 | 2.22 | 2.22 | 2.25 |
-| 6 | 0 0 0 1 1 0 | 3.0 | 2.91 | 2.94 | 2.91 |
-| 7 | 0 0 0 1 1 1 | 3.5 | 3.29 | 3.30 | 3.24 |
+| 1 | 0 0 0 0 0 1 | 0.5 | 0.39 | 0.39 | 0.35 |
+| 2 | 0 0 0 0 1 0 | 1.0 | 0.92 | 0.95 | 0.93 |
+| 3 | 0 0 0 0 1 1 | 1.5 | 1.33 | 1.32 | 1.26 |
+| 4 | 0 0 0 1 0 0 | 2.0 | 1.87 | 1.88 | 1.88 |
+| 5 | 0 0 0 1 0 1 | 2.5 | 2.24 | 2.26 | 2.24 |
+| 6 | 0 0 0 1 1 0 | 3.0 | 2.92 | 2.92 | 2.78 |
+| 7 | 0 0 0 1 1 1 | 3.5 | 3.30 | 3.28 | 3.14 |
 | 8 | 0 0 1 0 0 0 | 4.0 | 3.99 | 3.99 | 3.97 |
-| 9 | 0 0 1 0 0 1 | 4.5 | 4.39 | 4.37 | 4.32 |
-| 10 | 0 0 1 0 1 0 | 5.0 | 4.93 | 4.95 | 4.94 |
-| 11 | 0 0 1 0 1 1 | 5.5 | 5.35 | 5.32 | 5.27 |
-| 12 | 0 0 1 1 0 0 | 6.0 | 5.86 | 5.86 | 5.85 |
-| 13 | 0 0 1 1 0 1 | 6.5 | 6.22 | 6.22 | 6.19 |
-| 14 | 0 0 1 1 1 0 | 7.0 | 6.90 | 6.92 | 6.85 |
-| 15 | 0 0 1 1 1 1 | 7.5 | 7.28 | 7.28 | 7.18 |
-| 16 | 0 1 0 0 0 0 | 8.0 | 8.07 | 8.06 | 8.05 |
-| 17 | 0 1 0 0 0 1 | 8.5 | 8.50 | 8.46 | 8.42 |
-| 18 | 0 1 0 0 1 0 | 9.0 | 9.03 | 9.04 | 9.02 |
-| 19 | 0 1 0 0 1 1 | 9.5 | 9.45 | 9.44 | 9.39 |
-| 20 | 0 1 0 1 0 0 | 10.0 | 9.91 | 9.89 | 9.90 |
-| 21 | 0 1 0 1 0 1 | 10.5 | 10.33 | 10.28 | 10.27 |
-| 22 | 0 1 0 1 1 0 | 11.0 | 10.97 | 10.97 | 10.90 |
-| 23 | 0 1 0 1 1 1 | 11.5 | 11.39 | 11.37 | 11.27 |
-| 24 | 0 1 1 0 0 0 | 12.0 | 12.06 | 12.06 | 12.01 |
-| 25 | 0 1 1 0 0 1 | 12.5 | 12.49 | 12.45 | 12.39 |
-| 26 | 0 1 1 0 1 0 | 13.0 | 13.01 | 13.02 | 12.98 |
-| 27 | 0 1 1 0 1 1 | 13.5 | 13.44 | 13.42 | 13.34 |
-| 28 | 0 1 1 1 0 0 | 14.0 | 13.91 | 13.89 | 13.84 |
-| 29 | 0 1 1 1 0 1 | 14.5 | 14.33 | 14.28 | 14.21 |
-| 30 | 0 1 1 1 1 0 | 15.0 | 14.96 | 14.96 | 14.83 |
-| 31 | 0 1 1 1 1 1 | 15.5 | 15.38 | 15.35 | 15.20 |
-| 32 | 1 0 0 0 0 0 | 16.0 | 16.26 | 16.28 | 16.25 |
-| 33 | 1 0 0 0 0 1 | 16.5 | 16.68 | 16.67 | 16.61 |
-| 34 | 1 0 0 0 1 0 | 17.0 | 17.24 | 17.24 | 17.17 |
-| 35 | 1 0 0 0 1 1 | 17.5 | 17.66 | 17.62 | 17.53 |
-| 36 | 1 0 0 1 0 0 | 18.0 | 18.17 | 18.15 | 18.07 |
-| 37 | 1 0 0 1 0 1 | 18.5 | 18.55 | 18.52 | 18.42 |
-| 38 | 1 0 0 1 1 0 | 19.0 | 19.15 | 19.11 | 18.99 |
-| 39 | 1 0 0 1 1 1 | 19.5 | 19.53 | 19.47 | 19.35 |
-| 40 | 1 0 1 0 0 0 | 20.0 | 20.26 | 20.27 | 20.23 |
-| 41 | 1 0 1 0 0 1 | 20.5 | 20.67 | 20.66 | 20.59 |
-| 42 | 1 0 1 0 1 0 | 21.0 | 21.22 | 21.21 | 21.14 |
-| 43 | 1 0 1 0 1 1 | 21.5 | 21.64 | 21.60 | 21.49 |
-| 44 | 1 0 1 1 0 0 | 22.0 | 22.16 | 22.14 | 22.05 |
-| 45 | 1 0 1 1 0 1 | 22.5 | 22.54 | 22.51 | 22.40 |
-| 46 | 1 0 1 1 1 0 | 23.0 | 23.13 | 23.08 | 22.96 |
-| 47 | 1 0 1 1 1 1 | 23.5 | 23.51 | 23.45 | 23.31 |
-| 48 | 1 1 0 0 0 0 | 24.0 | 24.34 | 24.35 | 24.29 |
-| 49 | 1 1 0 0 0 1 | 24.5 | 24.76 | 24.74 | 24.67 |
-| 50 | 1 1 0 0 1 0 | 25.0 | 25.31 | 25.30 | 25.22 |
-| 51 | 1 1 0 0 1 1 | 25.5 | 25.74 | 25.70 | 25.59 |
-| 52 | 1 1 0 1 0 0 | 26.0 | 26.22 | 26.18 | 26.06 |
-| 53 | 1 1 0 1 0 1 | 26.5 | 26.64 | 26.57 | 26.44 |
-| 54 | 1 1 0 1 1 0 | 27.0 | 27.20 | 27.14 | 26.99 |
-| 55 | 1 1 0 1 1 1 | 27.5 | 27.62 | 27.53 | 27.36 |
-| 56 | 1 1 1 0 0 0 | 28.0 | 28.33 | 28.34 | 28.27 |
-| 57 | 1 1 1 0 0 1 | 28.5 | 28.76 | 28.73 | 28.65 |
-| 58 | 1 1 1 0 1 0 | 29.0 | 29.30 | 29.28 | 29.18 |
-| 59 | 1 1 1 0 1 1 | 29.5 | 29.72 | 29.67 | 29.55 |
-| 60 | 1 1 1 1 0 0 | 30.0 | 30.22 | 30.17 | 30.04 |
-| 61 | 1 1 1 1 0 1 | 30.5 | 30.64 | 30.56 | 30.42 |
-| 62 | 1 1 1 1 1 0 | 31.0 | 31.19 | 31.11 | 30.95 |
-| 63 | 1 1 1 1 1 1 | 31.5 | 31.61 | 31.50 | 31.32 |
+| 9 | 0 0 1 0 0 1 | 4.5 | 4.38 | 4.37 | 4.32 |
+| 10 | 0 0 1 0 1 0 | 5.0 | 4.90 | 4.92 | 4.88 |
+| 11 | 0 0 1 0 1 1 | 5.5 | 5.31 | 5.29 | 5.22 |
+| 12 | 0 0 1 1 0 0 | 6.0 | 5.88 | 5.87 | 5.80 |
+| 13 | 0 0 1 1 0 1 | 6.5 | 6.24 | 6.24 | 6.17 |
+| 14 | 0 0 1 1 1 0 | 7.0 | 6.91 | 6.89 | 6.70 |
+| 15 | 0 0 1 1 1 1 | 7.5 | 7.29 | 7.25 | 7.06 |
+| 16 | 0 1 0 0 0 0 | 8.0 | 8.06 | 8.05 | 8.03 |
+| 17 | 0 1 0 0 0 1 | 8.5 | 8.48 | 8.45 | 8.40 |
+| 18 | 0 1 0 0 1 0 | 9.0 | 8.99 | 9.00 | 8.94 |
+| 19 | 0 1 0 0 1 1 | 9.5 | 9.42 | 9.40 | 9.30 |
+| 20 | 0 1 0 1 0 0 | 10.0 | 9.91 | 9.90 | 9.86 |
+| 21 | 0 1 0 1 0 1 | 10.5 | 10.33 | 10.29 | 10.23 |
+| 22 | 0 1 0 1 1 0 | 11.0 | 10.97 | 10.93 | 10.76 |
+| 23 | 0 1 0 1 1 1 | 11.5 | 11.39 | 11.33 | 11.12 |
+| 24 | 0 1 1 0 0 0 | 12.0 | 12.05 | 12.04 | 12.00 |
+| 25 | 0 1 1 0 0 1 | 12.5 | 12.47 | 12.44 | 12.36 |
+| 26 | 0 1 1 0 1 0 | 13.0 | 12.97 | 12.98 | 12.89 |
+| 27 | 0 1 1 0 1 1 | 13.5 | 13.39 | 13.37 | 13.26 |
+| 28 | 0 1 1 1 0 0 | 14.0 | 13.92 | 13.88 | 13.79 |
+| 29 | 0 1 1 1 0 1 | 14.5 | 14.33 | 14.28 | 14.16 |
+| 30 | 0 1 1 1 1 0 | 15.0 | 14.96 | 14.90 | 14.68 |
+| 31 | 0 1 1 1 1 1 | 15.5 | 15.38 | 15.30 | 15.05 |
+| 32 | 1 0 0 0 0 0 | 16.0 | 16.24 | 16.29 | 16.27 |
+| 33 | 1 0 0 0 0 1 | 16.5 | 16.65 | 16.67 | 16.63 |
+| 34 | 1 0 0 0 1 0 | 17.0 | 17.20 | 17.22 | 17.16 |
+| 35 | 1 0 0 0 1 1 | 17.5 | 17.61 | 17.60 | 17.52 |
+| 36 | 1 0 0 1 0 0 | 18.0 | 18.21 | 18.19 | 18.09 |
+| 37 | 1 0 0 1 0 1 | 18.5 | 18.59 | 18.56 | 18.46 |
+| 38 | 1 0 0 1 1 0 | 19.0 | 19.18 | 19.12 | 18.97 |
+| 39 | 1 0 0 1 1 1 | 19.5 | 19.56 | 19.50 | 19.35 |
+| 40 | 1 0 1 0 0 0 | 20.0 | 20.23 | 20.28 | 20.26 |
+| 41 | 1 0 1 0 0 1 | 20.5 | 20.64 | 20.66 | 20.62 |
+| 42 | 1 0 1 0 1 0 | 21.0 | 21.18 | 21.19 | 21.13 |
+| 43 | 1 0 1 0 1 1 | 21.5 | 21.59 | 21.57 | 21.49 |
+| 44 | 1 0 1 1 0 0 | 22.0 | 22.20 | 22.18 | 22.07 |
+| 45 | 1 0 1 1 0 1 | 22.5 | 22.58 | 22.55 | 22.45 |
+| 46 | 1 0 1 1 1 0 | 23.0 | 23.16 | 23.09 | 22.94 |
+| 47 | 1 0 1 1 1 1 | 23.5 | 23.54 | 23.47 | 23.32 |
+| 48 | 1 1 0 0 0 0 | 24.0 | 24.31 | 24.34 | 24.31 |
+| 49 | 1 1 0 0 0 1 | 24.5 | 24.73 | 24.74 | 24.68 |
+| 50 | 1 1 0 0 1 0 | 25.0 | 25.27 | 25.27 | 25.19 |
+| 51 | 1 1 0 0 1 1 | 25.5 | 25.70 | 25.67 | 25.56 |
+| 52 | 1 1 0 1 0 0 | 26.0 | 26.25 | 26.20 | 26.08 |
+| 53 | 1 1 0 1 0 1 | 26.5 | 26.67 | 26.60 | 26.45 |
+| 54 | 1 1 0 1 1 0 | 27.0 | 27.22 | 27.14 | 26.97 |
+| 55 | 1 1 0 1 1 1 | 27.5 | 27.64 | 27.53 | 27.34 |
+| 56 | 1 1 1 0 0 0 | 28.0 | 28.30 | 28.33 | 28.29 |
+| 57 | 1 1 1 0 0 1 | 28.5 | 28.72 | 28.72 | 28.66 |
+| 58 | 1 1 1 0 1 0 | 29.0 | 29.25 | 29.25 | 29.16 |
+| 59 | 1 1 1 0 1 1 | 29.5 | 29.68 | 29.64 | 29.53 |
+| 60 | 1 1 1 1 0 0 | 30.0 | 30.24 | 30.19 | 30.06 |
+| 61 | 1 1 1 1 0 1 | 30.5 | 30.66 | 30.59 | 30.44 |
+| 62 | 1 1 1 1 1 0 | 31.0 | 31.20 | 31.11 | 30.93 |
+| 63 | 1 1 1 1 1 1 | 31.5 | 31.62 | 31.50 | 31.31 |
 <!-- end -->
 
 ## 3. Electrical characteristics
 
 The tables of this section are generated by tools/results_table.py (`--fill`) from the
-signoff run that .ci/run made on commit ec9276f, and are not edited by hand. Unless a
+signoff run that .ci/run made on commit ce3808d, and are not edited by hand. Unless a
 row says otherwise, each figure is the worst over 10 to 18 GHz with 50 ohm ports. In the
 source column, extracted means the whole circuit with the three shunt leaves and the six
 drivers extracted from their layout by Magic, and its 14 spirals (four drawn shapes) from
 their own extracted netlists, which python3 -m skydsa.spiral writes from the layout
-(Section 6 gives the method's error bounds), and, where a bench carries dsa_ctrl at
+with the chip's back side grounded (Sections 3.4 and 6 give the method and its error bounds), and, where a bench carries dsa_ctrl at
 transistor level, its kit cells as Magic extracts them from the kit's layout, with the
 routed wire capacitance of the flow. The switches, resistors and MIM capacitors of the 4,
 8 and 16 dB cells and the wires that join the leaves are schematic estimates. Model
@@ -210,28 +210,30 @@ nothing. A blank cell is a figure that is taken at tt only.
 <!-- generated: characteristics -->
 | characteristic | unit | limit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|---|
-| reference insertion loss, worst over 10 to 18 GHz | dB |  | extracted | 4.06 | 5.14 | 4.11 | 3.48 | 5.25 |
-| reference insertion loss at 14 GHz | dB |  | extracted | 3.69 | 4.73 | 3.79 | 3.17 | 4.81 |
-| reference noise figure, worst over 10 to 18 GHz | dB | at most 7.5 | extracted | 4.07 | 5.87 | 3.47 | 2.92 | 5.99 |
-| reference noise figure at 14 GHz | dB |  | extracted | 3.78 | 5.53 | 3.25 | 2.7 | 5.62 |
-| return loss, both ports, all 64 states | dB | at least 10 | extracted | 12.9 | 12.7 | 12.6 | 12.9 | 12.7 |
-| attenuation range of code 63, least over the band | dB |  | extracted | 31.3 | 31.2 | 31.2 | 31.7 | 31.5 |
-| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.171 | 0.271 | 0.228 | 0.295 | 0.242 |
-| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.226 | 0.296 | 0.262 | 0.342 | 0.298 |
-| RMS phase error, 63 states | deg | at most 6 | extracted | 1.52 | 1.91 | 1.97 | 1.48 | 2.17 |
-| RMS phase error, worst of 20 mismatch samples | deg |  | extracted | 1.58 | 2.07 | 2.06 | 1.5 | 2.25 |
-| worst state error against code times 0.5 dB, 63 states | dB |  | extracted | 0.346 | 0.599 | 0.487 | 0.486 | 0.467 |
-| largest step between adjacent codes | dB |  | extracted | 1.05 | 1.35 | 1.23 | 0.84 | 1.14 |
-| smallest step between adjacent codes | dB |  | extracted | 0.322 | 0.29 | 0.299 | 0.34 | 0.324 |
+| reference insertion loss, worst over 10 to 18 GHz | dB |  | extracted | 4.03 | 5.1 | 4.06 | 3.44 | 5.21 |
+| reference insertion loss at 14 GHz | dB |  | extracted | 3.7 | 4.75 | 3.78 | 3.15 | 4.83 |
+| reference noise figure, worst over 10 to 18 GHz | dB | at most 7.5 | extracted | 4.07 | 5.88 | 3.46 | 2.92 | 5.99 |
+| reference noise figure at 14 GHz | dB |  | extracted | 3.8 | 5.57 | 3.26 | 2.7 | 5.65 |
+| return loss, both ports, all 64 states | dB | at least 10 | extracted | 14.7 | 14.7 | 14.4 | 14.2 | 14.5 |
+| attenuation range of code 63, least over the band | dB |  | extracted | 31.3 | 31.1 | 31.1 | 31.7 | 31.5 |
+| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.199 | 0.323 | 0.278 | 0.298 | 0.246 |
+| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.237 | 0.35 | 0.301 | 0.339 | 0.292 |
+| RMS phase error, 63 states | deg | at most 6 | extracted | 1.47 | 1.73 | 1.85 | 1.39 | 2.26 |
+| RMS phase error, worst of 20 mismatch samples | deg |  | extracted | 1.53 | 1.88 | 1.94 | 1.43 | 2.33 |
+| worst state error against code times 0.5 dB, 63 states | dB |  | extracted | 0.452 | 0.72 | 0.598 | 0.505 | 0.514 |
+| largest step between adjacent codes | dB |  | extracted | 1.23 | 1.41 | 1.33 | 1.01 | 1.3 |
+| smallest step between adjacent codes | dB |  | extracted | 0.332 | 0.3 | 0.306 | 0.318 | 0.341 |
+| non-monotone code pairs | count | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | non-monotone code pairs | count | at most 0 | model | 0 | 0 | 0 | 0 | 0 |
-| smallest step between adjacent codes | dB |  | model | 0.322 | 0.29 | 0.299 | 0.338 | 0.324 |
+| smallest step between adjacent codes | dB |  | model | 0.332 | 0.3 | 0.306 | 0.317 | 0.341 |
 | settling to 0.1 dB after the 31 to 32 edge | ns | at most 30 | extracted | 8 | 9 | 11.9 | 6.79 | 6.5 |
-| step from code 31 to 32 at 14 GHz | dB |  | extracted | 0.939 | 1.15 | 1.13 | 0.669 | 0.872 |
-| largest output excursion after that edge | dB |  | extracted | -5.57 | -6.12 | -9.23 | -6.82 | -5.65 |
+| step from code 31 to 32 at 14 GHz | dB |  | extracted | 0.997 | 1.22 | 1.19 | 0.728 | 0.923 |
+| largest output excursion after that edge | dB |  | extracted | -5.54 | -6.14 | -9.32 | -6.88 | -5.68 |
 | quiescent supply current | uA | at most 1 | extracted | 0.0356 |  |  |  |  |
-| held-state error of codes 21, 42, 63 | dB | at most 1 | extracted | 0.223 | 0.288 | 0.281 | 0.361 | 0.322 |
-| compression at +5 dBm input, codes 0 and 63 | dB | at most 1 (stretch) | extracted | 0.0423 | 0.159 | 0.0459 | 0.0354 | 0.161 |
-| model against transistors, reference loss at 14 GHz | dB | at most 0.3 | model | 0.00913 | 0.00761 | 0.0043 | 0.0127 | 0.0188 |
+| held-state error of codes 21, 42, 63 | dB | at most 1 | extracted | 0.203 | 0.297 | 0.283 | 0.357 | 0.291 |
+| compression at +5 dBm input, codes 0 and 63 | dB | at most 1 (stretch) | extracted | 0.113 | 0.253 | 0.0726 | 0.0559 | 0.264 |
+| model against transistors, reference loss at 14 GHz | dB | at most 0.3 | model | 0.00887 | 0.00743 | 0.00419 | 0.0123 | 0.0184 |
+| model against transistors, insertion loss of all 64 states | dB | at most 0.05 | model | 0.0162 | 0.0142 | 0.0081 | 0.0208 | 0.0308 |
 <!-- end -->
 
 ### 3.2 Bit errors
@@ -244,38 +246,41 @@ The biases are chosen so that no carry loses its step (SKYDSA design review, Sec
 <!-- generated: bit-errors -->
 | bit | unit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|
-| D0, 0.5 dB | dB | extracted | -0.158 | -0.198 | -0.183 | -0.117 | -0.163 |
-| D1, 1 dB | dB | extracted | -0.051 | -0.156 | -0.131 | +0.088 | -0.061 |
-| D2, 2 dB | dB | extracted | -0.159 | -0.348 | -0.296 | +0.059 | -0.181 |
-| D3, 4 dB | dB | extracted | -0.026 | +0.055 | -0.030 | +0.029 | +0.051 |
-| D4, 8 dB | dB | extracted | +0.073 | +0.159 | +0.108 | +0.076 | +0.123 |
-| D5, 16 dB | dB | extracted | +0.285 | +0.348 | +0.319 | +0.350 | +0.314 |
+| D0, 0.5 dB | dB | extracted | -0.154 | -0.193 | -0.182 | -0.113 | -0.155 |
+| D1, 1 dB | dB | extracted | -0.078 | -0.185 | -0.155 | +0.049 | -0.124 |
+| D2, 2 dB | dB | extracted | -0.143 | -0.336 | -0.285 | +0.075 | -0.219 |
+| D3, 4 dB | dB | extracted | -0.031 | +0.054 | -0.032 | +0.026 | +0.048 |
+| D4, 8 dB | dB | extracted | +0.063 | +0.155 | +0.103 | +0.067 | +0.115 |
+| D5, 16 dB | dB | extracted | +0.295 | +0.359 | +0.334 | +0.313 | +0.339 |
 <!-- end -->
 
 ### 3.3 Cascade model
 
 The cascade model takes each cell's two states from block simulations of the same run and
-corner and cascades them as transfer matrices in the order of the RF path. The following
-table gives its figures beside the same figures of the whole transistor circuit. The two
-agree within 0.02 dB on reference loss at 14 GHz, against the 0.3 dB that the
-specification allows. In the model each cell is switched by an ideal control voltage
+corner and cascades them as transfer matrices. The order of the cells along the RF path
+and the bit that drives each cell are read from the top netlist (spice/skydsa.sp), so a
+wiring change there reaches the model. The following table gives its figures beside the
+same figures of the whole transistor circuit. The two agree within 0.02 dB on reference
+loss at 14 GHz, against the 0.3 dB that the specification allows, and within 0.031 dB
+on the insertion loss of every one of the 64 states, against the 0.05 dB of the
+project's own row. In the model each cell is switched by an ideal control voltage
 through 1 kohm rather than by its driver, and its noise figure is the passive figure of
 its S-parameters at the corner's temperature. The two differ by at most 0.07 dB in noise
-figure, 0.007 dB in RMS amplitude error and 0.06 deg in RMS phase error.
+figure, 0.005 dB in RMS amplitude error and 0.06 deg in RMS phase error.
 
 <!-- generated: beside -->
 | figure | unit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|
-| reference noise figure, worst | dB | extracted | 4.07 | 5.87 | 3.47 | 2.92 | 5.99 |
-| reference noise figure, worst | dB | model | 4.03 | 5.81 | 3.44 | 2.9 | 5.92 |
-| RMS amplitude error | dB | extracted | 0.171 | 0.271 | 0.228 | 0.295 | 0.242 |
-| RMS amplitude error | dB | model | 0.167 | 0.271 | 0.229 | 0.291 | 0.235 |
-| RMS phase error | deg | extracted | 1.52 | 1.91 | 1.97 | 1.48 | 2.17 |
-| RMS phase error | deg | model | 1.54 | 1.94 | 1.98 | 1.48 | 2.23 |
-| return loss, all states | dB | extracted | 12.9 | 12.7 | 12.6 | 12.9 | 12.7 |
-| return loss, all states | dB | model | 12.9 | 12.7 | 12.6 | 12.9 | 12.7 |
-| reference insertion loss at 14 GHz | dB | extracted | 3.69 | 4.73 | 3.79 | 3.17 | 4.81 |
-| reference insertion loss at 14 GHz | dB | model | 3.69 | 4.72 | 3.78 | 3.15 | 4.8 |
+| reference noise figure, worst | dB | extracted | 4.07 | 5.88 | 3.46 | 2.92 | 5.99 |
+| reference noise figure, worst | dB | model | 4.04 | 5.82 | 3.43 | 2.89 | 5.92 |
+| RMS amplitude error | dB | extracted | 0.199 | 0.323 | 0.278 | 0.298 | 0.246 |
+| RMS amplitude error | dB | model | 0.198 | 0.323 | 0.279 | 0.294 | 0.245 |
+| RMS phase error | deg | extracted | 1.47 | 1.73 | 1.85 | 1.39 | 2.26 |
+| RMS phase error | deg | model | 1.48 | 1.76 | 1.86 | 1.39 | 2.32 |
+| return loss, all states | dB | extracted | 14.7 | 14.7 | 14.4 | 14.2 | 14.5 |
+| return loss, all states | dB | model | 14.7 | 14.7 | 14.4 | 14.2 | 14.5 |
+| reference insertion loss at 14 GHz | dB | extracted | 3.7 | 4.75 | 3.78 | 3.15 | 4.83 |
+| reference insertion loss at 14 GHz | dB | model | 3.69 | 4.74 | 3.77 | 3.14 | 4.81 |
 <!-- end -->
 
 The model is also a user's view of the block. After a signoff run,
@@ -295,20 +300,34 @@ The leaves are signed off in their own configurations, at tt, slow_hot and fast_
 the same CI run. The reference loss of each shunt leaf across a 50 ohm line is held to its
 share of the noise budget. Each spiral is signed off on its own extracted netlist, and its
 series inductance at 14 GHz is held within 5 % of the value that the cells were tuned on.
-The spirals' figures at 14 GHz and tt are given in the following table, from the leaf_ind
-benches of the same CI run on the spirals' own extracted netlists. The capacitances are
-those that python3 -m skydsa.spiral prints for the same GDS.
+The spirals' figures at 14 GHz are given in the following table. Inductance, series
+resistance and Q are those of the leaf_ind benches at tt in the same CI run, on the
+spirals' own extracted netlists. The capacitances and conductances are those that
+python3 -m skydsa.spiral prints for the same GDS. The oxide capacitance is that of both
+ends with the silicon taken as a conductor, beside Magic's count of the same metal. The
+shunt capacitance and conductance are the admittance of both ends together at 14 GHz,
+with the chip's back side grounded, as the netlists take it, and floating.
 
-| spiral | drawn shape | inductance | series resistance | Q | oxide capacitance (Magic's count) |
-|---|---|---|---|---|---|
-| dsa_ind_line | w 2 um, d 14.76 um, 1.75 um leads | 25.3 pH | 0.47 ohm | 4.7 | 5.8 fF (4.9 fF) |
-| dsa_ind_line2 | w 3 um, d 19.6 um, 1 um leads | 32.8 pH | 0.47 ohm | 6.1 | 7.7 fF (6.5 fF) |
-| dsa_ind_port | w 6 um, d 82 um, 30 um leads | 186 pH | 1.29 ohm | 12.7 | 35.9 fF (30.0 fF) |
-| dsa_ind_arm | w 10 um, d 133 um, 30 um leads | 299 pH | 1.35 ohm | 19.5 | 62.3 fF (52.3 fF) |
+| spiral | drawn shape | inductance | series resistance | Q | oxide capacitance (Magic's count) | shunt C and G, back side grounded | shunt C and G, back side floating |
+|---|---|---|---|---|---|---|---|
+| dsa_ind_line | w 2 um, d 14.76 um, 1.75 um leads | 25.3 pH | 0.47 ohm | 4.7 | 4.3 fF (4.9 fF) | 3.96 fF, 4.5 uS | 3.68 fF, 6.5 uS |
+| dsa_ind_line2 | w 3 um, d 19.6 um, 1 um leads | 32.8 pH | 0.47 ohm | 6.1 | 5.9 fF (6.5 fF) | 5.25 fF, 7.4 uS | 4.82 fF, 10.2 uS |
+| dsa_ind_port | w 6 um, d 93 um, 30 um leads | 216 pH | 1.41 ohm | 13.5 | 30.4 fF (33.0 fF) | 20.6 fF, 102 uS | 18.2 fF, 101 uS |
+| dsa_ind_arm | w 10 um, d 133 um, 30 um leads | 299 pH | 1.35 ohm | 19.5 | 50.2 fF (52.3 fF) | 31.0 fF, 185 uS | 26.3 fF, 174 uS |
 
-The oxide capacitance is split between the two ends, each half in series with the
-silicon under it to the tie ring, so at 14 GHz an end of the arm spiral loads its node
-with about 8 fF and an end of the port spiral with about 5 fF.
+Each end is its oxide capacitance in series with a silicon branch (rsa and csa) that gives
+the solved admittance at 14 GHz, and the network stays within 0.1 % of the field from 10
+to 18 GHz. The field is solved over the kit's stack with the passivation and air above the
+metal and the silicon 280 um thick at 50 ohm cm. The octagon is taken as a ring of its
+own centre-line length inside a ring tie at the drawn tie's mean distance along the turn,
+and the leads and landings as the drawn pair of strips with the tie beside them. The
+method's bound on the shunt admittance is 15 %. Placing the ring tie at the drawn tie's
+flats instead moves it by up to 7 %, halving or doubling the tie's distance beside the
+leads and landings moves it by under 2 %, and the field solver meets its known answers
+(Hammerstad and Jensen's microstrip, Kirchhoff's disc and oxide over a lossy layer)
+within 2 %. A floating back side lowers the shunt capacitance by 7 to 15 % and is run as
+a bound of its own (Section 3.5). The substrate model of the earlier spirals gave 43 to
+46 % less shunt capacitance at 14 GHz (Design failures, entry 19).
 
 At the kit's PCell default (w 2 um, s 2.1 um, d 15.48 um, 31 um leads) the method gives
 40.4 pH and 0.695 ohm at DC (0.842 ohm at 14 GHz), beside the PCell's own fixed estimate
@@ -320,27 +339,27 @@ add the rest.
 |---|---|---|---|---|---|---|
 | dsa_shunt05 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0762 | 0.0834 |
 | dsa_shunt1 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0473 | 0.0521 |
-| dsa_shunt2 | leaf_ref_loss | dB | at most 0.15 | extracted | 0.0741 | 0.0814 |
+| dsa_shunt2 | leaf_ref_loss | dB | at most 0.15 | extracted | 0.0757 | 0.0818 |
 | dsa_drv | driver_skew | ps | at most 50 | extracted | 17.4 | 38.4 |
 | dsa_ind_line | leaf_inductance | pH | 24 to 26.5 | extracted, own netlist | 25 | 25.4 |
 | dsa_ind_line2 | leaf_inductance | pH | 31.2 to 34.4 | extracted, own netlist | 32.3 | 33.1 |
-| dsa_ind_port | leaf_inductance | pH | 177.1 to 195.7 | extracted, own netlist | 185 | 188 |
+| dsa_ind_port | leaf_inductance | pH | 204.9 to 226.5 | extracted, own netlist | 214 | 217 |
 | dsa_ind_arm | leaf_inductance | pH | 284.3 to 314.3 | extracted, own netlist | 298 | 301 |
 <!-- end -->
 
 ### 3.5 Recorded runs outside CI
 
 These runs are too long for CI or lie outside its corners. They were made once on commit
-643e8cd, whose circuit is that of the CI run above, with every drawn leaf extracted as in
-that run.
+ce3808d, the commit of the CI run above, with every drawn leaf extracted as in that run,
+except the spiral bound run, which names its own commit.
 
 The compression sweep (`make p1db_sweep`) drives a 14 GHz tone from -20 to +15 dBm in
 codes 0 and 63. Its input P1dB is given in the following table.
 
 | state | tt | slow_hot |
 |---|---|---|
-| code 0 | +10.7 dBm | +9.4 dBm |
-| code 63 | +12.4 dBm | +10.1 dBm |
+| code 0 | +10.5 dBm | +8.9 dBm |
+| code 63 | +12.2 dBm | +10.0 dBm |
 
 The crossings that CI does not run (`make crossings`) pair fast transistors with wcs
 passives at -40 C and 1.32 V (fast_cold_wcs), fast transistors at 105 C and 1.08 V
@@ -351,44 +370,49 @@ judge holds at the three crossings, the 3 deg stretch row of phase error include
 
 | figure | unit | fast_cold_wcs | fast_hot_low | slow_cold_bcs |
 |---|---|---|---|---|
-| return loss, all states | dB | 12.9 | 13.7 | 12.5 |
-| RMS amplitude error | dB | 0.190 | 0.193 | 0.252 |
-| RMS phase error | deg | 2.69 | 1.84 | 1.46 |
-| smallest step (model) | dB | 0.306 | 0.324 | 0.335 |
-| reference insertion loss, worst | dB | 3.38 | 4.79 | 4.21 |
+| return loss, all states | dB | 14.3 | 15.6 | 14.2 |
+| RMS amplitude error | dB | 0.226 | 0.218 | 0.243 |
+| RMS phase error | deg | 2.63 | 1.74 | 1.53 |
+| smallest step (model) | dB | 0.320 | 0.333 | 0.349 |
+| reference insertion loss, worst | dB | 3.35 | 4.78 | 4.15 |
 
-On their own benches at the crossings, the 2 dB cell's attenuated phase reaches -4.56 deg
-at 18 GHz (fast_cold_wcs), every other cell stays within 2.27 deg, and the largest step
-error of a cell is +0.45 dB (the 16 dB cell at slow_cold_bcs). The driver's skew stays
+On their own benches at the crossings, the 2 dB cell's attenuated phase reaches -4.26 deg
+at 18 GHz (fast_cold_wcs), every other cell stays within 2.24 deg, and the largest step
+error of a cell is +0.43 dB (the 16 dB cell at slow_cold_bcs). The driver's skew stays
 under 42 ps. The driver itself leaks 69 nA at fast_hot_low, where no row bounds the
 current.
 
 The mismatch run of the model (`make model_mismatch`) runs the model bench with 20
 fixed-seed samples at slow_hot, the corner of its smallest step. The smallest step of
-the worst sample is 0.280 dB, against 0.290 dB without mismatch, and no sample loses a
-step. The model's RMS amplitude error spans 0.265 to 0.295 dB over the samples. The model
+the worst sample is 0.290 dB, against 0.300 dB without mismatch, and no sample loses a
+step, in the model or in the transistor circuit. The model's RMS amplitude error spans
+0.316 to 0.350 dB over the samples. In a sample the model's cells and the whole circuit
+draw their mismatch independently, so the model's states differ from the circuit's by
+0.05 to 0.18 dB there, and the agreement of the 64 states is judged without mismatch. The model
 command takes a sample's folder as its corner (for example `--run
 build/signoff/model_mismatch/spec/model --corner slow_hot_sample_12`).
 
-The spiral bound run (`make spiral_bounds`) moves the L, R or C of every spiral by the
-method's own error bound (5, 10 and 20 %), one quantity and one sign at a time, and runs
+The spiral bound run (`make spiral_bounds`, on commit a4d5ed2, whose circuit is that of
+the CI run) moves the L, R or C of every spiral by the method's own error bound (5, 10 and
+15 %), one quantity and one sign at a time, and then floats the chip's back side. It runs
 sp64 and the model at slow_hot and fast_cold, the corners of the smallest step and of the
 worst RMS amplitude error. Its figures are given in the following table, each the worse of
-the two corners. Every row that these benches judge holds in all six moves.
+the two corners. Every row that these benches judge holds in all seven cases.
 
-| move | RMS amplitude error (dB) | RMS phase error (deg) | return loss (dB) | smallest step, model (dB) |
+| case | RMS amplitude error (dB) | RMS phase error (deg) | return loss (dB) | smallest step, model (dB) |
 |---|---|---|---|---|
-| none (CI run) | 0.295 | 1.91 | 12.7 | 0.290 |
-| L +5 % | 0.344 | 1.75 | 13.0 | 0.270 |
-| L -5 % | 0.284 | 2.08 | 12.4 | 0.290 |
-| R +10 % | 0.301 | 1.90 | 12.8 | 0.291 |
-| R -10 % | 0.289 | 1.93 | 12.6 | 0.289 |
-| C +20 % | 0.289 | 1.94 | 12.5 | 0.286 |
-| C -20 % | 0.322 | 1.89 | 12.9 | 0.293 |
+| none (CI run) | 0.323 | 1.73 | 14.2 | 0.300 |
+| L +5 % | 0.351 | 1.62 | 14.2 | 0.248 |
+| L -5 % | 0.333 | 1.88 | 13.8 | 0.296 |
+| R +10 % | 0.320 | 1.73 | 14.3 | 0.301 |
+| R -10 % | 0.326 | 1.74 | 14.1 | 0.299 |
+| C +15 % | 0.349 | 1.75 | 14.1 | 0.298 |
+| C -15 % | 0.339 | 1.73 | 14.3 | 0.261 |
+| back side floating | 0.332 | 1.72 | 14.3 | 0.269 |
 
 The steps are most sensitive to the spirals' inductance: 5 % more moves the RMS amplitude
-error at fast_cold from 0.295 to 0.344 dB and the smallest step there from 0.338 to 0.270
-dB.
+error at fast_cold from 0.298 to 0.351 dB and the smallest step there from 0.317 to 0.248
+dB. A floating back side moves the figures by less than the C bound does.
 
 ### 3.6 Control block
 
@@ -423,10 +447,10 @@ extracted from the kit's layout.
 | LE rising to B0 to B5, fast corner | ns | 0.308 |  | OpenSTA, routed, 5 % derate |
 | standard-cell area | um^2 | 924 |  | stock flow |
 | standard cells | count | 60 |  | stock flow |
-| settling to 0.1 dB after LE applies code 32 over code 31 | ns | 6.93 | at most 30 | whole circuit, extracted |
-| step from code 31 to 32 | dB | 0.944 |  | whole circuit, extracted |
+| settling to 0.1 dB after LE applies code 32 over code 31 | ns | 6.86 | at most 30 | whole circuit, extracted |
+| step from code 31 to 32 | dB | 0.996 |  | whole circuit, extracted |
 | step from code 31 to 63 at RSTB | dB | 16.2 |  | whole circuit, extracted |
-| change of the tone while the word is shifted in | dB | 0.000653 | at most 0.1 | whole circuit, extracted |
+| change of the tone while the word is shifted in | dB | 0.000927 | at most 0.1 | whole circuit, extracted |
 <!-- end -->
 
 The logic's leakage is part of the quiescent current of Section 3.1, which iq measures on
@@ -488,16 +512,25 @@ every channel at once shifts each channel's word in and strobes LE on all of the
 The block's noise figure equals its loss at 290 K and exceeds it when hot. Behind an LNA
 of gain G, it adds (F - 1) / G to the channel's noise factor. With a 20 dB LNA of 3 dB
 noise figure, the worst 6.0 dB of Section 3.1 raises the channel's noise figure by about
-0.07 dB. The return loss of at least 12.5 dB in every state keeps the LNA's load close to
+0.07 dB. The return loss of at least 14 dB in every state keeps the LNA's load close to
 50 ohm at every code. Input compression is well above the output level of a receive LNA
 (Section 3.5).
+
+### 5.4 Die attach
+
+The figures of Section 3 take the chip's back side as grounded through a conductive die
+attach. On a non-conductive attach the back side floats, and each spiral's shunt
+capacitance at 14 GHz falls by 7 to 15 % (Section 3.4). The bound run of Section 3.5
+repeats sp64 and the model with the back side floating.
 
 ## 6. Limitations
 
 - The spirals are drawn, and their figures are the project's own method's estimate, since
-  no field solver is available. The method states error bounds of 5 % on L, 10 % on R
-  and 20 % on C, and the recorded run of Section 3.5 moves every spiral by them. It
-  takes no eddy current in the substrate and ignores the TopVia2 arrays of the landings.
+  no full-wave field solver is available. The method states error bounds of 5 % on L,
+  10 % on R and 15 % on the shunt admittance, and the recorded run of Section 3.5 moves
+  every spiral by them and floats the back side. It takes no eddy current in the
+  substrate, ignores the TopVia2 arrays of the landings, and solves the octagon's
+  substrate as a ring inside a ring tie at the drawn tie's mean distance.
 - The 4, 8 and 16 dB cells are not drawn yet. Their switches, resistors and MIM
   capacitors are simulated as schematics with junction areas from their finger geometry
   and estimated wire loads, and so are the wires that join the leaves of every cell.
@@ -524,14 +557,15 @@ noise figure, the worst 6.0 dB of Section 3.1 raises the channel's noise figure 
 
 ## 7. Sign-off status
 
-The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit ec9276f, 1362 s on 8
+The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit ce3808d, 1509 s on 8
 cores) ends SIGNOFF PASS on all nine configurations. signoff/skydsa.toml judges every row
 of the specification on the whole circuit at the five corners, with the 20-sample mismatch
-run, and catches both of its planted circuit faults. In the same configuration it judges
-the project's own rows of the control block: its testbench and reset test on the RTL and
-on the routed netlist, the stock flow's route, DRC and slack at the slow and fast corners,
-and the serial load at tt. It compares spice/dsa_ctrl.sp with the netlist that the run
-rebuilt from the flow, and the testbench catches the planted logic fault. Each of
+run, and catches its three planted circuit faults. In the same configuration it judges
+the project's own rows: the transistor circuit's non-monotone count and the model's 64
+states against it at every corner, the control block's testbench and reset test on the
+RTL and on the routed netlist, the stock flow's route, DRC and slack at the slow and fast
+corners, and the serial load at tt. It compares spice/dsa_ctrl.sp with the netlist that
+the run rebuilt from the flow, and the testbench catches the planted logic fault. Each of
 signoff/dsa_shunt05.toml, dsa_shunt1.toml, dsa_shunt2.toml and dsa_drv.toml finds its
 drawn leaf clean in DRC, matched in LVS and within its own row after extraction, and
 dsa_shunt2.toml catches the planted layout fault. Each of signoff/dsa_ind_line.toml,

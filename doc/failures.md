@@ -279,8 +279,9 @@ silicon conducting, and takes a silicon branch that gives the solved admittance 
 With the corrected spirals and the cells as they were, the return loss fell from 12.6 to
 11.6 dB (code 3, output, 18 GHz, slow_cold) and the worst RMS amplitude error moved
 from 0.295 dB at fast_cold to 0.344 dB at slow_hot. The rows still held. Four attempts
-were recorded, each by sp64 and nf at the five corners without mismatch on the working
-tree of commit COMMIT with the attempt's change alone. The first two rows were run on a
+were recorded, each by sp64 and nf at the five corners without mismatch, on the circuit
+of commit a4d5ed2 with the port spiral, the 16 dB cell and the 2 dB branch as each row
+gives them. The first two rows were run on a
 first fit of the end networks, which held the silicon branch to the relaxation time of
 the silicon. It gave the same admittance at 14 GHz and was within 2 % of the field over
 the band.
