@@ -102,10 +102,6 @@ class Section:
                 raise MeasureError(f"conductor {conductor} holds no grid cell")
             self.volts[np.ix_(across, up)] = conductor.volts
 
-    @property
-    def cells(self):
-        return self.volts.size
-
     def admittance(self, hertz):
         """Admittance of the 1 V conductor to the 0 V ones, S per um of length or S for a ring."""
         omega = 2 * math.pi * hertz

@@ -785,33 +785,33 @@ def tie_post(centre, width):
     return Conductor(centre - width / 2, centre + width / 2, -TAP_DEPTH_UM, METAL1_METAL.bottom + METAL1_METAL.thickness, 0.0)
 
 
-def metal_span(metal, tm1_share):
-    """Bottom and top of a conductor, from TopMetal1 where the landing holds it."""
+def metal_span(tm1_share):
+    """Bottom and top of a TopMetal2 conductor, from TopMetal1 where the landing holds it."""
     top = TOPMETAL2_METAL.bottom + TOPMETAL2_METAL.thickness
-    return (TOPMETAL1_METAL.bottom if tm1_share > 0.5 else metal.bottom), top
+    return (TOPMETAL1_METAL.bottom if tm1_share > 0.5 else TOPMETAL2_METAL.bottom), top
 
 
 @functools.lru_cache(maxsize=None)
 def turn_admittance(radius, width, tie_radius, tie_width, backside, frequencies):
     """The turn as a ring about its centre inside a ring tie, S at each frequency."""
-    bottom, top = metal_span(TOPMETAL2_METAL, 0.0)
+    bottom, top = metal_span(0.0)
     conductors = [Conductor(radius - width / 2, radius + width / 2, bottom, top, 1.0), tie_post(tie_radius, tie_width)]
     section = Section(field_layers(), conductors, (0.0, tie_radius + FIELD_MARGIN_UM), backside == "grounded",
-                            axisymmetric=True, fine=FIELD_CELL_UM)
+                      axisymmetric=True, fine=FIELD_CELL_UM)
     return np.array([section.admittance(hertz) for hertz in frequencies])
 
 
 @functools.lru_cache(maxsize=None)
 def pair_admittance(width, space, tie_space, tie_width, tm1_share, backside, frequencies):
     """The two leads side by side, each strip's admittance, S per um at each frequency."""
-    bottom, top = metal_span(TOPMETAL2_METAL, tm1_share)
+    bottom, top = metal_span(tm1_share)
     centre = (width + space) / 2
     tie = centre + width / 2 + tie_space + tie_width / 2
     conductors = [Conductor(-centre - width / 2, -centre + width / 2, bottom, top, 1.0),
                   Conductor(centre - width / 2, centre + width / 2, bottom, top, 1.0),
                   tie_post(-tie, tie_width), tie_post(tie, tie_width)]
     section = Section(field_layers(), conductors, (-tie - FIELD_MARGIN_UM, tie + FIELD_MARGIN_UM),
-                            backside == "grounded", fine=FIELD_CELL_UM)
+                      backside == "grounded", fine=FIELD_CELL_UM)
     return np.array([section.admittance(hertz) for hertz in frequencies]) / 2
 
 
@@ -892,6 +892,10 @@ def network_admittance(values, hertz):
 # ----------------------------------------------------------------------------
 # extraction
 # ----------------------------------------------------------------------------
+def nearest(grid, hertz):
+    return int(np.argmin(np.abs(np.asarray(grid) - hertz)))
+
+
 @dataclass
 class Extraction:
     spiral: Spiral
@@ -905,11 +909,11 @@ class Extraction:
     ends: list                     # cla, rsa, csa of each end, for this back side
 
     def at(self, hertz):
-        return self.impedance[int(np.argmin(np.abs(self.frequencies - hertz)))]
+        return self.impedance[nearest(self.frequencies, hertz)]
 
     def effective(self, backside):
         """Shunt capacitance (F) and conductance (S) of both ends together at 14 GHz."""
-        total = self.shunt[backside][:, int(np.argmin(np.abs(self.shunt_hz - FIT_HZ)))].sum()
+        total = self.shunt[backside][:, nearest(self.shunt_hz, FIT_HZ)].sum()
         return total.imag / (2 * math.pi * FIT_HZ), total.real
 
     def fit_error_pct(self):
@@ -962,7 +966,7 @@ def extract(path, cell=None, frequencies=FREQUENCIES_HZ, backside=INTEGRATION):
     for side in BACKSIDES:
         shunt_hz, shunts[side] = shunt(spiral, side)
     _, oxide = shunt(spiral, backside, (OXIDE_HZ,))
-    fit = int(np.argmin(np.abs(shunt_hz - FIT_HZ)))
+    fit = nearest(shunt_hz, FIT_HZ)
     ends = [fit_port(shunts[backside][end][fit], oxide[end][0].imag / (2 * math.pi * OXIDE_HZ)) for end in (0, 1)]
     result = Extraction(spiral, frequencies, values, ladder(frequencies, values), magic, backside, shunt_hz, shunts, ends)
     numbers = [*result.figures().values(), *result.ladder, *(value for end in ends for value in end)]
