@@ -128,6 +128,8 @@ SHUNT_HZ = (10e9, 14e9, 18e9)
 OXIDE_HZ = 1e6
 FIELD_CELL_UM = 0.1
 FIELD_MARGIN_UM = 300.0
+ALONE_SPACE_UM = 150.0
+INSTANCE_PROPERTY = 1
 AIR_UM = 300.0
 
 # Error bounds of the method, in percent, for moving every spiral both ways.
@@ -271,9 +273,9 @@ def shapes(cell, layer):
     return [polygon.points for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
 
 
-def port_point(cell, name):
+def port_point(cell, name, layers=(TOPMETAL2_TEXT, IND_TEXT)):
     """Where a port label sits, from TopMetal2 text on the landing or else IND text at the pin."""
-    for layer in (TOPMETAL2_TEXT, IND_TEXT):
+    for layer in layers:
         found = {tuple(np.round(label.origin, 4)) for label in cell.get_labels(layer=layer[0], texttype=layer[1])
                  if label.text.strip() == name}
         if len(found) > 1:
@@ -325,17 +327,33 @@ def simplify(points):
     return points
 
 
-def end_edge(points, port):
-    """Index of the outline edge that closes the conductor below a port."""
-    following = np.roll(points, -1, axis=0)
-    best = None
+def end_edge(points, port, centre):
+    """Index of the outline edge that closes the conductor nearest a port.
+
+    An end edge turns back at both of its corners, faces away from the turn's centre, and
+    the port's label lies across it. The inner sides of a lead pair also turn back at both
+    corners, but they face the other lead.
+    """
+    before, following = np.roll(points, 1, axis=0), np.roll(points, -1, axis=0)
+    after = np.roll(points, -2, axis=0)
+    best, nearest_gap = None, math.inf
     for index, (a, b) in enumerate(zip(points, following)):
-        if abs(a[1] - b[1]) > 1e-6 or a[1] > port[1] + 1e-6:
+        run = b - a
+        length = np.hypot(*run)
+        incoming, outgoing = a - before[index], after[index] - b
+        if length < 1e-9 or incoming @ outgoing >= 0 or abs(incoming[0] * outgoing[1] - incoming[1] * outgoing[0]) > 1e-6 * np.hypot(*incoming) * np.hypot(*outgoing):
             continue
-        if min(a[0], b[0]) - 1e-6 <= port[0] <= max(a[0], b[0]) + 1e-6 and (best is None or a[1] < points[best][1]):
-            best = index
+        along = (port - a) @ run / length
+        if not -1e-6 <= along <= length + 1e-6:
+            continue
+        outward = np.array([run[1], -run[0]]) / length
+        if outward @ ((a + b) / 2 - centre) <= 0:
+            continue
+        gap = abs(run[0] * (port - a)[1] - run[1] * (port - a)[0]) / length
+        if gap < nearest_gap:
+            best, nearest_gap = index, gap
     if best is None:
-        raise MeasureError("no end of the conductor below a port label")
+        raise MeasureError("no end of the conductor across a port label")
     return best
 
 
@@ -418,8 +436,9 @@ def spiral_of(cell):
     if len(marker) > 1:
         raise MeasureError(f"cell {cell.name} has {len(marker)} IND markers")
     port_a, port_b = port_point(cell, "LA"), port_point(cell, "LB")
+    pin_a, pin_b = port_point(cell, "LA", (IND_TEXT, TOPMETAL2_TEXT)), port_point(cell, "LB", (IND_TEXT, TOPMETAL2_TEXT))
     low, high = marker[0].bounding_box()
-    matrix = frame((np.array(low) + np.array(high)) / 2, port_a, port_b)
+    matrix = frame((np.array(low) + np.array(high)) / 2, pin_a, pin_b)
 
     def placed(layer):
         return [gdstk.Polygon(counterclockwise(points @ matrix.T)) for points in shapes(cell, layer)]
@@ -438,8 +457,8 @@ def spiral_of(cell):
             raise MeasureError(f"{' and '.join(missing)} not on TopMetal2")
         raise MeasureError("LA and LB are not joined on TopMetal2")
     outline = simplify(counterclockwise(holding[0].points))
-    bars = split_path(outline, end_edge(outline, port_a), end_edge(outline, port_b))
-    bars = [piece for index, bar in enumerate(bars) for piece in (cut(bar, my0) if index in (0, len(bars) - 1) else [bar])]
+    bars = split_path(outline, end_edge(outline, port_a, centre), end_edge(outline, port_b, centre))
+    bars = [piece for bar in bars for piece in cut(bar, my0)]
     for index, bar in enumerate(bars):
         if bar.outline[:, 1].mean() < my0:
             bar.landing = "LA" if index < len(bars) / 2 else "LB"
@@ -815,14 +834,17 @@ def pair_admittance(width, space, tie_space, tie_width, tm1_share, backside, fre
     return np.array([section.admittance(hertz) for hertz in frequencies]) / 2
 
 
-def tie_distance(spiral, point, away):
-    """Distance from a point to the tie ring's centre line along a direction."""
+def tie_distance(spiral, point, away, missing=None):
+    """Distance from a point to the tie ring's centre line along a direction, or missing if
+    given and no side of the ring lies ahead."""
     (x0, y0), (x1, y1) = spiral.tie_box
     reach = []
     for axis, low, high in ((0, x0, x1), (1, y0, y1)):
         if abs(away[axis]) > 1e-9:
             reach += [(edge - point[axis]) / away[axis] for edge in (low, high)]
     ahead = [value for value in reach if value > 1e-9]
+    if not ahead and missing is not None:
+        return missing
     if not ahead:
         raise MeasureError("the tie ring does not close around the turn")
     return min(ahead)
@@ -859,14 +881,38 @@ def shunt(spiral, backside, frequencies=SHUNT_HZ):
     for index in [*leads, *(index for index, bar in enumerate(spiral.bars) if bar.landing)]:
         bar = spiral.bars[index]
         middle = bar.outline.mean(axis=0)
-        nearest = min(tie_distance(spiral, middle, np.array(away, float)) for away in ((1, 0), (-1, 0), (0, 1), (0, -1)))
+        nearest = min(tie_distance(spiral, middle, np.array(away, float), missing=math.inf)
+                      for away in ((1, 0), (-1, 0), (0, 1), (0, -1)))
+        if not math.isfinite(nearest):
+            raise MeasureError("no side of the tie ring faces a lead")
         space = max(nearest - spiral.width / 2 - tie_width / 2, 1.0)
         share = spiral.landing_tm1.get(index, 0.0)
-        strip = pair_admittance(round(width, 3), round(spiral.space - TOPMETAL2_METAL.width_delta, 3), round(space, 1),
-                                round(tie_width, 3), round(share), backside, frequencies)
         port = 0 if index == turn[0] or bar.landing == "LA" else 1
-        ports[port] += strip * bar.area / bar.width
+        paired = paired_share(spiral, index) if bar.landing else 1.0
+        for gap, weight in ((spiral.space, paired), (ALONE_SPACE_UM, 1 - paired)):
+            if weight > 0:
+                strip = pair_admittance(round(width, 3), round(gap - TOPMETAL2_METAL.width_delta, 3), round(space, 1),
+                                        round(tie_width, 3), round(share), backside, frequencies)
+                ports[port] += weight * strip * bar.area / bar.width
     return np.array(frequencies), ports
+
+
+def paired_share(spiral, index):
+    """Share of a landing bar's length that runs beside the other lead, one space away."""
+    bar = spiral.bars[index]
+    axis = bar.direction
+    normal = np.array([-axis[1], axis[0]])
+    ends = sorted(float(point @ axis) for point in (bar.outline[0], bar.outline[1]))
+    beside = 0.0
+    for other in spiral.bars:
+        if other is bar or not other.landing or other.landing == bar.landing or abs(abs(other.direction @ axis) - 1) > 1e-6:
+            continue
+        lateral = abs(float((other.outline.mean(axis=0) - bar.outline.mean(axis=0)) @ normal))
+        if abs(lateral - (bar.width + spiral.space)) > 0.1:
+            continue
+        span = sorted(float(point @ axis) for point in other.outline)
+        beside += max(0.0, min(ends[1], span[-1]) - max(ends[0], span[0]))
+    return min(beside / max(bar.length, 1e-9), 1.0)
 
 
 def fit_port(admittance, oxide, hertz=FIT_HZ):
@@ -954,6 +1000,65 @@ def solve(spiral, frequencies=FREQUENCIES_HZ):
     filaments = join(mesh(spiral.bars), *(mesh(bars, METAL1_METAL) for bars in spiral.loops))
     return impedance(bars, filaments, partial_inductance(bars, filaments), frequencies, len(loop))
 
+
+
+# ----------------------------------------------------------------------------
+# coupling between placed spirals
+# ----------------------------------------------------------------------------
+def spiral_frame(cell):
+    """The rotation and mirror that spiral_of applies to a cell's own coordinates."""
+    marker = gdstk.boolean([gdstk.Polygon(points) for points in shapes(cell, IND)], [], "or")
+    low, high = marker[0].bounding_box()
+    pin_a = port_point(cell, "LA", (IND_TEXT, TOPMETAL2_TEXT))
+    pin_b = port_point(cell, "LB", (IND_TEXT, TOPMETAL2_TEXT))
+    return frame((np.array(low) + np.array(high)) / 2, pin_a, pin_b)
+
+
+def reference_matrix(reference):
+    """Linear part of a GDS reference's placement: mirror about x first, then rotation."""
+    turn = reference.rotation or 0.0
+    rotation = np.array([[math.cos(turn), -math.sin(turn)], [math.sin(turn), math.cos(turn)]])
+    mirror = np.diag([1.0, -1.0]) if reference.x_reflection else np.eye(2)
+    return np.round(rotation @ mirror, 12)
+
+
+def placed_spirals(path, cell_name, names):
+    """(instance, spiral with its bars in the placing cell's coordinates) for every reference to a spiral cell."""
+    library = gdstk.read_gds(str(path))
+    top = pick_cell(library, cell_name, path)
+    found = []
+    for reference in top.references:
+        cell = reference.cell
+        if cell.name not in names:
+            continue
+        if (reference.magnification or 1.0) != 1.0 or reference.repetition.size > 1:
+            raise MeasureError(f"{cell.name} is placed scaled or repeated in {top.name}")
+        spiral = spiral_of(cell)
+        matrix = reference_matrix(reference) @ spiral_frame(cell).T
+        origin = np.array(reference.origin, float)
+        bars = [Bar(bar.start @ matrix.T + origin, bar.end @ matrix.T + origin, bar.landing) for bar in spiral.bars]
+        instance = (reference.get_gds_property(INSTANCE_PROPERTY) or "").strip("\x00 ")
+        if not instance:
+            raise MeasureError(f"a reference to {cell.name} in {top.name} has no instance name (GDS property {INSTANCE_PROPERTY})")
+        found.append((instance, spiral, bars))
+    return found
+
+
+def mutual(bars_one, bars_two, hertz=FIT_HZ):
+    """Self and mutual inductance of two conductors from LA to LB, H: L1, L2, M."""
+    bars = bars_one + bars_two
+    filaments = join(mesh(bars_one), mesh(bars_two))
+    inductance = partial_inductance(bars, filaments)
+    incidence = np.zeros((len(filaments.resistance), len(bars)))
+    incidence[np.arange(len(filaments.resistance)), filaments.bar] = 1.0
+    omega = 2 * math.pi * hertz
+    matrix = np.diag(filaments.resistance).astype(complex) + 1j * omega * inductance
+    bar_impedance = np.linalg.inv(incidence.T @ np.linalg.solve(matrix, incidence))
+    paths = np.zeros((len(bars), 2))
+    paths[:len(bars_one), 0] = 1.0
+    paths[len(bars_one):, 1] = 1.0
+    ports = paths.T @ bar_impedance @ paths
+    return ports[0, 0].imag / omega, ports[1, 1].imag / omega, ports[0, 1].imag / omega
 
 def extract(path, cell=None, frequencies=FREQUENCIES_HZ, backside=INTEGRATION):
     if backside not in BACKSIDES:
