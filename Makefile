@@ -2,8 +2,8 @@
 # Makefile  SKYDSA tests, benches and tables
 # ----------------------------------------------------------------------------
 CONFIG    := signoff/skydsa.toml
-SPIRALS   := dsa_ind_line dsa_ind_line2 dsa_ind_port dsa_ind_arm
-LEAVES    := dsa_shunt05 dsa_shunt1 dsa_shunt2 dsa_drv $(SPIRALS)
+SPIRALS   := dsa_ind_line dsa_ind_line2 dsa_ind_trim dsa_ind_port dsa_ind_arm
+LEAVES    := dsa_shunt05 dsa_shunt1 dsa_shunt2 dsa_pi4 dsa_pi8 dsa_spdt16 dsa_thru16 dsa_pad16 dsa_drv $(SPIRALS)
 CROSSINGS := tools/crossings.toml
 CORNER    ?= tt
 SMALLEST  ?= slow_hot
@@ -12,15 +12,16 @@ MOVES     := l+ l- r+ r- c+ c-
 MODEL_RUN ?= build/signoff/skydsa/spec/model
 BENCHES   := sp64 nf settle iq func p1db model serial ctrl_bridge \
              cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv \
-             leaf_shunt05 leaf_shunt1 leaf_shunt2
+             leaf_shunt05 leaf_shunt1 leaf_shunt2 leaf_pi4 leaf_pi8 leaf_spdt16 leaf_thru16 leaf_pad16
+LARGE     := dsa_att4 dsa_att8 dsa_att16
 CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 
-.PHONY: test pytest gds spirals ctrl ctrl_netlist ctrl_sim signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states spiral_bounds $(BENCHES)
+.PHONY: test pytest gds spirals cells_drc coupling ctrl ctrl_netlist ctrl_sim signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states spiral_bounds $(BENCHES)
 
-# The tests, the spirals and the control block's flow are independent, so they run side
-# by side before signoff.
+# The tests, the spirals, the large cells' DRC and the control block's flow are
+# independent, so they run side by side before signoff.
 test:
-	$(MAKE) --jobs=3 pytest spirals ctrl
+	$(MAKE) --jobs=4 pytest spirals cells_drc ctrl
 	$(run_signoff)
 
 pytest:
@@ -29,6 +30,14 @@ pytest:
 # drawn leaf cells into build/gds
 gds:
 	python3 tools/layout.py
+
+# the large cells as abutted leaves, through the kit's DRC
+cells_drc: gds
+	tools/cell_drc.sh $(LARGE)
+
+# mutual inductance of the spirals placed in each large cell, recorded
+coupling: gds
+	for cell in $(LARGE); do python3 -m skydsa.coupling build/gds/$$cell.gds --cell $$cell || exit 1; done
 
 # the spirals' own extracted netlists, from their GDS
 spirals: gds

@@ -4,6 +4,9 @@ cell_att16: two-state S-parameters of the 16 dB cell
 * ----------------------------------------------------------------------------
 .include ../spice/dsa_ind_port.sp
 .include ../spice/dsa_ind_arm.sp
+.include ../spice/dsa_spdt16.sp
+.include ../spice/dsa_thru16.sp
+.include ../spice/dsa_pad16.sp
 .include ../spice/dsa_att16.sp
 .csparam nominal=16
 

@@ -3,6 +3,7 @@ cell_att4: two-state S-parameters of the 4 dB cell
 * cell_att4.sp  reference and attenuated S-parameters of dsa_att4
 * ----------------------------------------------------------------------------
 .include ../spice/dsa_ind_port.sp
+.include ../spice/dsa_pi4.sp
 .include ../spice/dsa_att4.sp
 .csparam nominal=4
 

@@ -3,7 +3,8 @@ cell_att8: two-state S-parameters of the 8 dB cell
 * cell_att8.sp  reference and attenuated S-parameters of dsa_att8
 * ----------------------------------------------------------------------------
 .include ../spice/dsa_ind_port.sp
-.include ../spice/dsa_ind_line.sp
+.include ../spice/dsa_ind_trim.sp
+.include ../spice/dsa_pi8.sp
 .include ../spice/dsa_att8.sp
 .csparam nominal=8
 

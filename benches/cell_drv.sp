@@ -4,6 +4,9 @@ cell_drv: bit driver edges, skew and rest current
 * ----------------------------------------------------------------------------
 .include ../spice/dsa_ind_port.sp
 .include ../spice/dsa_ind_arm.sp
+.include ../spice/dsa_spdt16.sp
+.include ../spice/dsa_thru16.sp
+.include ../spice/dsa_pad16.sp
 .include ../spice/dsa_att16.sp
 .include ../spice/dsa_drv.sp
 .csparam vddc={vdd}

@@ -22,3 +22,8 @@ xso    so    0     cparasitic  c=5f
 * gates, so the operating point is found by stepping the supplies up, which
 * also releases RSTB as at power-up.
 .options noopiter gminsteps=0
+
+* Magic's resistance network of the large cells' leaves holds a few nodes behind
+* 1e9 to 1e13 ohm, on which the operating point and the transient fail at
+* slow_cold. Every node gets 1e12 ohm to ground, 1 pS beside a port's 20 mS.
+.options rshunt=1e12

@@ -53,6 +53,9 @@ r2     rfout 0      50
 * gates, so the operating point is found by stepping the supplies up, which
 * also releases RSTB as at power-up.
 .options noopiter gminsteps=0
+* 1e12 ohm from every node to ground, for the nodes that Magic's resistance
+* network of the large cells' leaves holds behind 1e9 to 1e13 ohm
+.options rshunt=1e12
 .save v(rfout) v(xdut.b0) v(xdut.b5) v(so) v(sclk) v(si) v(len) v(ps) v(rstb)
 * The step is left to the truncation error, which holds it under 2.5 ps while
 * the tone runs and lets it grow while only the pins move.

@@ -29,7 +29,7 @@ SPICE = ROOT / "spice"
 PINS = ROOT / "benches" / "parallel_pins.inc"
 STATES_DECK = ROOT / "benches" / "sp64.sp"
 LEVELS = ["dsa_att05", "dsa_att1", "dsa_att2", "dsa_att4", "dsa_att8", "dsa_att16"]
-NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm", "dsa_drv"]
+NEEDED = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_pi4", "dsa_pi8", "dsa_spdt16", "dsa_thru16", "dsa_pad16", "dsa_ind_line", "dsa_ind_line2", "dsa_ind_trim", "dsa_ind_port", "dsa_ind_arm", "dsa_drv"]
 FREQUENCIES = "lin 33 10e9 18e9"
 
 

@@ -5,6 +5,7 @@
 * RF path. PS, LE and RSTB tied high give parallel control by D0 to D5.
 .include dsa_ind_line.sp
 .include dsa_ind_line2.sp
+.include dsa_ind_trim.sp
 .include dsa_ind_port.sp
 .include dsa_ind_arm.sp
 .include dsa_ctrl.sp
@@ -12,6 +13,11 @@
 .include dsa_shunt05.sp
 .include dsa_shunt1.sp
 .include dsa_shunt2.sp
+.include dsa_pi4.sp
+.include dsa_pi8.sp
+.include dsa_spdt16.sp
+.include dsa_thru16.sp
+.include dsa_pad16.sp
 .include dsa_att05.sp
 .include dsa_att1.sp
 .include dsa_att2.sp

@@ -30,9 +30,14 @@ def schematic_device(name):
     return values
 
 
-def drawn(name, folder):
+@pytest.fixture(scope="module")
+def cells():
+    return layout.drawn()
+
+
+def drawn(name, folder, cells):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(layout.spiral(name))
+    library.add(cells[name])
     path = folder / f"{name}.gds"
     library.write_gds(path)
     return spiral.extract(path, name)
@@ -40,8 +45,8 @@ def drawn(name, folder):
 
 # ---- schematic figures are the method's -------------------------------------
 @pytest.mark.parametrize("name", LEAVES)
-def test_the_schematic_carries_the_drawn_shape(tmp_path, name):
-    result = drawn(name, tmp_path)
+def test_the_schematic_carries_the_drawn_shape(tmp_path, cells, name):
+    result = drawn(name, tmp_path, cells)
     device = schematic_device(name)
     shape = result.spiral
     assert device["w"] == pytest.approx(shape.width * 1e-6, rel=1e-3)
@@ -92,8 +97,8 @@ def test_a_garbled_move_fails(move):
         spiral.factors([move])
 
 
-def test_a_moved_netlist_carries_the_moved_values(tmp_path):
-    result = drawn("dsa_ind_line", tmp_path)
+def test_a_moved_netlist_carries_the_moved_values(tmp_path, cells):
+    result = drawn("dsa_ind_line", tmp_path, cells)
     plain, moved = spiral.netlist(result, "x"), spiral.netlist(result, "x", ["l+", "c-"])
 
     def number(text, key):
@@ -108,3 +113,39 @@ def test_a_moved_netlist_carries_the_moved_values(tmp_path):
     assert capacitor(moved, "cla") == pytest.approx(capacitor(plain, "cla") * scale, rel=1e-4)
     assert capacitor(moved, "csa") == pytest.approx(capacitor(plain, "csa") * scale, rel=1e-4)
     assert "moved l+ c-" in moved.splitlines()[0]
+
+
+# ---- leads that run on below the ring ----------------------------------------
+def extract_cell(cell, folder):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = folder / f"{cell.name}.gds"
+    library.write_gds(path)
+    return spiral.extract(path, cell.name)
+
+
+def test_a_bent_lead_is_read_as_its_bars(tmp_path):
+    straight = extract_cell(layout.spiral("dsa_ind_port"), tmp_path)
+    bent = extract_cell(layout.spiral("dsa_ind_port", 40.0, (30.0, 60.0)), tmp_path)
+    landings = {bar.landing: [] for bar in bent.spiral.bars if bar.landing}
+    for bar in bent.spiral.bars:
+        if bar.landing:
+            landings[bar.landing].append(bar)
+    assert len(landings["LA"]) == 1 and len(landings["LB"]) == 2
+    assert abs(landings["LB"][-1].direction[0]) == pytest.approx(1.0)
+    assert bent.figures()["l_14_ph"] > straight.figures()["l_14_ph"] + 20
+    assert bent.figures()["c14_grounded_ff"] > straight.figures()["c14_grounded_ff"]
+
+
+def test_only_the_leads_side_by_side_are_solved_as_a_pair(tmp_path):
+    shape = extract_cell(layout.spiral("dsa_ind_port", 40.0, (30.0, 60.0)), tmp_path).spiral
+    shares = {(bar.landing, round(abs(bar.direction[0]))): spiral.paired_share(shape, index)
+              for index, bar in enumerate(shape.bars) if bar.landing}
+    assert shares[("LB", 1)] == 0.0
+    assert 0.0 < shares[("LA", 0)] < 1.0
+    assert shares[("LB", 0)] == pytest.approx(1.0)
+
+
+def test_the_thinnest_landing_is_read_at_its_end(tmp_path):
+    result = extract_cell(layout.spiral("dsa_ind_line", 10.0), tmp_path)
+    assert sum(1 for bar in result.spiral.bars if bar.landing) == 2

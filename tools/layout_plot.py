@@ -30,13 +30,21 @@ LAYERS = [
     ("TopMetal2", (134, 0),  "#7f7f7f", 0.45),
     ("IND",       (27, 0),   "#17becf", 0.08),
 ]
-SPIRALS = ["dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm"]
+SPIRALS = ["dsa_ind_line", "dsa_ind_line2", "dsa_ind_trim", "dsa_ind_port", "dsa_ind_arm"]
+LEAVES = ["dsa_pi4", "dsa_pi8", "dsa_spdt16", "dsa_thru16", "dsa_pad16"]
+LARGE = ["dsa_att4", "dsa_att8", "dsa_att16"]
+# the large cells at the scale of their spirals, without cuts and implants
+COARSE = [row for row in LAYERS if row[0] not in ("Cont", "GatPoly", "NWell")]
 PIN_DATATYPE = 2
 
 
-def draw(axis, name, offset):
-    cell = gdstk.read_gds(GDS / f"{name}.gds").cells[0]
-    for _, (layer, datatype), colour, alpha in LAYERS:
+def top_cell(name):
+    return gdstk.read_gds(GDS / f"{name}.gds").top_level()[0]
+
+
+def draw(axis, name, offset, layers=LAYERS):
+    cell = top_cell(name)
+    for _, (layer, datatype), colour, alpha in layers:
         for polygon in cell.get_polygons(layer=layer, datatype=datatype):
             points = polygon.points + offset
             axis.add_patch(Polygon(points, closed=True, facecolor=colour, edgecolor=colour,
@@ -52,19 +60,19 @@ def draw(axis, name, offset):
     return x1 - x0, y1 - y0
 
 
-def plot(names, path, width_in, gap=2.0):
-    figure, axis = plt.subplots(figsize=(width_in, 4.2), dpi=110)
+def plot(names, path, width_in, gap=2.0, height_in=4.2, layers=LAYERS):
+    figure, axis = plt.subplots(figsize=(width_in, height_in), dpi=110)
     x = 0.0
     for name in names:
-        (x0, y0), _ = gdstk.read_gds(GDS / f"{name}.gds").cells[0].bounding_box()
-        width, _ = draw(axis, name, (x - x0, -y0))
+        (x0, y0), _ = top_cell(name).bounding_box()
+        width, _ = draw(axis, name, (x - x0, -y0), layers)
         x += width + gap
     axis.set_aspect("equal")
     axis.autoscale_view()
     axis.set_xlabel("x (um)")
     axis.set_ylabel("y (um)")
     axis.tick_params(labelsize=7)
-    handles = [Patch(facecolor=colour, alpha=alpha, label=layer) for layer, _, colour, alpha in LAYERS]
+    handles = [Patch(facecolor=colour, alpha=alpha, label=layer) for layer, _, colour, alpha in layers]
     axis.legend(handles=handles, fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
     figure.tight_layout()
     figure.savefig(path)
@@ -73,7 +81,7 @@ def plot(names, path, width_in, gap=2.0):
 
 
 def main():
-    missing = [name for name in ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_drv"] + SPIRALS
+    missing = [name for name in ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_drv"] + SPIRALS + LEAVES + LARGE
                if not (GDS / f"{name}.gds").is_file()]
     if missing:
         sys.exit(f"layout_plot: {', '.join(missing)} not drawn; run make gds first")
@@ -81,6 +89,10 @@ def main():
     plot(["dsa_shunt05", "dsa_shunt1", "dsa_shunt2"], PLOTS / "layout_shunt.png", 10.0)
     plot(["dsa_drv"], PLOTS / "layout_driver.png", 6.0)
     plot(SPIRALS, PLOTS / "layout_spirals.png", 11.0, gap=15.0)
+    plot(["dsa_pi4", "dsa_pi8"], PLOTS / "layout_pi.png", 11.0, gap=4.0)
+    plot(["dsa_spdt16", "dsa_thru16", "dsa_pad16"], PLOTS / "layout_switched.png", 10.0, gap=4.0)
+    plot(["dsa_att4", "dsa_att8"], PLOTS / "layout_att4_att8.png", 7.0, gap=30.0, height_in=6.5, layers=COARSE)
+    plot(["dsa_att16"], PLOTS / "layout_att16.png", 8.0, height_in=7.0, layers=COARSE)
 
 
 if __name__ == "__main__":

@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "skydsa" / "spec"
 LIMITS = ROOT / "signoff" / "skydsa.limits.toml"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "cross_hot"]
-SPIRALS = ["dsa_ind_line", "dsa_ind_line2", "dsa_ind_port", "dsa_ind_arm"]
-LEAVES = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_drv"] + SPIRALS
+SPIRALS = ["dsa_ind_line", "dsa_ind_line2", "dsa_ind_trim", "dsa_ind_port", "dsa_ind_arm"]
+LEAVES = ["dsa_shunt05", "dsa_shunt1", "dsa_shunt2", "dsa_pi4", "dsa_pi8", "dsa_spdt16", "dsa_thru16", "dsa_pad16", "dsa_drv"] + SPIRALS
 BUILD = ROOT / "build" / "signoff"
 
 # characteristics: bench, figure, words, unit, row of the limits or None
@@ -104,7 +104,8 @@ OWN = ROOT / "signoff" / "skydsa.toml"
 
 # rows of the drawn leaves' own configurations
 LEAF_ROWS = [("dsa_shunt05", "leaf_ref_loss"), ("dsa_shunt1", "leaf_ref_loss"), ("dsa_shunt2", "leaf_ref_loss"),
-             ("dsa_drv", "driver_skew")] + [(spiral, "leaf_inductance") for spiral in SPIRALS]
+             ("dsa_pi4", "leaf_ref_loss"), ("dsa_pi8", "leaf_ref_loss"), ("dsa_spdt16", "leaf_ref_loss"),
+             ("dsa_thru16", "leaf_ref_loss"), ("dsa_pad16", "leaf_pad_loss"), ("dsa_drv", "driver_skew")] + [(spiral, "leaf_inductance") for spiral in SPIRALS]
 
 
 def number(text):
