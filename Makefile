@@ -16,7 +16,7 @@ BENCHES   := sp64 nf settle iq func p1db model serial ctrl_bridge \
 LARGE     := dsa_att4 dsa_att8 dsa_att16
 CELLS     := cell_att05 cell_att1 cell_att2 cell_att4 cell_att8 cell_att16 cell_drv
 
-.PHONY: test pytest gds spirals cells_drc coupling ctrl ctrl_netlist ctrl_sim signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states spiral_bounds $(BENCHES)
+.PHONY: test pytest gds spirals cells_drc coupling coupled_cell ctrl ctrl_netlist ctrl_sim signoff tables plots layout_plots p1db_sweep crossings model_mismatch model_states spiral_bounds $(BENCHES)
 
 # The tests, the spirals, the large cells' DRC and the control block's flow are
 # independent, so they run side by side before signoff.
@@ -38,6 +38,11 @@ cells_drc: gds
 # mutual inductance of the spirals placed in each large cell, recorded
 coupling: gds
 	for cell in $(LARGE); do python3 -m skydsa.coupling build/gds/$$cell.gds --cell $$cell || exit 1; done
+
+# recorded run of the 16 dB cell with and without its spirals' coupling
+coupled_cell: spirals
+	signoff sim $(CONFIG) cell_att16 --corner tt,slow_hot,slow_cold,fast_cold,cross_hot
+	python3 tools/coupled_cell.py
 
 # the spirals' own extracted netlists, from their GDS
 spirals: gds

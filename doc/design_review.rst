@@ -203,8 +203,9 @@ The table below lists the findings of the review of the first whole circuit.
      - With only the shunt branches drawn, figures could be read as fully extracted.
      - minor
      - Every figure taken with the drawn leaves is labelled extracted, and the datasheet
-       and README say that the spirals are extracted by the project's own method and the
-       large cells are schematic estimates, which stay on the pending list as not drawn.
+       and README say that the spirals are extracted by the project's own method and that
+       the wires between the cells are estimates, which stay on the pending list until the
+       core is assembled.
      - the source column of the datasheet's tables, which tools/results_table.py fills
        only when every leaf of a bench's run was extracted; signoff/pending
      - met
@@ -374,8 +375,8 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
      - Turn-on and turn-off of the 16 dB cell's groups are to be ordered separately
        when the large cells are drawn (SKYDSA architecture, Section 13).
      - the settle bench on both edges, with the drawn large cells
-     - open, for the drawing of the large cells. The excursion after the 31 to 32 edge
-       is -5.5 to -9.3 dB at the five corners
+     - open, for the assembly of the core, now that the large cells are drawn. The
+       excursion after the 31 to 32 edge is given in the datasheet, Section 3.1
    * - R4-8
      - The small cells' spirals of 33 to 52 pH at w 8 um cannot be drawn as one-turn
        octagons, whose smallest inner diameter is 43.7 um at that width.

@@ -20,24 +20,26 @@ strobe and a daisy-chain output, and applies 31.5 dB at power-up.
 ```
 
 The headline figures are given in the following table, each the worst over the five
-corners, from the CI run of commit ce3808d. The last column names the run's folder under
+corners, from the CI run of commit 617ce65 (the SKYDSA datasheet, Section 7, gives its status). The last column names the run's folder under
 build/signoff/skydsa/spec. Extracted means that every drawn leaf was simulated from its
-layout: the shunt leaves, the drivers and the kit cells of the control block as Magic
-extracts them, and the spirals from the project's own extracted netlists. The switches, resistors and MIM capacitors of the 4, 8
-and 16 dB cells, and the wires between the leaves, are schematic estimates.
+layout: the shunt leaves, the five leaves of the 4, 8 and 16 dB cells (with their wire
+resistance), the drivers and the kit cells of the control block as Magic extracts them,
+and the spirals from the project's own extracted netlists. The wires between the cells,
+and between the spiral and the branches of the 0.5, 1 and 2 dB cells, are estimates, and
+the mutual inductance of the 16 dB cell's spirals is left out (signoff/pending).
 
 <!-- generated: headline -->
 | figure | unit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| reference insertion loss, worst over 10 to 18 GHz | dB | 5.21 | cross_hot | extracted | sp64/cross_hot |
-| reference noise figure, worst over 10 to 18 GHz | dB | 5.99 | cross_hot | extracted | nf/cross_hot |
-| return loss, both ports, all 64 states | dB | 14.2 | fast_cold | extracted | sp64/fast_cold |
-| RMS amplitude error, 63 states | dB | 0.323 | slow_hot | extracted | sp64/slow_hot |
-| RMS amplitude error, worst of 20 mismatch samples | dB | 0.35 | slow_hot | extracted | sp64/slow_hot_sample_19 |
-| RMS phase error, 63 states | deg | 2.26 | cross_hot | extracted | sp64/cross_hot |
-| smallest step between adjacent codes | dB | 0.3 | slow_hot | model, extracted | model/slow_hot |
-| settling to 0.1 dB after the 31 to 32 edge | ns | 11.9 | slow_cold | extracted | settle/slow_cold |
-| quiescent supply current | uA | 0.0356 | tt | extracted | iq/tt |
+| reference insertion loss, worst over 10 to 18 GHz | dB | 6.38 | cross_hot | extracted | sp64/cross_hot |
+| reference noise figure, worst over 10 to 18 GHz | dB | 7.14 | cross_hot | extracted | nf/cross_hot |
+| return loss, both ports, all 64 states | dB | 12 | slow_cold | extracted | sp64/slow_cold |
+| RMS amplitude error, 63 states | dB | 0.449 | slow_cold | extracted | sp64/slow_cold |
+| RMS amplitude error, worst of 20 mismatch samples | dB | 0.49 | slow_cold | extracted | sp64/slow_cold_sample_18 |
+| RMS phase error, 63 states | deg | 4.02 | cross_hot | extracted | sp64/cross_hot |
+| smallest step between adjacent codes | dB | 0.278 | slow_hot | model, extracted | model/slow_hot |
+| settling to 0.1 dB after the 31 to 32 edge | ns | 12.5 | slow_cold | extracted | settle/slow_cold |
+| quiescent supply current | uA | 0.0362 | tt | extracted | iq/tt |
 <!-- end -->
 
 The SKYDSA datasheet, in doc/ with the other documents, gives the pins and the control truth table, the
@@ -67,17 +69,23 @@ spirals' own extracted netlists.
 |---|---|
 | dsa_shunt05 | drawn: 437 ohm rppd with 13 fF C_B across it, 18 um switch (Ron 35 ohm), 33 kohm R_G, 33 kohm line DC return |
 | dsa_shunt1 | drawn: 384 ohm rppd, 17.5 fF C_B, 14.8 um switch (Ron 42 ohm), 33 kohm R_G |
-| dsa_shunt2 | drawn: 174 ohm rppd, 38.5 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
+| dsa_shunt2 | drawn: 168 ohm rppd, 38.5 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
+| dsa_pi4 | drawn: 140 um bypass (Ron 4.5 ohm), 48.5 um series switch with 13.5 ohm R_s and 3.5 fF across, shunt legs of 160 and 203 ohm, 10 kohm line DC return |
+| dsa_pi8 | drawn: 125 um bypass, 34 um series switch with 35 ohm R_s and 2 fF across, shunt legs of 120 and 126 ohm with 3.2 and 6.8 fF |
+| dsa_spdt16 | drawn: two 110 um switches from C to the through and pi arms, drawn alike and mirrored about C, 2.2 and 2.0 fF trims, grounding switches of 10 and 20 um |
+| dsa_thru16 | drawn: 8.4 fF middle C, 70 um grounding switch, 20 kohm DC return |
+| dsa_pad16 | drawn: 107 ohm series rppd with 14 fF across, 50 ohm rppd and 34 fF at each end |
 | dsa_ind_line | drawn: one-turn inductor2, w 2 um, d 14.76 um, 1.75 um leads: 25 pH, Q 4.7 at 14 GHz |
 | dsa_ind_line2 | drawn: one-turn inductor2, w 3 um, d 19.6 um, 1 um leads: 33 pH, Q 6.1 |
+| dsa_ind_trim | drawn: one-turn inductor2, w 2 um, d 70 um, leads 70 um longer past the port spirals: 205 pH, Q 6.5 |
 | dsa_ind_port | drawn: one-turn inductor2, w 6 um, d 93 um, the PCell's 30 um leads: 216 pH, Q 13.5 |
-| dsa_ind_arm | drawn: one-turn inductor2, w 10 um, d 133 um, 30 um leads: 299 pH, Q 19 |
+| dsa_ind_arm | drawn: one-turn inductor2, w 10 um, d 107 um, leads 69 um longer, LB turning 85 um along the line: 300 pH, Q 14.6 |
 | dsa_att05 | dsa_shunt05 on port A, dsa_ind_line as the line |
 | dsa_att1 | two mirrored dsa_shunt1 joined by dsa_ind_line |
 | dsa_att2 | two mirrored dsa_shunt2 joined by dsa_ind_line2 |
-| dsa_att4 | 126 um bypass, 48.5 um series switch with 17.8 ohm R_s and 4.4 fF across, shunt legs of 155 and 208 ohm, dsa_ind_port at both ports |
-| dsa_att8 | 125 um bypass, 34 um series switch with 46 ohm R_s, dsa_ind_line as a phase trim and 2.1 fF across, shunt legs of 96 and 111 ohm, dsa_ind_port at both ports |
-| dsa_att16 | through and pi arms with 110 um switches, each arm a two-section line on two dsa_ind_arm, pi pad of 140 ohm and 60 ohm with 38 fF line capacitors, idle-arm grounding, dsa_ind_port at both ports |
+| dsa_att4 | dsa_pi4 between two dsa_ind_port, one above and one mirrored below, abutted (170 by 373 um) |
+| dsa_att8 | dsa_pi8 between two dsa_ind_port, with dsa_ind_trim in its series branch on its east side (256 by 374 um) |
+| dsa_att16 | a dsa_spdt16 on each side, the through arm (two dsa_ind_arm and dsa_thru16) above, the pi arm (two dsa_ind_arm and dsa_pad16) below, dsa_ind_port at both ports (565 by 567 um) |
 | dsa_drv | drawn: two inverters, D to ENB to EN, nmos 4 um and pmos 8 um, sized for the 0.31 mA that the 16 dB cell's gate feeds draw at an edge |
 | dsa_ctrl | rtl/dsa_ctrl.sv through the kit's stock OpenROAD flow: a 6-bit shift register on SCLK, SO on the falling edge, a mode latch open while LE is low and the applied-code latch open while LE is high, reset to code 63; spice/dsa_ctrl.sp is its routed gate netlist with the routed wire capacitance |
 
@@ -98,9 +106,13 @@ Every rppd is 1.6 um long, so that its two heads, which the kit's corners hold f
 under 15 % of its value (tests/test_heads.py). SKYDSA contains no feedback amplifier and no
 self-biased block, so no stability or start-up row applies.
 
-The drawn leaves are shown below (tools/layout_plot.py, from the GDS that tools/layout.py
-writes). Each shunt leaf and the driver sit in a p+ substrate-tie ring on VSS, the switch
-beside the tie and R_sh beside C_B. Port A comes out on a TopMetal1 landing on the east
+The drawn leaves and cells are shown below (tools/layout_plot.py, from the GDS that
+tools/layout.py writes). Each leaf sits in a p+ substrate-tie ring on VSS, the switch
+beside the tie and R_sh beside C_B in a shunt leaf. A large cell is its leaves and its
+spirals abutted, the tie rings overlapping by their insets, with no wire between them.
+Every wire between the 16 dB cell's leaves is the lead of a spiral, so the spiral method
+solves it. tools/cell_drc.sh runs the kit's DRC deck on each large cell in CI, and
+`make coupling` prints the mutual inductance of the spirals placed in each. Port A comes out on a TopMetal1 landing on the east
 edge. Each spiral is the kit's inductor2 shape, with its IND marker and fill blocking, its
 leads ending on TopMetal2 and TopMetal1 landings, and a tie ring that is cut open so that
 it forms no shorted turn.
@@ -110,6 +122,14 @@ it forms no shorted turn.
 ![drawn driver](doc/plots/layout_driver.png)
 
 ![drawn spirals](doc/plots/layout_spirals.png)
+
+![drawn pi leaves](doc/plots/layout_pi.png)
+
+![drawn leaves of the 16 dB cell](doc/plots/layout_switched.png)
+
+![4 and 8 dB cells](doc/plots/layout_att4_att8.png)
+
+![16 dB cell](doc/plots/layout_att16.png)
 
 Three documents in doc/ go with this one. Changes from the GaAs pHEMT original explains
 gate polarity, Ron times Coff, substrate loss and the cascade order. SKYDSA design review
@@ -129,6 +149,7 @@ configurations are run.
 |---|---|---|
 | signoff/skydsa.toml | models | every row of the locked limits (signoff/skydsa.limits.toml) on the whole circuit at five corners, with the drawn leaves extracted |
 | signoff/dsa_shunt05.toml, dsa_shunt1.toml, dsa_shunt2.toml | analog | DRC, LVS and extraction of each shunt leaf, and its reference loss against its share of the noise budget (0.1, 0.1 and 0.15 dB) at tt, slow_hot and fast_cold |
+| signoff/dsa_pi4.toml, dsa_pi8.toml, dsa_spdt16.toml, dsa_thru16.toml, dsa_pad16.toml | analog | DRC, LVS and extraction with wire resistance of each leaf of the large cells, and its reference loss against its share of the noise budget (0.9, 1.1, 0.97 and 0.06 dB) or, for the pad, its loss (15.5 to 17 dB) |
 | signoff/dsa_drv.toml | analog | DRC, LVS and extraction of the driver, and its EN to ENB skew (at most 50 ps) |
 
 The control block has no configuration of its own. Its testbench and its flow are command
@@ -138,9 +159,10 @@ of the project's own hold the transistor circuit's steps: sp64's non-monotone co
 zero at every corner, and the model's 64 states agree with the transistor circuit's
 within 0.05 dB of insertion loss, because reference loss alone cannot see the bit
 mapping.
-| signoff/dsa_ind_line.toml, dsa_ind_line2.toml, dsa_ind_port.toml, dsa_ind_arm.toml | analog | DRC and LVS of each spiral (the kit's KLayout deck, which knows inductor2), its own extracted netlist against the schematic and against Magic's capacitance, and its inductance at 14 GHz within 5 % of the value that the cells were tuned on |
+| signoff/dsa_ind_line.toml, dsa_ind_line2.toml, dsa_ind_trim.toml, dsa_ind_port.toml, dsa_ind_arm.toml | analog | DRC and LVS of each spiral (the kit's KLayout deck, which knows inductor2), its own extracted netlist against the schematic and against Magic's capacitance, and its inductance at 14 GHz within 5 % of the value that the cells were tuned on |
 
-The drawn leaves are dsa_shunt05, dsa_shunt1, dsa_shunt2, dsa_drv and the four spirals.
+The drawn leaves are dsa_shunt05, dsa_shunt1, dsa_shunt2, the five leaves of the large
+cells, dsa_drv and the five spirals.
 Magic extracts no inductance and the kit has no inductor model, so each spiral is signed
 off on the netlist that python3 -m skydsa.spiral writes from its GDS (`extracted` in the
 configurations), and the schematic of each spiral leaf names the kit's inductor2 with its
@@ -169,6 +191,7 @@ method.
 | model | each cell in both states, then the 64-state cascade in the order and bit mapping read from spice/skydsa.sp, and the transistor circuit in 64 states from sp64's deck | non-monotone steps, smallest step, agreement with the transistors on reference loss and on every state |
 | cell_* | each cell on its own, both states and both ports | step and phase error, return loss |
 | leaf_shunt* | each shunt leaf across a 50 ohm line | reference loss, step at 14 GHz |
+| leaf_pi4, leaf_pi8, leaf_spdt16, leaf_thru16, leaf_pad16 | each leaf of the large cells in its reference state between 50 ohm ports (the through-arm middle across a line) | reference loss, or the pad's loss |
 | leaf_ind_* | each spiral with LB grounded | series inductance, resistance and Q at 14 GHz |
 
 The benches drive the top cell in parallel mode, with PS, LE and RSTB held high through
@@ -188,7 +211,7 @@ Five planted faults are run, each a patch that signoff applies to a copy of the 
 |---|---|---|
 | tests/faults/att16_enable_crossed.patch | EN and ENB of the 16 dB bit crossed at its cell | function_tt |
 | tests/faults/att05_att1_enables_swapped.patch | enables of the 0.5 and 1 dB cells swapped in the top cell | sp64_monotonic, the transistor circuit's own steps |
-| tests/faults/att8_series_resistor_decimal.patch | R_s of the 8 dB cell drawn 1.052 um wide instead of 10.52 um | monotonic, at every corner, through the cascade model |
+| tests/faults/att8_series_resistor_decimal.patch | R_s of the 8 dB cell's leaf drawn 1.4 um wide instead of 14 um | monotonic, at every corner, through the cascade model |
 | tests/faults/shunt_drain_via2_missing.patch | Via2 left out of the switch drain's stack in the layout script | LVS of dsa_shunt2 |
 | tests/faults/ctrl_so_rising_edge.patch | SO launched on the rising edge of SCLK | the control block's testbench (ctrl_testbench) |
 

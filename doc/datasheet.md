@@ -16,9 +16,9 @@ and the block powers up at 31.5 dB.
 
 Features:
 - 0.5 dB step, 64 states, 31.5 dB range, no trim
-- reference insertion loss of at most 5.3 dB and noise figure of at most 6.0 dB over the corners
-- return loss of at least 14 dB in every state
-- RMS amplitude error of at most 0.35 dB and RMS phase error of at most 2.4 deg, with mismatch, over 10 to 18 GHz
+- reference insertion loss of at most 6.4 dB and noise figure of at most 7.2 dB over the corners
+- return loss of at least 12 dB in every state
+- RMS amplitude error of at most 0.49 dB and RMS phase error of at most 4.1 deg, with mismatch, over 10 to 18 GHz
 - one 1.2 V supply (1.08 to 1.32 V), -40 to 105 C, quiescent current under 0.1 uA at tt
 - settling to 0.1 dB in under 13 ns after the major carry
 - parallel or serial control at up to 50 MHz, latched by LE, with a daisy-chain output and 31.5 dB at reset
@@ -97,7 +97,7 @@ routed netlist (Section 3.6).
 | SO after the falling edge of SCLK | 0.28 | 0.74 | ns |
 | B0 to B5 after the rising edge of LE | 0.31 | 0.84 | ns |
 
-The serial load is shown below at tt, from the serial bench of the run of Section 3:
+The serial load is shown below at tt, from the serial bench of the CI run of commit ce3808d:
 code 31 is held while code 32 is shifted in, LE applies it, and RSTB then applies code 63.
 
 ![serial load](plots/serial.png)
@@ -109,83 +109,86 @@ The following table gives every code with its attenuation at tt, relative to cod
 | code | D5 D4 D3 D2 D1 D0 | nominal (dB) | 10 GHz | 14 GHz | 18 GHz |
 |---|---|---|---|---|---|
 | 0 | 0 0 0 0 0 0 | 0.0 | 0.00 | 0.00 | 0.00 |
-| 1 | 0 0 0 0 0 1 | 0.5 | 0.39 | 0.39 | 0.35 |
-| 2 | 0 0 0 0 1 0 | 1.0 | 0.92 | 0.95 | 0.93 |
-| 3 | 0 0 0 0 1 1 | 1.5 | 1.33 | 1.32 | 1.26 |
-| 4 | 0 0 0 1 0 0 | 2.0 | 1.87 | 1.88 | 1.88 |
-| 5 | 0 0 0 1 0 1 | 2.5 | 2.24 | 2.26 | 2.24 |
-| 6 | 0 0 0 1 1 0 | 3.0 | 2.92 | 2.92 | 2.78 |
-| 7 | 0 0 0 1 1 1 | 3.5 | 3.30 | 3.28 | 3.14 |
-| 8 | 0 0 1 0 0 0 | 4.0 | 3.99 | 3.99 | 3.97 |
-| 9 | 0 0 1 0 0 1 | 4.5 | 4.38 | 4.37 | 4.32 |
-| 10 | 0 0 1 0 1 0 | 5.0 | 4.90 | 4.92 | 4.88 |
-| 11 | 0 0 1 0 1 1 | 5.5 | 5.31 | 5.29 | 5.22 |
-| 12 | 0 0 1 1 0 0 | 6.0 | 5.88 | 5.87 | 5.80 |
-| 13 | 0 0 1 1 0 1 | 6.5 | 6.24 | 6.24 | 6.17 |
-| 14 | 0 0 1 1 1 0 | 7.0 | 6.91 | 6.89 | 6.70 |
-| 15 | 0 0 1 1 1 1 | 7.5 | 7.29 | 7.25 | 7.06 |
-| 16 | 0 1 0 0 0 0 | 8.0 | 8.06 | 8.05 | 8.03 |
-| 17 | 0 1 0 0 0 1 | 8.5 | 8.48 | 8.45 | 8.40 |
-| 18 | 0 1 0 0 1 0 | 9.0 | 8.99 | 9.00 | 8.94 |
-| 19 | 0 1 0 0 1 1 | 9.5 | 9.42 | 9.40 | 9.30 |
-| 20 | 0 1 0 1 0 0 | 10.0 | 9.91 | 9.90 | 9.86 |
-| 21 | 0 1 0 1 0 1 | 10.5 | 10.33 | 10.29 | 10.23 |
-| 22 | 0 1 0 1 1 0 | 11.0 | 10.97 | 10.93 | 10.76 |
-| 23 | 0 1 0 1 1 1 | 11.5 | 11.39 | 11.33 | 11.12 |
-| 24 | 0 1 1 0 0 0 | 12.0 | 12.05 | 12.04 | 12.00 |
-| 25 | 0 1 1 0 0 1 | 12.5 | 12.47 | 12.44 | 12.36 |
-| 26 | 0 1 1 0 1 0 | 13.0 | 12.97 | 12.98 | 12.89 |
-| 27 | 0 1 1 0 1 1 | 13.5 | 13.39 | 13.37 | 13.26 |
-| 28 | 0 1 1 1 0 0 | 14.0 | 13.92 | 13.88 | 13.79 |
-| 29 | 0 1 1 1 0 1 | 14.5 | 14.33 | 14.28 | 14.16 |
-| 30 | 0 1 1 1 1 0 | 15.0 | 14.96 | 14.90 | 14.68 |
-| 31 | 0 1 1 1 1 1 | 15.5 | 15.38 | 15.30 | 15.05 |
-| 32 | 1 0 0 0 0 0 | 16.0 | 16.24 | 16.29 | 16.27 |
-| 33 | 1 0 0 0 0 1 | 16.5 | 16.65 | 16.67 | 16.63 |
-| 34 | 1 0 0 0 1 0 | 17.0 | 17.20 | 17.22 | 17.16 |
-| 35 | 1 0 0 0 1 1 | 17.5 | 17.61 | 17.60 | 17.52 |
-| 36 | 1 0 0 1 0 0 | 18.0 | 18.21 | 18.19 | 18.09 |
-| 37 | 1 0 0 1 0 1 | 18.5 | 18.59 | 18.56 | 18.46 |
-| 38 | 1 0 0 1 1 0 | 19.0 | 19.18 | 19.12 | 18.97 |
-| 39 | 1 0 0 1 1 1 | 19.5 | 19.56 | 19.50 | 19.35 |
-| 40 | 1 0 1 0 0 0 | 20.0 | 20.23 | 20.28 | 20.26 |
-| 41 | 1 0 1 0 0 1 | 20.5 | 20.64 | 20.66 | 20.62 |
-| 42 | 1 0 1 0 1 0 | 21.0 | 21.18 | 21.19 | 21.13 |
-| 43 | 1 0 1 0 1 1 | 21.5 | 21.59 | 21.57 | 21.49 |
-| 44 | 1 0 1 1 0 0 | 22.0 | 22.20 | 22.18 | 22.07 |
-| 45 | 1 0 1 1 0 1 | 22.5 | 22.58 | 22.55 | 22.45 |
-| 46 | 1 0 1 1 1 0 | 23.0 | 23.16 | 23.09 | 22.94 |
-| 47 | 1 0 1 1 1 1 | 23.5 | 23.54 | 23.47 | 23.32 |
-| 48 | 1 1 0 0 0 0 | 24.0 | 24.31 | 24.34 | 24.31 |
-| 49 | 1 1 0 0 0 1 | 24.5 | 24.73 | 24.74 | 24.68 |
-| 50 | 1 1 0 0 1 0 | 25.0 | 25.27 | 25.27 | 25.19 |
-| 51 | 1 1 0 0 1 1 | 25.5 | 25.70 | 25.67 | 25.56 |
-| 52 | 1 1 0 1 0 0 | 26.0 | 26.25 | 26.20 | 26.08 |
-| 53 | 1 1 0 1 0 1 | 26.5 | 26.67 | 26.60 | 26.45 |
-| 54 | 1 1 0 1 1 0 | 27.0 | 27.22 | 27.14 | 26.97 |
-| 55 | 1 1 0 1 1 1 | 27.5 | 27.64 | 27.53 | 27.34 |
-| 56 | 1 1 1 0 0 0 | 28.0 | 28.30 | 28.33 | 28.29 |
-| 57 | 1 1 1 0 0 1 | 28.5 | 28.72 | 28.72 | 28.66 |
-| 58 | 1 1 1 0 1 0 | 29.0 | 29.25 | 29.25 | 29.16 |
-| 59 | 1 1 1 0 1 1 | 29.5 | 29.68 | 29.64 | 29.53 |
-| 60 | 1 1 1 1 0 0 | 30.0 | 30.24 | 30.19 | 30.06 |
-| 61 | 1 1 1 1 0 1 | 30.5 | 30.66 | 30.59 | 30.44 |
-| 62 | 1 1 1 1 1 0 | 31.0 | 31.20 | 31.11 | 30.93 |
-| 63 | 1 1 1 1 1 1 | 31.5 | 31.62 | 31.50 | 31.31 |
+| 1 | 0 0 0 0 0 1 | 0.5 | 0.38 | 0.35 | 0.31 |
+| 2 | 0 0 0 0 1 0 | 1.0 | 0.89 | 0.90 | 0.79 |
+| 3 | 0 0 0 0 1 1 | 1.5 | 1.28 | 1.24 | 1.10 |
+| 4 | 0 0 0 1 0 0 | 2.0 | 1.83 | 1.82 | 1.65 |
+| 5 | 0 0 0 1 0 1 | 2.5 | 2.19 | 2.17 | 1.99 |
+| 6 | 0 0 0 1 1 0 | 3.0 | 2.84 | 2.76 | 2.41 |
+| 7 | 0 0 0 1 1 1 | 3.5 | 3.20 | 3.11 | 2.75 |
+| 8 | 0 0 1 0 0 0 | 4.0 | 4.07 | 4.03 | 3.98 |
+| 9 | 0 0 1 0 0 1 | 4.5 | 4.44 | 4.38 | 4.29 |
+| 10 | 0 0 1 0 1 0 | 5.0 | 4.96 | 4.94 | 4.78 |
+| 11 | 0 0 1 0 1 1 | 5.5 | 5.35 | 5.27 | 5.10 |
+| 12 | 0 0 1 1 0 0 | 6.0 | 5.89 | 5.83 | 5.62 |
+| 13 | 0 0 1 1 0 1 | 6.5 | 6.25 | 6.18 | 5.97 |
+| 14 | 0 0 1 1 1 0 | 7.0 | 6.90 | 6.78 | 6.39 |
+| 15 | 0 0 1 1 1 1 | 7.5 | 7.27 | 7.13 | 6.74 |
+| 16 | 0 1 0 0 0 0 | 8.0 | 7.93 | 7.98 | 8.13 |
+| 17 | 0 1 0 0 0 1 | 8.5 | 8.37 | 8.39 | 8.50 |
+| 18 | 0 1 0 0 1 0 | 9.0 | 8.79 | 8.89 | 8.95 |
+| 19 | 0 1 0 0 1 1 | 9.5 | 9.23 | 9.29 | 9.32 |
+| 20 | 0 1 0 1 0 0 | 10.0 | 9.85 | 9.90 | 9.87 |
+| 21 | 0 1 0 1 0 1 | 10.5 | 10.28 | 10.30 | 10.24 |
+| 22 | 0 1 0 1 1 0 | 11.0 | 10.84 | 10.84 | 10.64 |
+| 23 | 0 1 0 1 1 1 | 11.5 | 11.27 | 11.25 | 11.02 |
+| 24 | 0 1 1 0 0 0 | 12.0 | 12.00 | 12.02 | 12.10 |
+| 25 | 0 1 1 0 0 1 | 12.5 | 12.44 | 12.42 | 12.47 |
+| 26 | 0 1 1 0 1 0 | 13.0 | 12.87 | 12.93 | 12.94 |
+| 27 | 0 1 1 0 1 1 | 13.5 | 13.30 | 13.33 | 13.30 |
+| 28 | 0 1 1 1 0 0 | 14.0 | 13.92 | 13.91 | 13.83 |
+| 29 | 0 1 1 1 0 1 | 14.5 | 14.35 | 14.31 | 14.21 |
+| 30 | 0 1 1 1 1 0 | 15.0 | 14.90 | 14.87 | 14.63 |
+| 31 | 0 1 1 1 1 1 | 15.5 | 15.34 | 15.27 | 15.00 |
+| 32 | 1 0 0 0 0 0 | 16.0 | 15.89 | 15.98 | 16.16 |
+| 33 | 1 0 0 0 0 1 | 16.5 | 16.29 | 16.34 | 16.49 |
+| 34 | 1 0 0 0 1 0 | 17.0 | 16.81 | 16.85 | 16.97 |
+| 35 | 1 0 0 0 1 1 | 17.5 | 17.21 | 17.21 | 17.29 |
+| 36 | 1 0 0 1 0 0 | 18.0 | 17.81 | 17.79 | 17.81 |
+| 37 | 1 0 0 1 0 1 | 18.5 | 18.19 | 18.15 | 18.17 |
+| 38 | 1 0 0 1 1 0 | 19.0 | 18.73 | 18.66 | 18.61 |
+| 39 | 1 0 0 1 1 1 | 19.5 | 19.11 | 19.02 | 18.97 |
+| 40 | 1 0 1 0 0 0 | 20.0 | 19.96 | 20.02 | 20.16 |
+| 41 | 1 0 1 0 0 1 | 20.5 | 20.36 | 20.38 | 20.49 |
+| 42 | 1 0 1 0 1 0 | 21.0 | 20.88 | 20.89 | 20.98 |
+| 43 | 1 0 1 0 1 1 | 21.5 | 21.28 | 21.25 | 21.31 |
+| 44 | 1 0 1 1 0 0 | 22.0 | 21.88 | 21.82 | 21.81 |
+| 45 | 1 0 1 1 0 1 | 22.5 | 22.26 | 22.19 | 22.17 |
+| 46 | 1 0 1 1 1 0 | 23.0 | 22.80 | 22.70 | 22.62 |
+| 47 | 1 0 1 1 1 1 | 23.5 | 23.18 | 23.06 | 22.98 |
+| 48 | 1 1 0 0 0 0 | 24.0 | 23.79 | 23.96 | 24.26 |
+| 49 | 1 1 0 0 0 1 | 24.5 | 24.23 | 24.36 | 24.63 |
+| 50 | 1 1 0 0 1 0 | 25.0 | 24.71 | 24.83 | 25.06 |
+| 51 | 1 1 0 0 1 1 | 25.5 | 25.14 | 25.24 | 25.43 |
+| 52 | 1 1 0 1 0 0 | 26.0 | 25.81 | 25.87 | 26.00 |
+| 53 | 1 1 0 1 0 1 | 26.5 | 26.24 | 26.27 | 26.38 |
+| 54 | 1 1 0 1 1 0 | 27.0 | 26.73 | 26.74 | 26.80 |
+| 55 | 1 1 0 1 1 1 | 27.5 | 27.16 | 27.14 | 27.18 |
+| 56 | 1 1 1 0 0 0 | 28.0 | 27.86 | 28.00 | 28.26 |
+| 57 | 1 1 1 0 0 1 | 28.5 | 28.30 | 28.40 | 28.63 |
+| 58 | 1 1 1 0 1 0 | 29.0 | 28.78 | 28.87 | 29.07 |
+| 59 | 1 1 1 0 1 1 | 29.5 | 29.22 | 29.28 | 29.44 |
+| 60 | 1 1 1 1 0 0 | 30.0 | 29.88 | 29.90 | 30.00 |
+| 61 | 1 1 1 1 0 1 | 30.5 | 30.31 | 30.31 | 30.38 |
+| 62 | 1 1 1 1 1 0 | 31.0 | 30.80 | 30.78 | 30.81 |
+| 63 | 1 1 1 1 1 1 | 31.5 | 31.23 | 31.18 | 31.19 |
 <!-- end -->
 
 ## 3. Electrical characteristics
 
 The tables of this section are generated by tools/results_table.py (`--fill`) from the
-signoff run that .ci/run made on commit ce3808d, and are not edited by hand. Unless a
+signoff run that .ci/run made on commit 617ce65, and are not edited by hand. Unless a
 row says otherwise, each figure is the worst over 10 to 18 GHz with 50 ohm ports. In the
-source column, extracted means the whole circuit with the three shunt leaves and the six
-drivers extracted from their layout by Magic, and its 14 spirals (four drawn shapes) from
+source column, extracted means the whole circuit with the three shunt leaves, the five
+leaves of the 4, 8 and 16 dB cells (with their wire resistance) and the six drivers
+extracted from their layout by Magic, and its 15 spirals (five drawn shapes) from
 their own extracted netlists, which python3 -m skydsa.spiral writes from the layout
 with the chip's back side grounded (Sections 3.4 and 6 give the method and its error bounds), and, where a bench carries dsa_ctrl at
 transistor level, its kit cells as Magic extracts them from the kit's layout, with the
-routed wire capacitance of the flow. The switches, resistors and MIM capacitors of the 4,
-8 and 16 dB cells and the wires that join the leaves are schematic estimates. Model
+routed wire capacitance of the flow. The leaves of each large cell are abutted with no
+wire between them. The wires between the cells and between the spiral and the branches
+of the 0.5, 1 and 2 dB cells are estimates, and the mutual inductance of the 16 dB cell's
+spirals is not in the netlist (Section 3.5). Model
 means the cascade model of Section 3.3, whose cells are simulated in the same run with the
 same extracted leaves.
 
@@ -210,30 +213,30 @@ nothing. A blank cell is a figure that is taken at tt only.
 <!-- generated: characteristics -->
 | characteristic | unit | limit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|---|
-| reference insertion loss, worst over 10 to 18 GHz | dB |  | extracted | 4.03 | 5.1 | 4.06 | 3.44 | 5.21 |
-| reference insertion loss at 14 GHz | dB |  | extracted | 3.7 | 4.75 | 3.78 | 3.15 | 4.83 |
-| reference noise figure, worst over 10 to 18 GHz | dB | at most 7.5 | extracted | 4.07 | 5.88 | 3.46 | 2.92 | 5.99 |
-| reference noise figure at 14 GHz | dB |  | extracted | 3.8 | 5.57 | 3.26 | 2.7 | 5.65 |
-| return loss, both ports, all 64 states | dB | at least 10 | extracted | 14.7 | 14.7 | 14.4 | 14.2 | 14.5 |
-| attenuation range of code 63, least over the band | dB |  | extracted | 31.3 | 31.1 | 31.1 | 31.7 | 31.5 |
-| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.199 | 0.323 | 0.278 | 0.298 | 0.246 |
-| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.237 | 0.35 | 0.301 | 0.339 | 0.292 |
-| RMS phase error, 63 states | deg | at most 6 | extracted | 1.47 | 1.73 | 1.85 | 1.39 | 2.26 |
-| RMS phase error, worst of 20 mismatch samples | deg |  | extracted | 1.53 | 1.88 | 1.94 | 1.43 | 2.33 |
-| worst state error against code times 0.5 dB, 63 states | dB |  | extracted | 0.452 | 0.72 | 0.598 | 0.505 | 0.514 |
-| largest step between adjacent codes | dB |  | extracted | 1.23 | 1.41 | 1.33 | 1.01 | 1.3 |
-| smallest step between adjacent codes | dB |  | extracted | 0.332 | 0.3 | 0.306 | 0.318 | 0.341 |
+| reference insertion loss, worst over 10 to 18 GHz | dB |  | extracted | 5.1 | 6.27 | 5.13 | 4.43 | 6.38 |
+| reference insertion loss at 14 GHz | dB |  | extracted | 4.5 | 5.65 | 4.58 | 3.87 | 5.74 |
+| reference noise figure, worst over 10 to 18 GHz | dB | at most 7.5 | extracted | 5.04 | 7.02 | 4.33 | 3.7 | 7.14 |
+| reference noise figure at 14 GHz | dB |  | extracted | 4.52 | 6.43 | 3.91 | 3.29 | 6.52 |
+| return loss, both ports, all 64 states | dB | at least 10 | extracted | 12.2 | 12.3 | 12 | 12.2 | 12.2 |
+| attenuation range of code 63, least over the band | dB |  | extracted | 31.2 | 31 | 30.8 | 31.6 | 31.6 |
+| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.308 | 0.442 | 0.449 | 0.204 | 0.444 |
+| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.337 | 0.465 | 0.49 | 0.225 | 0.468 |
+| RMS phase error, 63 states | deg | at most 6 | extracted | 2.44 | 3.95 | 3.09 | 1.89 | 4.02 |
+| RMS phase error, worst of 20 mismatch samples | deg |  | extracted | 2.52 | 4.07 | 3.19 | 1.94 | 4.06 |
+| worst state error against code times 0.5 dB, 63 states | dB |  | extracted | 0.762 | 1.07 | 0.917 | 0.471 | 0.919 |
+| largest step between adjacent codes | dB |  | extracted | 1.39 | 1.68 | 1.49 | 1.13 | 1.6 |
+| smallest step between adjacent codes | dB |  | extracted | 0.307 | 0.278 | 0.281 | 0.293 | 0.319 |
 | non-monotone code pairs | count | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | non-monotone code pairs | count | at most 0 | model | 0 | 0 | 0 | 0 | 0 |
-| smallest step between adjacent codes | dB |  | model | 0.332 | 0.3 | 0.306 | 0.317 | 0.341 |
-| settling to 0.1 dB after the 31 to 32 edge | ns | at most 30 | extracted | 8 | 9 | 11.9 | 6.79 | 6.5 |
-| step from code 31 to 32 at 14 GHz | dB |  | extracted | 0.997 | 1.22 | 1.19 | 0.728 | 0.923 |
-| largest output excursion after that edge | dB |  | extracted | -5.54 | -6.14 | -9.32 | -6.88 | -5.68 |
-| quiescent supply current | uA | at most 1 | extracted | 0.0356 |  |  |  |  |
-| held-state error of codes 21, 42, 63 | dB | at most 1 | extracted | 0.203 | 0.297 | 0.283 | 0.357 | 0.291 |
-| compression at +5 dBm input, codes 0 and 63 | dB | at most 1 (stretch) | extracted | 0.113 | 0.253 | 0.0726 | 0.0559 | 0.264 |
-| model against transistors, reference loss at 14 GHz | dB | at most 0.3 | model | 0.00887 | 0.00743 | 0.00419 | 0.0123 | 0.0184 |
-| model against transistors, insertion loss of all 64 states | dB | at most 0.05 | model | 0.0162 | 0.0142 | 0.0081 | 0.0208 | 0.0308 |
+| smallest step between adjacent codes | dB |  | model | 0.307 | 0.278 | 0.281 | 0.292 | 0.319 |
+| settling to 0.1 dB after the 31 to 32 edge | ns | at most 30 | extracted | 8.36 | 9.57 | 12.5 | 7 | 6.79 |
+| step from code 31 to 32 at 14 GHz | dB |  | extracted | 0.72 | 1.01 | 0.94 | 0.432 | 0.739 |
+| largest output excursion after that edge | dB |  | extracted | -5.11 | -6.89 | -12.3 | -5.67 | -6.82 |
+| quiescent supply current | uA | at most 1 | extracted | 0.0362 |  |  |  |  |
+| held-state error of codes 21, 42, 63 | dB | at most 1 | extracted | 0.313 | 0.475 | 0.584 | 0.123 | 0.166 |
+| compression at +5 dBm input, codes 0 and 63 | dB | at most 1 (stretch) | extracted | 0.117 | 0.286 | 0.0994 | 0.0607 | 0.264 |
+| model against transistors, reference loss at 14 GHz | dB | at most 0.3 | model | 0.00747 | 0.00625 | 0.00353 | 0.0104 | 0.0153 |
+| model against transistors, insertion loss of all 64 states | dB | at most 0.05 | model | 0.0136 | 0.012 | 0.00658 | 0.0176 | 0.027 |
 <!-- end -->
 
 ### 3.2 Bit errors
@@ -246,12 +249,12 @@ The biases are chosen so that no carry loses its step (SKYDSA design review, Sec
 <!-- generated: bit-errors -->
 | bit | unit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|
-| D0, 0.5 dB | dB | extracted | -0.154 | -0.193 | -0.182 | -0.113 | -0.155 |
-| D1, 1 dB | dB | extracted | -0.078 | -0.185 | -0.155 | +0.049 | -0.124 |
-| D2, 2 dB | dB | extracted | -0.143 | -0.336 | -0.285 | +0.075 | -0.219 |
-| D3, 4 dB | dB | extracted | -0.031 | +0.054 | -0.032 | +0.026 | +0.048 |
-| D4, 8 dB | dB | extracted | +0.063 | +0.155 | +0.103 | +0.067 | +0.115 |
-| D5, 16 dB | dB | extracted | +0.295 | +0.359 | +0.334 | +0.313 | +0.339 |
+| D0, 0.5 dB | dB | extracted | -0.189 | -0.219 | -0.214 | -0.155 | -0.180 |
+| D1, 1 dB | dB | extracted | -0.209 | -0.308 | -0.255 | -0.117 | -0.272 |
+| D2, 2 dB | dB | extracted | -0.350 | -0.543 | -0.444 | -0.178 | -0.467 |
+| D3, 4 dB | dB | extracted | +0.068 | +0.122 | +0.066 | +0.090 | +0.169 |
+| D4, 8 dB | dB | extracted | +0.130 | +0.165 | -0.088 | +0.160 | +0.282 |
+| D5, 16 dB | dB | extracted | +0.164 | +0.327 | -0.138 | +0.197 | +0.602 |
 <!-- end -->
 
 ### 3.3 Cascade model
@@ -260,8 +263,8 @@ The cascade model takes each cell's two states from block simulations of the sam
 corner and cascades them as transfer matrices. The order of the cells along the RF path
 and the bit that drives each cell are read from the top netlist (spice/skydsa.sp), so a
 wiring change there reaches the model. The following table gives its figures beside the
-same figures of the whole transistor circuit. The two agree within 0.02 dB on reference
-loss at 14 GHz, against the 0.3 dB that the specification allows, and within 0.031 dB
+same figures of the whole transistor circuit. The two agree within 0.016 dB on reference
+loss at 14 GHz, against the 0.3 dB that the specification allows, and within 0.027 dB
 on the insertion loss of every one of the 64 states, against the 0.05 dB of the
 project's own row. In the model each cell is switched by an ideal control voltage
 through 1 kohm rather than by its driver, and its noise figure is the passive figure of
@@ -271,16 +274,16 @@ figure, 0.005 dB in RMS amplitude error and 0.06 deg in RMS phase error.
 <!-- generated: beside -->
 | figure | unit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|
-| reference noise figure, worst | dB | extracted | 4.07 | 5.88 | 3.46 | 2.92 | 5.99 |
-| reference noise figure, worst | dB | model | 4.04 | 5.82 | 3.43 | 2.89 | 5.92 |
-| RMS amplitude error | dB | extracted | 0.199 | 0.323 | 0.278 | 0.298 | 0.246 |
-| RMS amplitude error | dB | model | 0.198 | 0.323 | 0.279 | 0.294 | 0.245 |
-| RMS phase error | deg | extracted | 1.47 | 1.73 | 1.85 | 1.39 | 2.26 |
-| RMS phase error | deg | model | 1.48 | 1.76 | 1.86 | 1.39 | 2.32 |
-| return loss, all states | dB | extracted | 14.7 | 14.7 | 14.4 | 14.2 | 14.5 |
-| return loss, all states | dB | model | 14.7 | 14.7 | 14.4 | 14.2 | 14.5 |
-| reference insertion loss at 14 GHz | dB | extracted | 3.7 | 4.75 | 3.78 | 3.15 | 4.83 |
-| reference insertion loss at 14 GHz | dB | model | 3.69 | 4.74 | 3.77 | 3.14 | 4.81 |
+| reference noise figure, worst | dB | extracted | 5.04 | 7.02 | 4.33 | 3.7 | 7.14 |
+| reference noise figure, worst | dB | model | 5.01 | 6.97 | 4.3 | 3.67 | 7.07 |
+| RMS amplitude error | dB | extracted | 0.308 | 0.442 | 0.449 | 0.204 | 0.444 |
+| RMS amplitude error | dB | model | 0.309 | 0.443 | 0.449 | 0.204 | 0.444 |
+| RMS phase error | deg | extracted | 2.44 | 3.95 | 3.09 | 1.89 | 4.02 |
+| RMS phase error | deg | model | 2.47 | 3.97 | 3.11 | 1.93 | 4.07 |
+| return loss, all states | dB | extracted | 12.2 | 12.3 | 12 | 12.2 | 12.2 |
+| return loss, all states | dB | model | 12.2 | 12.3 | 12 | 12.1 | 12.2 |
+| reference insertion loss at 14 GHz | dB | extracted | 4.5 | 5.65 | 4.58 | 3.87 | 5.74 |
+| reference insertion loss at 14 GHz | dB | model | 4.49 | 5.64 | 4.58 | 3.86 | 5.72 |
 <!-- end -->
 
 The model is also a user's view of the block. After a signoff run,
@@ -296,12 +299,20 @@ states are in build/signoff/skydsa/spec/sp64/CORNER/touchstone after the same ru
 
 ### 3.4 Drawn leaves
 
-The leaves are signed off in their own configurations, at tt, slow_hot and fast_cold, in
-the same CI run. The reference loss of each shunt leaf across a 50 ohm line is held to its
-share of the noise budget. Each spiral is signed off on its own extracted netlist, and its
+The leaves are signed off in their own configurations, at tt, slow_hot and fast_cold. The
+rows below come from `signoff run` of each configuration on commit 617ce65, made outside
+CI (Section 7). The reference loss of each shunt leaf across a 50 ohm line, and of each
+leaf of the large cells between 50 ohm ports, is held to its share of the noise budget:
+0.9 dB for the 4 dB cell's pi leaf, 1.1 dB for the 8 dB cell's, and for the 16 dB cell's
+2.0 dB, 0.97 dB for each SPDT and 0.06 dB for the through arm's middle. The pad's loss
+between 50 ohm ports is held to 15.5 to 17 dB. The leaves of the large cells are
+extracted with their wire resistance, so each shunt leg's strap to the tie ring, the
+switch fingers and the via stacks count in their rows and in every bench of the whole
+circuit. Magic's network takes every contact at 17 ohm and every via cut at 9 ohm, which
+the kit's resistor models expect for extracted devices. Each spiral is signed off on its own extracted netlist, and its
 series inductance at 14 GHz is held within 5 % of the value that the cells were tuned on.
 The spirals' figures at 14 GHz are given in the following table. Inductance, series
-resistance and Q are those of the leaf_ind benches at tt in the same CI run, on the
+resistance and Q are those of the leaf_ind benches at tt in the same leaf runs, on the
 spirals' own extracted netlists. The capacitances and conductances are those that
 python3 -m skydsa.spiral prints for the same GDS. The oxide capacitance is that of both
 ends with the silicon taken as a conductor, beside Magic's count of the same metal. The
@@ -312,8 +323,9 @@ with the chip's back side grounded, as the netlists take it, and floating.
 |---|---|---|---|---|---|---|---|
 | dsa_ind_line | w 2 um, d 14.76 um, 1.75 um leads | 25.3 pH | 0.47 ohm | 4.7 | 4.3 fF (4.9 fF) | 3.96 fF, 4.5 uS | 3.68 fF, 6.5 uS |
 | dsa_ind_line2 | w 3 um, d 19.6 um, 1 um leads | 32.8 pH | 0.47 ohm | 6.1 | 5.9 fF (6.5 fF) | 5.25 fF, 7.4 uS | 4.82 fF, 10.2 uS |
+| dsa_ind_trim | w 2 um, d 70 um, leads 70 um longer | 205 pH | 2.76 ohm | 6.5 | 21.3 fF (27.2 fF) | 16.9 fF, 50 uS | 15.3 fF, 55 uS |
 | dsa_ind_port | w 6 um, d 93 um, 30 um leads | 216 pH | 1.41 ohm | 13.5 | 30.4 fF (33.0 fF) | 20.6 fF, 102 uS | 18.2 fF, 101 uS |
-| dsa_ind_arm | w 10 um, d 133 um, 30 um leads | 299 pH | 1.35 ohm | 19.5 | 50.2 fF (52.3 fF) | 31.0 fF, 185 uS | 26.3 fF, 174 uS |
+| dsa_ind_arm | w 10 um, d 107 um, leads 69 um longer, LB turning along the line | 300 pH | 1.81 ohm | 14.6 | 57.8 fF (63.8 fF) | 35.7 fF, 210 uS | 30.4 fF, 198 uS |
 
 Each end is its oxide capacitance in series with a silicon branch (rsa and csa) that gives
 the solved admittance at 14 GHz, and the network stays within 0.1 % of the field from 10
@@ -334,24 +346,90 @@ At the kit's PCell default (w 2 um, s 2.1 um, d 15.48 um, 31 um leads) the metho
 of 33.3 pH and 577.7 mohm. The turn alone gives 22.8 pH and 0.316 ohm, and the two leads
 add the rest.
 
+The large cells are drawn as abutted leaves. Each leaf sits in its own substrate-tie
+ring, and a spiral's landings meet a leaf's TopMetal1 landings at the leaf's edge, the two
+rings overlapping by their insets. The following table gives the leaves of the large
+cells, with their areas from the same leaf runs (signoff's area figure) and the cells' outer
+sizes from tools/layout.py.
+
+| leaf or cell | contents | area |
+|---|---|---|
+| dsa_pi4 | bypass, series branch, both shunt legs, gate feeds and the line's DC return | 2522 um^2 |
+| dsa_pi8 | bypass, series branch around its trim spiral's landings, both shunt legs with their MIMs, gate feeds | 1594 um^2 |
+| dsa_spdt16 | the two 110 um switches mirrored about C, the arms' trims and grounding switches, gate feeds | 685 um^2 |
+| dsa_thru16 | the through arm's middle C, its grounding switch and DC return | 256 um^2 |
+| dsa_pad16 | the pi pad, its shunt legs drawn alike about its middle | 272 um^2 |
+| dsa_att4 | dsa_pi4 and two port spirals | 170 by 373 um |
+| dsa_att8 | dsa_pi8, two port spirals and the trim spiral, whose leads pass between the port spirals' rings | 256 by 374 um |
+| dsa_att16 | two dsa_spdt16, dsa_thru16, dsa_pad16, two port spirals and four arm spirals | 565 by 567 um |
+
+The switches that must match are drawn by one function and placed as mirror images: the
+two 110 um switches of an SPDT about its common node, the two SPDTs about the cell's
+axis, the two shunt legs of each pi cell about the middle of its line, and the two legs
+of the pad about its middle. The bypass and series switches' source and drain strips are
+stacked to Metal5 over the half nearest their own bus, so that the two nets' stacks never
+run side by side (Design failures, entry 21). The kit's DRC deck finds the three cells
+clean as drawn (tools/cell_drc.sh, in the same CI run).
+
+The arm spirals' leads run 69 um further than the PCell draws them, past the port
+spirals beside the SPDTs, and each arm's LB lead turns along the line to the middle leaf
+of its arm. The spiral method solves the bent lead as part of the spiral, with the
+stretch of each lead that runs beside the other solved as the pair and the rest as a
+strip on its own.
+
 <!-- generated: leaves -->
 | cell | row | unit | limit | source | least | greatest |
 |---|---|---|---|---|---|---|
 | dsa_shunt05 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0762 | 0.0834 |
 | dsa_shunt1 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0473 | 0.0521 |
-| dsa_shunt2 | leaf_ref_loss | dB | at most 0.15 | extracted | 0.0757 | 0.0818 |
-| dsa_drv | driver_skew | ps | at most 50 | extracted | 17.4 | 38.4 |
+| dsa_shunt2 | leaf_ref_loss | dB | at most 0.15 | extracted | 0.0768 | 0.0819 |
+| dsa_pi4 | leaf_ref_loss | dB | at most 0.9 | extracted | 0.554 | 0.868 |
+| dsa_pi8 | leaf_ref_loss | dB | at most 1.1 | extracted | 0.61 | 0.956 |
+| dsa_spdt16 | leaf_ref_loss | dB | at most 0.97 | extracted | 0.605 | 0.936 |
+| dsa_thru16 | leaf_ref_loss | dB | at most 0.06 | extracted | 0.0205 | 0.0215 |
+| dsa_pad16 | leaf_pad_loss | dB | 15.5 to 17 | extracted | 15.9 | 16.2 |
+| dsa_drv | driver_skew | ps | at most 50 | extracted | 17.3 | 38.4 |
 | dsa_ind_line | leaf_inductance | pH | 24 to 26.5 | extracted, own netlist | 25 | 25.4 |
 | dsa_ind_line2 | leaf_inductance | pH | 31.2 to 34.4 | extracted, own netlist | 32.3 | 33.1 |
+| dsa_ind_trim | leaf_inductance | pH | 194.5 to 214.9 | extracted, own netlist | 203 | 205 |
 | dsa_ind_port | leaf_inductance | pH | 204.9 to 226.5 | extracted, own netlist | 214 | 217 |
-| dsa_ind_arm | leaf_inductance | pH | 284.3 to 314.3 | extracted, own netlist | 298 | 301 |
+| dsa_ind_arm | leaf_inductance | pH | 284.3 to 314.3 | extracted, own netlist | 298 | 302 |
 <!-- end -->
 
 ### 3.5 Recorded runs outside CI
 
-These runs are too long for CI or lie outside its corners. They were made once on commit
-ce3808d, the commit of the CI run above, with every drawn leaf extracted as in that run,
-except the spiral bound run, which names its own commit.
+These runs are too long for CI or lie outside its corners. The coupling run below was made
+on the design of the CI run above. The others were made once on commit ce3808d, before
+the large cells were drawn, with the leaves then drawn extracted, and the spiral bound
+run on commit a4d5ed2. They have not been repeated on the drawn large cells, so their
+figures describe the earlier circuit.
+
+The mutual inductance of the spirals placed in each large cell (`make coupling`) comes
+from the spiral method's filament sum over the drawn placement at 14 GHz. In the 4 and
+8 dB cells every pair stays under k = 0.005. In the 16 dB cell the following pairs couple
+most, and the rest stay under 0.005.
+
+| spirals | M | k |
+|---|---|---|
+| through arm and pi arm, same side (xlthl and xlpil) | 6.9 pH | 0.023 |
+| through arm and pi arm, opposite sides (xlthl and xlpir) | -4.0 pH | -0.013 |
+| the two through-arm spirals (xlthl and xlthr) | -2.3 pH | -0.008 |
+| port spiral and the through-arm spiral beside it | 1.1 pH | 0.004 |
+
+The coupling is not in the netlist (Design failures, entry 24). A recorded run of
+cell_att16 at the five corners (`make coupled_cell`), which simulates each deck once as it
+is and once with the couplings put in as sensed currents and series sources that match a
+K element in AC, gives the 16 dB step's error in the following table. The coupling lowers the step by 0.07 to 0.31 dB and
+moves the attenuated phase by under 0.3 deg, which is more than a tenth of the RMS
+amplitude error's margin, so it stands in signoff/pending.
+
+| corner | error at 10, 14 and 18 GHz, no coupling (dB) | with coupling (dB) |
+|---|---|---|
+| tt | +0.062, +0.037, +0.234 | -0.009, -0.113, -0.042 |
+| slow_hot | -0.019, +0.037, +0.450 | -0.091, -0.118, +0.150 |
+| slow_cold | -0.028, -0.009, +0.264 | -0.100, -0.161, -0.019 |
+| fast_cold | +0.196, +0.132, +0.223 | +0.125, -0.015, -0.041 |
+| cross_hot | +0.212, +0.184, +0.550 | +0.140, +0.027, +0.240 |
 
 The compression sweep (`make p1db_sweep`) drives a 14 GHz tone from -20 to +15 dBm in
 codes 0 and 63. Its input P1dB is given in the following table.
@@ -421,7 +499,8 @@ dsa_ctrl is rtl/dsa_ctrl.sv taken through the kit's stock OpenROAD flow with SCL
 60 um square inside a die of 100.3 by 105.8 um that holds the flow's power ring. Density
 is left to the chip's fill, so the density rules of the kit's deck, which the block alone
 misses, are counted apart from the other rules. The following table gives its figures
-from the run of Section 3, each with the project's own row that holds it. The serial
+from the CI run of commit ce3808d, before the large cells were drawn, each with the
+project's own row that holds it. The serial
 figures are of the whole circuit at tt with dsa_ctrl at transistor level, its kit cells
 extracted from the kit's layout.
 
@@ -458,10 +537,11 @@ the whole circuit with dsa_ctrl at transistor level.
 
 ## 4. Typical performance curves
 
-The curves are drawn by tools/plots.py from the run of Section 3, except the compression
-sweep, which comes from the recorded run of Section 3.5. Every curve is of the whole
-circuit with the drawn leaves extracted, the spirals by the project's own method, and the
-large cells as schematic estimates.
+The curves are drawn by tools/plots.py from the CI run of commit ce3808d, before the large
+cells were drawn, when the large cells were schematic estimates, and the compression
+sweep from the recorded run of Section 3.5 on the same circuit. They have not been redrawn
+for the drawn large cells, because the run of Section 3 holds no result of the serial
+bench, which tools/plots.py also draws. Section 3.1 gives the drawn circuit's figures.
 
 ![states and RMS errors](plots/states_and_errors.png)
 
@@ -483,6 +563,17 @@ open at the north.
 ![drawn driver](plots/layout_driver.png)
 
 ![drawn spirals](plots/layout_spirals.png)
+
+The leaves of the large cells and the cells as abutted leaves are shown below, the cells
+without cuts and implants.
+
+![drawn pi leaves](plots/layout_pi.png)
+
+![drawn leaves of the 16 dB cell](plots/layout_switched.png)
+
+![4 and 8 dB cells](plots/layout_att4_att8.png)
+
+![16 dB cell](plots/layout_att16.png)
 
 ## 5. Application notes
 
@@ -511,8 +602,8 @@ every channel at once shifts each channel's word in and strobes LE on all of the
 
 The block's noise figure equals its loss at 290 K and exceeds it when hot. Behind an LNA
 of gain G, it adds (F - 1) / G to the channel's noise factor. With a 20 dB LNA of 3 dB
-noise figure, the worst 6.0 dB of Section 3.1 raises the channel's noise figure by about
-0.07 dB. The return loss of at least 14 dB in every state keeps the LNA's load close to
+noise figure, the worst 7.1 dB of Section 3.1 raises the channel's noise figure by about
+0.09 dB. The return loss of at least 12 dB in every state keeps the LNA's load close to
 50 ohm at every code. Input compression is well above the output level of a receive LNA
 (Section 3.5).
 
@@ -531,18 +622,22 @@ repeats sp64 and the model with the back side floating.
   every spiral by them and floats the back side. It takes no eddy current in the
   substrate, ignores the TopVia2 arrays of the landings, and solves the octagon's
   substrate as a ring inside a ring tie at the drawn tie's mean distance.
-- The 4, 8 and 16 dB cells are not drawn yet. Their switches, resistors and MIM
-  capacitors are simulated as schematics with junction areas from their finger geometry
-  and estimated wire loads, and so are the wires that join the leaves of every cell.
+- The wires between the six cells are not drawn yet, and neither are those between the
+  spiral and the branches of the 0.5, 1 and 2 dB cells, which carry estimated wire loads.
+  The inductance of the wires inside a leaf is not extracted (Magic gives R and C). The
+  mutual inductance of the 16 dB cell's spirals is left out (Section 3.5).
+- Magic's resistance network of the large cells' leaves lumps each contact at 17 ohm and
+  holds a few nodes behind 1e9 to 1e13 ohm, so the benches that step the supplies give
+  every node 1e12 ohm to ground.
 - Only the spirals carry the substrate under them. Junction and MIM bottom-plate
   capacitance of the other devices goes straight to VSS, so their substrate loss is not
   included.
 - Every rppd is 1.6 um long, so its two heads, which the kit's corners hold fixed, are
   14.4 to 14.5 % of its value. The corners move the rest of the resistor as far as the
   kit allows, and no trim is provided.
-- The figures of Section 3 hold for the block as drawn so far. Drawing the large cells
-  will replace their estimated wire loads with extracted ones, and may move the steps and
-  the match.
+- The figures of Section 3 hold for the block as drawn so far. Assembling the core will
+  replace the wires between the cells with drawn ones, and may move the steps and the
+  match.
 - dsa_ctrl is simulated at transistor level in nf, iq, the model bench and the serial
   bench. settle and func run its routed netlist in Icarus with no cell delays, behind
   bridges that take 0.5 ns from pin to bit and drive each bit line from the rail through
@@ -557,23 +652,24 @@ repeats sp64 and the model with the back side floating.
 
 ## 7. Sign-off status
 
-The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit ce3808d, 1509 s on 8
-cores) ends SIGNOFF PASS on all nine configurations. signoff/skydsa.toml judges every row
-of the specification on the whole circuit at the five corners, with the 20-sample mismatch
-run, and catches its three planted circuit faults. In the same configuration it judges
-the project's own rows: the transistor circuit's non-monotone count and the model's 64
-states against it at every corner, the control block's testbench and reset test on the
-RTL and on the routed netlist, the stock flow's route, DRC and slack at the slow and fast
-corners, and the serial load at tt. It compares spice/dsa_ctrl.sp with the netlist that
-the run rebuilt from the flow, and the testbench catches the planted logic fault. Each of
-signoff/dsa_shunt05.toml, dsa_shunt1.toml, dsa_shunt2.toml and dsa_drv.toml finds its
-drawn leaf clean in DRC, matched in LVS and within its own row after extraction, and
-dsa_shunt2.toml catches the planted layout fault. Each of signoff/dsa_ind_line.toml,
-dsa_ind_line2.toml, dsa_ind_port.toml and dsa_ind_arm.toml finds its spiral clean in DRC,
-matched in LVS by the kit's KLayout deck, its own extracted netlist matching the schematic
-with more than half of Magic's capacitance, and its inductance within its row.
+The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit 617ce65, 8 cores) did
+not pass. Every row of the specification that sp64, nf, settle, func, iq, p1db and the
+model bench judge was met at the five corners, with the 20-sample mismatch run, every
+leaf of the RF path extracted and the spirals by the project's own method (Section 3.1).
+The serial bench, with the large cells' leaves extracted with their wire resistance, had
+not finished after signoff's 30-minute time-out, against about 16 minutes before, so
+signoff/skydsa.toml reports its three rows as errors and cannot end SIGNOFF PASS. The
+run also took far longer than the 30 minutes that CI is held to. signoff/skydsa.toml now
+gives the serial bench 90 minutes (minutes = 90), and that has not been run through CI.
+The control block's figures of Section 3.6 are those of the CI run of commit ce3808d.
 
-`signoff run --release` was not run on this commit. The two items that signoff/pending
-holds are the project's own: the layout of the 4, 8 and 16 dB cells, and the pairing with
-a phase shifter, which the specification leaves to later work. The large cells are judged
-as schematics in a configuration of kind models, and every figure above says so.
+Each of the fourteen leaf configurations (the shunt leaves, the large cells' leaves, the
+driver and the five spirals) ends SIGNOFF PASS when run on commit 617ce65 outside CI,
+clean in DRC, matched in LVS and within its own row after extraction, and the kit's DRC
+deck finds the three large cells clean as abutted leaves (tools/cell_drc.sh, in the CI
+run).
+
+`signoff run --release` was not run on this commit. The items that signoff/pending holds
+are the project's own: the wires between the cells, until the core is assembled, the
+mutual inductance of the 16 dB cell's spirals (Section 3.5), and the pairing with a phase
+shifter, which the specification leaves to later work.

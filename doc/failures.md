@@ -315,3 +315,57 @@ cascade and each cell's bit from spice/skydsa.sp (skydsa/wiring.py), sp64's own
 non-monotone count is a row held at zero at every corner, the model's 64 states are
 held against the transistor circuit's, and the swap is a planted fault
 (tests/faults/att05_att1_enables_swapped.patch).
+
+## 21. Stacked switch strips loaded the pi cells' series arm
+The pi leaves were first extracted with wire resistance, which put about 2 ohm of strip
+and contact resistance in series with the 5 ohm bypass switch and lifted the 4 dB leaf's
+reference loss from 0.83 to 1.00 dB at slow_hot. Stacking every bypass and series strip
+on Metal1 to Metal3 along its whole length, with Metal4 and Metal5 plates over the
+switch, brought the loss to 0.898 dB, but the extracted capacitance between L and R rose
+from 17 to 59 fF. In the attenuated state that capacitance lies across the series arm,
+and the cells' attenuated phase rose to 3 to 6 deg (4 dB) and 11 to 18 deg (8 dB) on the
+cell benches. The strips are now stacked only over the half nearest their own bus, with
+no plate over the other net, which holds L to R at 19 fF. The 4 dB leaf then read 0.911
+dB against its 0.9 dB share, so its bypass switch was widened from 125.7 to 140 um (0.865
+dB), at some cost in return loss.
+
+## 22. The drawn 8 dB cell led by up to 10 deg
+With the strips fixed, the extracted 8 dB cell still led by 5 to 10 deg in its attenuated
+state, where its schematic had led by under 1 deg. Its 60 ohm series arm carries 19 fF of
+wiring and the bypass's off capacitance across it, and the extracted resistance raised
+the arm's impedance further. Three changes were tried on copies of the extracted netlists
+at tt. Larger MIMs in the shunt legs (22 fF each) brought the lead to 3 to 6 deg and cost
+1.5 dB of return loss in the attenuated state. A narrower bypass switch moved the lead by
+under 1 deg and cost 0.1 to 0.2 dB of reference loss. Scaling the series spiral's
+inductance showed that about 200 pH in the arm cancels the lead. The 25 pH line spiral
+was therefore replaced by a drawn 205 pH trim spiral (dsa_ind_trim, w 2 um, d 70 um),
+whose leads pass between the two port spirals' rings to reach the leaf. Its substrate
+branch costs 0.14 dB of the cell's reference loss, and the cell's lead is now -1 to +2
+deg.
+
+## 23. The arm spirals could not keep the PCell's leads
+With the SPDT leaf compact, the port spiral beside it overlapped the arm spirals above
+and below it by about 2,400 and 1,750 um^2. The arm spirals' leads therefore run 69 um
+further down to the SPDT, and each arm's LB lead turns along the line to the middle leaf
+of its arm, so that every wire between the 16 dB cell's leaves is part of a spiral and is
+solved by the spiral method. The longer leads raised the arm's inductance from 299 to 382
+pH and lowered its Q from 19 to 14.6. The diameter was cut from 133 to 107 um to bring the
+inductance back to 300 pH, and the through and pi arms' MIMs were re-centred on the added
+capacitance.
+
+## 24. The spirals' coupling could not stay in the 16 dB cell's netlist
+The filament sum of the drawn 16 dB cell gives k up to 0.024 between the through arm's
+and the pi arm's spirals on one side. ngspice's K element only couples inductors of its
+own subcircuit, and each spiral's inductors sit two levels below the cell. An equivalent
+of sensed currents, reference inductors and series sources reproduces a K element exactly
+in AC (tests/test_coupling.py), and with it in the netlist the 16 dB step fell by 0.07 to
+0.31 dB. In the transient benches (settle, func, p1db) the same sources stalled ngspice's
+time step at about 10 ps, so the coupling is left out of the netlist and stands in
+signoff/pending with its recorded effect. The cell was re-centred without it.
+
+## 25. Magic's resistance network stalled the operating point at slow_cold
+With the large cells' leaves extracted with wire resistance, nf and the model bench found
+no operating point at slow_cold, where the same circuit extracted with capacitance only
+found one. Magic's network holds a few nodes behind 1e9 to 1e13 ohm. The benches that find their operating point by
+stepping the supplies now give every node 1e12 ohm to ground (rshunt), 1 pS beside a
+port's 20 mS, which found nf's operating point at slow_cold again.
