@@ -369,3 +369,11 @@ no operating point at slow_cold, where the same circuit extracted with capacitan
 found one. Magic's network holds a few nodes behind 1e9 to 1e13 ohm. The benches that find their operating point by
 stepping the supplies now give every node 1e12 ohm to ground (rshunt), 1 pS beside a
 port's 20 mS, which found nf's operating point at slow_cold again.
+
+## 26. The 8 dB cell's planted fault was no longer caught
+The planted fault that types R_s of the 8 dB cell ten times too narrow patches the
+netlist of the leaf dsa_pi8. Once that leaf was drawn, every bench simulated it from its
+layout, which the copy did not redraw, so the model's monotonic row saw the design
+unchanged and the fault passed (CI run of 617ce65). The fault's entry now rebuilds the
+layout on the copy (`build = "make gds"`), because tools/layout.py reads every size from
+the leaves' netlists.
