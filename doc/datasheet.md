@@ -662,6 +662,10 @@ signoff/skydsa.toml reports its three rows as errors and cannot end SIGNOFF PASS
 run also took far longer than the 30 minutes that CI is held to. signoff/skydsa.toml now
 gives the serial bench 90 minutes (minutes = 90), and that has not been run through CI.
 The control block's figures of Section 3.6 are those of the CI run of commit ce3808d.
+Three of the four planted faults of signoff/skydsa.toml were caught in that run. The 8 dB
+cell's was not, because its copy was not redrawn (Design failures, entry 26). With the
+copy redrawn, a faults run outside CI on commit a2509cd finds the monotonic row failing at
+every corner.
 
 Each of the fourteen leaf configurations (the shunt leaves, the large cells' leaves, the
 driver and the five spirals) ends SIGNOFF PASS when run on commit 617ce65 outside CI,
