@@ -176,12 +176,18 @@ def cuts(cell, layer, x0, y0, x1, y1, enclosure=None):
     if nx > large and ny > large:
         space = large_space
         nx, ny = count(x1 - x0, space), count(y1 - y0, space)
-    pitch = size + space
-    left = x0 + snap((x1 - x0 - nx * pitch + space) / 2)
-    bottom = y0 + snap((y1 - y0 - ny * pitch + space) / 2)
+    array(cell, layer, (x0, y0, x1, y1), nx, ny, space, space)
+
+
+def array(cell, layer, rect, nx, ny, gap_x, gap_y):
+    """nx by ny cuts of a layer, gap_x and gap_y apart, centred on rect."""
+    size = CUT[layer][0]
+    x0, y0, x1, y1 = rect
+    left = x0 + snap((x1 - x0 - nx * (size + gap_x) + gap_x) / 2)
+    bottom = y0 + snap((y1 - y0 - ny * (size + gap_y) + gap_y) / 2)
     for i in range(nx):
         for j in range(ny):
-            x, y = left + i * pitch, bottom + j * pitch
+            x, y = left + i * (size + gap_x), bottom + j * (size + gap_y)
             box(cell, layer, x, y, x + size, y + size)
 
 
@@ -469,19 +475,6 @@ def place(cell, part, move):
         cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
 
 
-def turned_pi(cell, x, y, w, l, kind):
-    """Poly resistor lying along x, body from (x, y) to (x + l, y + w); returns its west and
-    east heads."""
-    part = gdstk.Cell("turned_pi")
-    heads = poly_resistor(part, 0, 0, w, l, kind)
-
-    def move(px, py):
-        return x + py, y + w - px
-
-    place(cell, part, move)
-    return [moved(head, move) for head in heads]
-
-
 def strip(cell, centre, bus_end, far_end, stack_end, stop=None):
     """Source/drain strip on Metal1 from its bus to its far end, stacked up to Metal5 from
     its bus to stack_end. Metal4 ends at stop if a route crosses the strip. Via1 to Via4 run
@@ -521,12 +514,7 @@ def strip_grid(cell, layer, rect, space, along, edge):
     x0, y0, x1, y1 = rect[0] + edge[0], rect[1] + edge[1], rect[2] - edge[0], rect[3] - edge[1]
     columns = int((x1 - x0 + along) / (size + along) + 1e-6)
     rows = int((y1 - y0 + space) / (size + space) + 1e-6)
-    left = x0 + snap((x1 - x0 - columns * (size + along) + along) / 2)
-    bottom = y0 + snap((y1 - y0 - rows * (size + space) + space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * (size + along), bottom + j * (size + space)
-            box(cell, layer, x, y, x + size, y + size)
+    array(cell, layer, (x0, y0, x1, y1), columns, rows, along, space)
 
 
 def bus(cell, rect, low="Metal1", reach=None):
@@ -654,7 +642,7 @@ def pi_leaf(name):
     band_x1 = band_x0 + max(l for _, l in feeds.values()) + 2 * IMPLANT
     heads = {}
     for key, (w, l) in feeds.items():
-        heads[key] = turned_pi(cell, band_x1 - IMPLANT - l, rows[key] - w / 2, w, l, "rhigh")
+        heads[key] = turned(cell, band_x1 - IMPLANT - l, rows[key] - w / 2, w, l, "rhigh")
 
     # legs, the R leg a mirror image of its own drawing for the north side
     legs = [leg(shl, bar("xrpl"), cap("xcpl"), reach), leg(shr, bar("xrpr"), cap("xcpr"), reach)]
@@ -852,7 +840,7 @@ def up(value):
     return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
 
 
-def turned_sw(cell, x, y, w, l, kind):
+def turned(cell, x, y, w, l, kind):
     """Poly resistor lying along x, body from (x, y) to (x + l, y + w); returns its west and
     east heads' Metal1."""
     scratch = gdstk.Cell("turned_sw")
@@ -904,13 +892,7 @@ def dense_grid(cell, layer, rect):
     else:
         pitches = [(wide, space), (space, wide)]
     gap_x, gap_y = max(pitches, key=lambda gaps: count(x1 - x0, gaps[0]) * count(y1 - y0, gaps[1]))
-    nx, ny = count(x1 - x0, gap_x), count(y1 - y0, gap_y)
-    left = x0 + snap((x1 - x0 - nx * (size + gap_x) + gap_x) / 2)
-    bottom = y0 + snap((y1 - y0 - ny * (size + gap_y) + gap_y) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x, y = left + i * (size + gap_x), bottom + j * (size + gap_y)
-            box(cell, layer, x, y, x + size, y + size)
+    array(cell, layer, (x0, y0, x1, y1), count(x1 - x0, gap_x), count(y1 - y0, gap_y), gap_x, gap_y)
 
 
 def bus_stack(cell, rect, metal1=None):
@@ -1151,7 +1133,7 @@ def pad_leaf(name="dsa_pad16"):
         cell.add(polygon.mirror((middle, 0), (middle, 1)))
 
     # series R, heads bridged to the legs' risers
-    west_head, east_head = turned_sw(cell, middle - s_l / 2, RING + EXT_SPACE + SIDE, s_w, s_l, "rppd")
+    west_head, east_head = turned(cell, middle - s_l / 2, RING + EXT_SPACE + SIDE, s_w, s_l, "rppd")
     box(cell, "Metal1", rise[2] - 0.10, rise[1], west_head[2], rise[3])
     box(cell, "Metal1", east_head[0], rise[1], width - rise[2] + 0.10, rise[3])
 
