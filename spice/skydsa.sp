@@ -2,7 +2,8 @@
 * skydsa.sp  6-bit 0.5 dB step attenuator, top level
 * ----------------------------------------------------------------------------
 * Control block, drivers and cells, so that the cascade of cells is the whole
-* RF path. PS, LE and RSTB tied high give parallel control by D0 to D5.
+* RF path. With PS and LE tied high, D0 to D5 control the bits from the
+* release of RSTB, which must be held low while the supply rises.
 .include dsa_ind_line.sp
 .include dsa_ind_line2.sp
 .include dsa_ind_trim.sp

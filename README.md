@@ -9,7 +9,7 @@ its resistor and whose through path has no switch. The 4 and 8 dB bits are switc
 cells and the 16 dB bit is a switched-path cell. Each bit is driven from its 1.2 V pin by a
 complementary inverter buffer through rhigh gate feeds. A control block in front of the
 drivers takes the code from the six parallel pins or from a serial bus with a latch
-strobe and a daisy-chain output, and applies 31.5 dB at power-up.
+strobe and a daisy-chain output, and holds 31.5 dB while RSTB is low at power-up.
 
 ```
  D0..D5, PS, SI, SCLK, LE, RSTB ──> dsa_ctrl ──B0..B5──> 6 x dsa_drv ──EN, ENB──> cells

@@ -12,7 +12,7 @@ switch in the through path. C_B cancels the phase lead of the attenuated state. 
 pi pad. Each bit has its own CMOS inverter driver with rhigh gate feeds, and the block
 draws only the leakage of the drivers and of its control logic at rest. The code comes
 from six parallel pins or from a serial bus with a latch strobe and a daisy-chain output,
-and the block powers up at 31.5 dB.
+and it holds 31.5 dB while RSTB is low at power-up.
 
 Features:
 - 0.5 dB step, 64 states, 31.5 dB range, no trim
