@@ -4,9 +4,9 @@
 * Each arm is a two-section lumped line on two equal drawn spirals. In the
 * through arm the line holds the two Ron far enough apart that their
 * reflections largely cancel. The pi arm carries nearly the same delay. Its
-* pad capacitors are made smaller than a matched line needs, so that the
-* attenuated state leads at 18 GHz and offsets part of the lag of the shunt
-* cells.
+* pad capacitors and the MIM across the pad's series resistor set the
+* attenuated state's phase, which leads the reference state by 1 to 3.4 deg
+* and offsets part of the lag of the shunt cells.
 * Every line capacitor counts the spiral's own capacitance first. Through the
 * silicon below it, a spiral end loads its node with about a third of its
 * oxide capacitance at 14 GHz, so the MIM trims are larger than the turn area

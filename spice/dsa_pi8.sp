@@ -17,7 +17,7 @@ xrgbyp  ENB    gbyp   VSS  rhigh w=0.5u l=2.84u b=0 m=1     $ 9.5 kohm
 * 205 pH trim spiral that delays it.
 xser    L      gser   M      VSS  sg13_lv_nmos w=34.2u l=0.13u ng=8 as=7.781p ad=6.498p ps=46.39u pd=37.24u   $ Ron 18 ohm, step tracks bypass Ron over corners
 xrgser  EN     gser   VSS  rhigh w=0.5u l=10.65u b=0 m=1    $ 35 kohm
-xrser   T      R      VSS  rppd w=14u l=1.6u b=0 m=1  $ 35 ohm, Ron 18 ohm and the trim spiral on top, biased for the carries
+xrser   T      R      VSS  rppd w=13u l=1.6u b=0 m=1  $ 37 ohm, Ron 18 ohm and the trim spiral on top, biased for the carries
 xcser   M      R      cap_cmim w=1.15u l=1.15u m=1  $ 2.0 fF, phase trim, near the smallest MIM
 
 * shunt legs, switch on the line side

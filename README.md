@@ -211,7 +211,7 @@ Five planted faults are run, each a patch that signoff applies to a copy of the 
 |---|---|---|
 | tests/faults/att16_enable_crossed.patch | EN and ENB of the 16 dB bit crossed at its cell | function_tt |
 | tests/faults/att05_att1_enables_swapped.patch | enables of the 0.5 and 1 dB cells swapped in the top cell | sp64_monotonic, the transistor circuit's own steps |
-| tests/faults/att8_series_resistor_decimal.patch | R_s of the 8 dB cell's leaf drawn 1.4 um wide instead of 14 um | monotonic, at every corner, through the cascade model |
+| tests/faults/att8_series_resistor_decimal.patch | R_s of the 8 dB cell's leaf drawn 1.3 um wide instead of 13 um | monotonic, at every corner, through the cascade model |
 | tests/faults/shunt_drain_via2_missing.patch | Via2 left out of the switch drain's stack in the layout script | LVS of dsa_shunt2 |
 | tests/faults/ctrl_so_rising_edge.patch | SO launched on the rising edge of SCLK | the control block's testbench (ctrl_testbench) |
 
