@@ -173,3 +173,36 @@ def test_characteristics_carry_the_state_error_and_steps_without_a_limit(run, ca
         assert f"| {words} | dB |  | extracted | {spread} |" in lines
     assert f"| smallest step between adjacent codes | dB |  | extracted | {spread} |" in lines
     assert f"| smallest step between adjacent codes | dB |  | model | {spread} |" in lines
+
+
+# ---- slow corners at the top of the supply -----------------------------------
+
+def supply_values(spec, first, second):
+    """The two supply rows, the mismatch row's samples at slow_cold taking first then second."""
+    lines = ["rms_amp_err_slow_vdd_high,slow_cold vdd=1.32,0.41,dB,configured",
+             "rms_amp_err_slow_vdd_high,slow_hot vdd=1.32,0.37,dB,configured",
+             f"rms_amp_err_slow_vdd_high_mismatch,slow_cold vdd=1.32 sample 1,{first},dB,configured",
+             f"rms_amp_err_slow_vdd_high_mismatch,slow_cold vdd=1.32 sample 2,{second},dB,configured",
+             "rms_amp_err_slow_vdd_high_mismatch,slow_hot vdd=1.32 sample 1,0.39,dB,configured"]
+    values = spec / "values.csv"
+    values.write_text(values.read_text() + "".join(line + "\n" for line in lines))
+
+
+@pytest.mark.parametrize("first, second", [(0.43, 0.47), (0.47, 0.43)])
+def test_supply_keeps_each_corner_and_the_worst_sample(run, capsys, first, second):
+    spec, _ = run
+    supply_values(spec, first, second)
+    results_table.supply()
+    rows = table(capsys)
+    assert rows["RMS amplitude error, 63 states"] == ["dB", "at most 0.5", "extracted", "0.41", "0.37"]
+    assert rows["RMS amplitude error, worst of 20 mismatch samples"] == ["dB", "at most 0.5", "extracted", "0.47", "0.39"]
+
+
+def test_supply_fails_on_a_missing_corner(run, capsys):
+    spec, _ = run
+    supply_values(spec, 0.43, 0.47)
+    values = spec / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines() if "slow_hot vdd=1.32 sample" not in line))
+    with pytest.raises(SystemExit) as stop:
+        results_table.supply()
+    assert "no rms_amp_err_slow_vdd_high_mismatch at slow_hot vdd=1.32" in str(stop.value.code)

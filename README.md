@@ -20,7 +20,7 @@ strobe and a daisy-chain output, and holds 31.5 dB while RSTB is low at power-up
 ```
 
 The headline figures are given in the following table, each the worst over the five
-corners, from the CI run of commit 617ce65 (the SKYDSA datasheet, Section 7, gives its status). The last column names the run's folder under
+corners, from the signoff run of commit 2defbf6 (`make signoff`, outside CI; the SKYDSA datasheet, Section 7, gives its status). The last column names the run's folder under
 build/signoff/skydsa/spec. Extracted means that every drawn leaf was simulated from its
 layout: the shunt leaves, the five leaves of the 4, 8 and 16 dB cells (with their wire
 resistance), the drivers and the kit cells of the control block as Magic extracts them,
@@ -31,15 +31,15 @@ the mutual inductance of the 16 dB cell's spirals is left out (signoff/pending).
 <!-- generated: headline -->
 | figure | unit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| reference insertion loss, worst over 10 to 18 GHz | dB | 6.38 | cross_hot | extracted | sp64/cross_hot |
-| reference noise figure, worst over 10 to 18 GHz | dB | 7.14 | cross_hot | extracted | nf/cross_hot |
-| return loss, both ports, all 64 states | dB | 12 | slow_cold | extracted | sp64/slow_cold |
-| RMS amplitude error, 63 states | dB | 0.449 | slow_cold | extracted | sp64/slow_cold |
-| RMS amplitude error, worst of 20 mismatch samples | dB | 0.49 | slow_cold | extracted | sp64/slow_cold_sample_18 |
-| RMS phase error, 63 states | deg | 4.02 | cross_hot | extracted | sp64/cross_hot |
-| smallest step between adjacent codes | dB | 0.278 | slow_hot | model, extracted | model/slow_hot |
-| settling to 0.1 dB after the 31 to 32 edge | ns | 12.5 | slow_cold | extracted | settle/slow_cold |
-| quiescent supply current | uA | 0.0362 | tt | extracted | iq/tt |
+| reference insertion loss, worst over 10 to 18 GHz | dB | 6.35 | cross_hot | extracted | sp64/cross_hot |
+| reference noise figure, worst over 10 to 18 GHz | dB | 7.11 | cross_hot | extracted | nf/cross_hot |
+| return loss, both ports, all 64 states | dB | 12.2 | slow_cold | extracted | sp64/slow_cold |
+| RMS amplitude error, 63 states | dB | 0.372 | slow_hot | extracted | sp64/slow_hot |
+| RMS amplitude error, worst of 20 mismatch samples | dB | 0.393 | cross_hot | extracted | sp64/cross_hot_sample_7 |
+| RMS phase error, 63 states | deg | 4.12 | cross_hot | extracted | sp64/cross_hot |
+| smallest step between adjacent codes | dB | 0.28 | slow_hot | model, extracted | model/slow_hot |
+| settling to 0.1 dB after the 31 to 32 edge | ns | 12.2 | slow_cold | extracted | settle/slow_cold |
+| quiescent supply current | uA | 0.0427 | tt | extracted | iq/tt |
 <!-- end -->
 
 The SKYDSA datasheet, in doc/ with the other documents, gives the pins and the control truth table, the
@@ -62,19 +62,19 @@ Section 6.
 The following table lists the blocks. The leaves marked drawn are laid out by
 tools/layout.py, which reads every device size and spiral geometry from the leaf's netlist
 in spice/. The values are those of the netlists, except the spirals' inductance and Q,
-which are at tt and 14 GHz from the leaf_ind benches of the CI run named above, on the
-spirals' own extracted netlists.
+which are at tt and 14 GHz from the leaf_ind benches of the spirals' configurations, run on
+the same commit, on the spirals' own extracted netlists.
 
 | block | contents |
 |---|---|
 | dsa_shunt05 | drawn: 437 ohm rppd with 13 fF C_B across it, 18 um switch (Ron 35 ohm), 33 kohm R_G, 33 kohm line DC return |
 | dsa_shunt1 | drawn: 384 ohm rppd, 17.5 fF C_B, 14.8 um switch (Ron 42 ohm), 33 kohm R_G |
-| dsa_shunt2 | drawn: 168 ohm rppd, 38.5 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
+| dsa_shunt2 | drawn: 153 ohm rppd, 45 fF C_B, 28 um switch (Ron 22 ohm), 33 kohm R_G |
 | dsa_pi4 | drawn: 140 um bypass (Ron 4.5 ohm), 48.5 um series switch with 13.5 ohm R_s and 3.5 fF across, shunt legs of 160 and 203 ohm, 10 kohm line DC return |
-| dsa_pi8 | drawn: 125 um bypass, 34 um series switch with 35 ohm R_s and 2 fF across, shunt legs of 120 and 126 ohm with 3.2 and 6.8 fF |
-| dsa_spdt16 | drawn: two 110 um switches from C to the through and pi arms, drawn alike and mirrored about C, 2.2 and 2.0 fF trims, grounding switches of 10 and 20 um |
+| dsa_pi8 | drawn: 125 um bypass, 34 um series switch with 37 ohm R_s and 2 fF across, shunt legs of 120 and 126 ohm with 3.2 and 6.8 fF |
+| dsa_spdt16 | drawn: two 110 um switches from C to the through and pi arms, drawn alike and mirrored about C, 2.2 and 2.0 fF trims, 40 um grounding switches on 30 kohm feeds |
 | dsa_thru16 | drawn: 8.4 fF middle C, 70 um grounding switch, 20 kohm DC return |
-| dsa_pad16 | drawn: 107 ohm series rppd with 14 fF across, 50 ohm rppd and 34 fF at each end |
+| dsa_pad16 | drawn: 112 ohm series rppd with 8 fF across, 50 ohm rppd and 42 fF at each end |
 | dsa_ind_line | drawn: one-turn inductor2, w 2 um, d 14.76 um, 1.75 um leads: 25 pH, Q 4.7 at 14 GHz |
 | dsa_ind_line2 | drawn: one-turn inductor2, w 3 um, d 19.6 um, 1 um leads: 33 pH, Q 6.1 |
 | dsa_ind_trim | drawn: one-turn inductor2, w 2 um, d 70 um, leads 70 um longer past the port spirals: 205 pH, Q 6.5 |
@@ -86,7 +86,7 @@ spirals' own extracted netlists.
 | dsa_att4 | dsa_pi4 between two dsa_ind_port, one above and one mirrored below, abutted (170 by 373 um) |
 | dsa_att8 | dsa_pi8 between two dsa_ind_port, with dsa_ind_trim in its series branch on its east side (256 by 374 um) |
 | dsa_att16 | a dsa_spdt16 on each side, the through arm (two dsa_ind_arm and dsa_thru16) above, the pi arm (two dsa_ind_arm and dsa_pad16) below, dsa_ind_port at both ports (565 by 567 um) |
-| dsa_drv | drawn: two inverters, D to ENB to EN, nmos 4 um and pmos 8 um, sized for the 0.31 mA that the 16 dB cell's gate feeds draw at an edge |
+| dsa_drv | drawn: two inverters, D to ENB to EN, nmos 8 um and pmos 16 um, sized for the 0.37 mA that the 16 dB cell's gate feeds draw at an edge |
 | dsa_ctrl | rtl/dsa_ctrl.sv through the kit's stock OpenROAD flow: a 6-bit shift register on SCLK, SO on the falling edge, a mode latch open while LE is low and the applied-code latch open while LE is high, reset to code 63; spice/dsa_ctrl.sp is its routed gate netlist with the routed wire capacitance |
 
 A spiral's figures come from python3 -m skydsa.spiral, which reads the drawn polygons

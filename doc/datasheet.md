@@ -18,13 +18,13 @@ Features:
 - 0.5 dB step, 64 states, 31.5 dB range, no trim
 - reference insertion loss of at most 6.4 dB and noise figure of at most 7.2 dB over the corners
 - return loss of at least 12 dB in every state
-- RMS amplitude error of at most 0.49 dB and RMS phase error of at most 4.1 deg, with mismatch, over 10 to 18 GHz
+- RMS amplitude error of at most 0.40 dB and RMS phase error of at most 4.2 deg, with mismatch, over 10 to 18 GHz
 - one 1.2 V supply (1.08 to 1.32 V), -40 to 105 C, quiescent current under 0.1 uA at tt
 - settling to 0.1 dB in under 13 ns after the major carry
 - parallel or serial control at up to 50 MHz, latched by LE, with a daisy-chain output and 31.5 dB at reset
 
-The figures are those of the CI run named in Section 3, and that section gives them at
-every corner.
+The figures are those of the sign-off run named in Section 3, and that section gives them
+at every corner.
 
 The RF path is a cascade of six two-state cells. The matched 4, 8 and 16 dB cells sit at
 the ports and between the shunt cells, so that the shunt cells' reflections are separated.
@@ -109,75 +109,75 @@ The following table gives every code with its attenuation at tt, relative to cod
 | code | D5 D4 D3 D2 D1 D0 | nominal (dB) | 10 GHz | 14 GHz | 18 GHz |
 |---|---|---|---|---|---|
 | 0 | 0 0 0 0 0 0 | 0.0 | 0.00 | 0.00 | 0.00 |
-| 1 | 0 0 0 0 0 1 | 0.5 | 0.38 | 0.35 | 0.31 |
-| 2 | 0 0 0 0 1 0 | 1.0 | 0.89 | 0.90 | 0.79 |
-| 3 | 0 0 0 0 1 1 | 1.5 | 1.28 | 1.24 | 1.10 |
-| 4 | 0 0 0 1 0 0 | 2.0 | 1.83 | 1.82 | 1.65 |
-| 5 | 0 0 0 1 0 1 | 2.5 | 2.19 | 2.17 | 1.99 |
-| 6 | 0 0 0 1 1 0 | 3.0 | 2.84 | 2.76 | 2.41 |
-| 7 | 0 0 0 1 1 1 | 3.5 | 3.20 | 3.11 | 2.75 |
+| 1 | 0 0 0 0 0 1 | 0.5 | 0.38 | 0.36 | 0.31 |
+| 2 | 0 0 0 0 1 0 | 1.0 | 0.87 | 0.89 | 0.78 |
+| 3 | 0 0 0 0 1 1 | 1.5 | 1.25 | 1.23 | 1.09 |
+| 4 | 0 0 0 1 0 0 | 2.0 | 1.94 | 1.97 | 1.81 |
+| 5 | 0 0 0 1 0 1 | 2.5 | 2.30 | 2.32 | 2.16 |
+| 6 | 0 0 0 1 1 0 | 3.0 | 2.93 | 2.89 | 2.54 |
+| 7 | 0 0 0 1 1 1 | 3.5 | 3.29 | 3.24 | 2.89 |
 | 8 | 0 0 1 0 0 0 | 4.0 | 4.07 | 4.03 | 3.98 |
-| 9 | 0 0 1 0 0 1 | 4.5 | 4.44 | 4.38 | 4.29 |
-| 10 | 0 0 1 0 1 0 | 5.0 | 4.96 | 4.94 | 4.78 |
-| 11 | 0 0 1 0 1 1 | 5.5 | 5.35 | 5.27 | 5.10 |
-| 12 | 0 0 1 1 0 0 | 6.0 | 5.89 | 5.83 | 5.62 |
-| 13 | 0 0 1 1 0 1 | 6.5 | 6.25 | 6.18 | 5.97 |
-| 14 | 0 0 1 1 1 0 | 7.0 | 6.90 | 6.78 | 6.39 |
-| 15 | 0 0 1 1 1 1 | 7.5 | 7.27 | 7.13 | 6.74 |
-| 16 | 0 1 0 0 0 0 | 8.0 | 7.93 | 7.98 | 8.13 |
-| 17 | 0 1 0 0 0 1 | 8.5 | 8.37 | 8.39 | 8.50 |
-| 18 | 0 1 0 0 1 0 | 9.0 | 8.79 | 8.89 | 8.95 |
-| 19 | 0 1 0 0 1 1 | 9.5 | 9.23 | 9.29 | 9.32 |
-| 20 | 0 1 0 1 0 0 | 10.0 | 9.85 | 9.90 | 9.87 |
-| 21 | 0 1 0 1 0 1 | 10.5 | 10.28 | 10.30 | 10.24 |
-| 22 | 0 1 0 1 1 0 | 11.0 | 10.84 | 10.84 | 10.64 |
-| 23 | 0 1 0 1 1 1 | 11.5 | 11.27 | 11.25 | 11.02 |
-| 24 | 0 1 1 0 0 0 | 12.0 | 12.00 | 12.02 | 12.10 |
-| 25 | 0 1 1 0 0 1 | 12.5 | 12.44 | 12.42 | 12.47 |
-| 26 | 0 1 1 0 1 0 | 13.0 | 12.87 | 12.93 | 12.94 |
-| 27 | 0 1 1 0 1 1 | 13.5 | 13.30 | 13.33 | 13.30 |
-| 28 | 0 1 1 1 0 0 | 14.0 | 13.92 | 13.91 | 13.83 |
-| 29 | 0 1 1 1 0 1 | 14.5 | 14.35 | 14.31 | 14.21 |
-| 30 | 0 1 1 1 1 0 | 15.0 | 14.90 | 14.87 | 14.63 |
-| 31 | 0 1 1 1 1 1 | 15.5 | 15.34 | 15.27 | 15.00 |
-| 32 | 1 0 0 0 0 0 | 16.0 | 15.89 | 15.98 | 16.16 |
-| 33 | 1 0 0 0 0 1 | 16.5 | 16.29 | 16.34 | 16.49 |
-| 34 | 1 0 0 0 1 0 | 17.0 | 16.81 | 16.85 | 16.97 |
-| 35 | 1 0 0 0 1 1 | 17.5 | 17.21 | 17.21 | 17.29 |
-| 36 | 1 0 0 1 0 0 | 18.0 | 17.81 | 17.79 | 17.81 |
-| 37 | 1 0 0 1 0 1 | 18.5 | 18.19 | 18.15 | 18.17 |
-| 38 | 1 0 0 1 1 0 | 19.0 | 18.73 | 18.66 | 18.61 |
-| 39 | 1 0 0 1 1 1 | 19.5 | 19.11 | 19.02 | 18.97 |
-| 40 | 1 0 1 0 0 0 | 20.0 | 19.96 | 20.02 | 20.16 |
-| 41 | 1 0 1 0 0 1 | 20.5 | 20.36 | 20.38 | 20.49 |
-| 42 | 1 0 1 0 1 0 | 21.0 | 20.88 | 20.89 | 20.98 |
-| 43 | 1 0 1 0 1 1 | 21.5 | 21.28 | 21.25 | 21.31 |
-| 44 | 1 0 1 1 0 0 | 22.0 | 21.88 | 21.82 | 21.81 |
-| 45 | 1 0 1 1 0 1 | 22.5 | 22.26 | 22.19 | 22.17 |
-| 46 | 1 0 1 1 1 0 | 23.0 | 22.80 | 22.70 | 22.62 |
-| 47 | 1 0 1 1 1 1 | 23.5 | 23.18 | 23.06 | 22.98 |
-| 48 | 1 1 0 0 0 0 | 24.0 | 23.79 | 23.96 | 24.26 |
-| 49 | 1 1 0 0 0 1 | 24.5 | 24.23 | 24.36 | 24.63 |
-| 50 | 1 1 0 0 1 0 | 25.0 | 24.71 | 24.83 | 25.06 |
-| 51 | 1 1 0 0 1 1 | 25.5 | 25.14 | 25.24 | 25.43 |
-| 52 | 1 1 0 1 0 0 | 26.0 | 25.81 | 25.87 | 26.00 |
-| 53 | 1 1 0 1 0 1 | 26.5 | 26.24 | 26.27 | 26.38 |
-| 54 | 1 1 0 1 1 0 | 27.0 | 26.73 | 26.74 | 26.80 |
-| 55 | 1 1 0 1 1 1 | 27.5 | 27.16 | 27.14 | 27.18 |
-| 56 | 1 1 1 0 0 0 | 28.0 | 27.86 | 28.00 | 28.26 |
-| 57 | 1 1 1 0 0 1 | 28.5 | 28.30 | 28.40 | 28.63 |
-| 58 | 1 1 1 0 1 0 | 29.0 | 28.78 | 28.87 | 29.07 |
-| 59 | 1 1 1 0 1 1 | 29.5 | 29.22 | 29.28 | 29.44 |
-| 60 | 1 1 1 1 0 0 | 30.0 | 29.88 | 29.90 | 30.00 |
-| 61 | 1 1 1 1 0 1 | 30.5 | 30.31 | 30.31 | 30.38 |
-| 62 | 1 1 1 1 1 0 | 31.0 | 30.80 | 30.78 | 30.81 |
-| 63 | 1 1 1 1 1 1 | 31.5 | 31.23 | 31.18 | 31.19 |
+| 9 | 0 0 1 0 0 1 | 4.5 | 4.44 | 4.39 | 4.30 |
+| 10 | 0 0 1 0 1 0 | 5.0 | 4.94 | 4.92 | 4.77 |
+| 11 | 0 0 1 0 1 1 | 5.5 | 5.32 | 5.26 | 5.09 |
+| 12 | 0 0 1 1 0 0 | 6.0 | 6.00 | 5.98 | 5.79 |
+| 13 | 0 0 1 1 0 1 | 6.5 | 6.36 | 6.33 | 6.13 |
+| 14 | 0 0 1 1 1 0 | 7.0 | 7.00 | 6.91 | 6.53 |
+| 15 | 0 0 1 1 1 1 | 7.5 | 7.36 | 7.26 | 6.88 |
+| 16 | 0 1 0 0 0 0 | 8.0 | 8.10 | 8.13 | 8.26 |
+| 17 | 0 1 0 0 0 1 | 8.5 | 8.53 | 8.53 | 8.63 |
+| 18 | 0 1 0 0 1 0 | 9.0 | 8.93 | 9.03 | 9.07 |
+| 19 | 0 1 0 0 1 1 | 9.5 | 9.37 | 9.43 | 9.44 |
+| 20 | 0 1 0 1 0 0 | 10.0 | 10.13 | 10.20 | 10.16 |
+| 21 | 0 1 0 1 0 1 | 10.5 | 10.56 | 10.60 | 10.54 |
+| 22 | 0 1 0 1 1 0 | 11.0 | 11.10 | 11.13 | 10.91 |
+| 23 | 0 1 0 1 1 1 | 11.5 | 11.53 | 11.53 | 11.28 |
+| 24 | 0 1 1 0 0 0 | 12.0 | 12.17 | 12.16 | 12.23 |
+| 25 | 0 1 1 0 0 1 | 12.5 | 12.60 | 12.56 | 12.60 |
+| 26 | 0 1 1 0 1 0 | 13.0 | 13.01 | 13.07 | 13.06 |
+| 27 | 0 1 1 0 1 1 | 13.5 | 13.44 | 13.47 | 13.43 |
+| 28 | 0 1 1 1 0 0 | 14.0 | 14.19 | 14.21 | 14.13 |
+| 29 | 0 1 1 1 0 1 | 14.5 | 14.63 | 14.62 | 14.51 |
+| 30 | 0 1 1 1 1 0 | 15.0 | 15.17 | 15.15 | 14.90 |
+| 31 | 0 1 1 1 1 1 | 15.5 | 15.60 | 15.55 | 15.27 |
+| 32 | 1 0 0 0 0 0 | 16.0 | 16.16 | 16.20 | 16.14 |
+| 33 | 1 0 0 0 0 1 | 16.5 | 16.55 | 16.56 | 16.47 |
+| 34 | 1 0 0 0 1 0 | 17.0 | 17.06 | 17.06 | 16.93 |
+| 35 | 1 0 0 0 1 1 | 17.5 | 17.46 | 17.42 | 17.26 |
+| 36 | 1 0 0 1 0 0 | 18.0 | 18.22 | 18.15 | 17.94 |
+| 37 | 1 0 0 1 0 1 | 18.5 | 18.59 | 18.51 | 18.29 |
+| 38 | 1 0 0 1 1 0 | 19.0 | 19.13 | 19.01 | 18.72 |
+| 39 | 1 0 0 1 1 1 | 19.5 | 19.50 | 19.37 | 19.08 |
+| 40 | 1 0 1 0 0 0 | 20.0 | 20.22 | 20.24 | 20.14 |
+| 41 | 1 0 1 0 0 1 | 20.5 | 20.62 | 20.59 | 20.47 |
+| 42 | 1 0 1 0 1 0 | 21.0 | 21.14 | 21.10 | 20.94 |
+| 43 | 1 0 1 0 1 1 | 21.5 | 21.53 | 21.46 | 21.27 |
+| 44 | 1 0 1 1 0 0 | 22.0 | 22.29 | 22.19 | 21.94 |
+| 45 | 1 0 1 1 0 1 | 22.5 | 22.65 | 22.54 | 22.29 |
+| 46 | 1 0 1 1 1 0 | 23.0 | 23.20 | 23.05 | 22.73 |
+| 47 | 1 0 1 1 1 1 | 23.5 | 23.57 | 23.41 | 23.09 |
+| 48 | 1 1 0 0 0 0 | 24.0 | 24.21 | 24.33 | 24.37 |
+| 49 | 1 1 0 0 0 1 | 24.5 | 24.65 | 24.73 | 24.74 |
+| 50 | 1 1 0 0 1 0 | 25.0 | 25.12 | 25.19 | 25.15 |
+| 51 | 1 1 0 0 1 1 | 25.5 | 25.56 | 25.59 | 25.53 |
+| 52 | 1 1 0 1 0 0 | 26.0 | 26.38 | 26.38 | 26.26 |
+| 53 | 1 1 0 1 0 1 | 26.5 | 26.82 | 26.79 | 26.64 |
+| 54 | 1 1 0 1 1 0 | 27.0 | 27.29 | 27.24 | 27.05 |
+| 55 | 1 1 0 1 1 1 | 27.5 | 27.73 | 27.65 | 27.42 |
+| 56 | 1 1 1 0 0 0 | 28.0 | 28.28 | 28.37 | 28.37 |
+| 57 | 1 1 1 0 0 1 | 28.5 | 28.72 | 28.77 | 28.74 |
+| 58 | 1 1 1 0 1 0 | 29.0 | 29.19 | 29.23 | 29.17 |
+| 59 | 1 1 1 0 1 1 | 29.5 | 29.63 | 29.63 | 29.54 |
+| 60 | 1 1 1 1 0 0 | 30.0 | 30.45 | 30.42 | 30.26 |
+| 61 | 1 1 1 1 0 1 | 30.5 | 30.88 | 30.82 | 30.64 |
+| 62 | 1 1 1 1 1 0 | 31.0 | 31.36 | 31.28 | 31.06 |
+| 63 | 1 1 1 1 1 1 | 31.5 | 31.80 | 31.69 | 31.44 |
 <!-- end -->
 
 ## 3. Electrical characteristics
 
 The tables of this section are generated by tools/results_table.py (`--fill`) from the
-signoff run that .ci/run made on commit 617ce65, and are not edited by hand. Unless a
+signoff run of commit 2defbf6 (`make signoff`, outside CI; Section 7), and are not edited by hand. Unless a
 row says otherwise, each figure is the worst over 10 to 18 GHz with 50 ohm ports. In the
 source column, extracted means the whole circuit with the three shunt leaves, the five
 leaves of the 4, 8 and 16 dB cells (with their wire resistance) and the six drivers
@@ -203,6 +203,17 @@ source at every corner.
 | fast_cold | fast | 1.32 V | -40 C | bcs |
 | cross_hot | slow | 1.08 V | 105 C | bcs |
 
+Rows of the project's own also run sp64 at slow_cold and slow_hot with the supply at
+1.32 V, where slow transistors have the most gate drive. Their figures are given in the
+following table.
+
+<!-- generated: supply -->
+| characteristic | unit | limit | source | slow_cold, 1.32 V | slow_hot, 1.32 V |
+|---|---|---|---|---|---|
+| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.348 | 0.372 |
+| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.379 | 0.396 |
+<!-- end -->
+
 ### 3.1 Characteristics at every corner
 
 The following table holds every row of the specification with its limit, and the figures
@@ -213,30 +224,30 @@ nothing. A blank cell is a figure that is taken at tt only.
 <!-- generated: characteristics -->
 | characteristic | unit | limit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|---|
-| reference insertion loss, worst over 10 to 18 GHz | dB |  | extracted | 5.1 | 6.27 | 5.13 | 4.43 | 6.38 |
-| reference insertion loss at 14 GHz | dB |  | extracted | 4.5 | 5.65 | 4.58 | 3.87 | 5.74 |
-| reference noise figure, worst over 10 to 18 GHz | dB | at most 7.5 | extracted | 5.04 | 7.02 | 4.33 | 3.7 | 7.14 |
-| reference noise figure at 14 GHz | dB |  | extracted | 4.52 | 6.43 | 3.91 | 3.29 | 6.52 |
-| return loss, both ports, all 64 states | dB | at least 10 | extracted | 12.2 | 12.3 | 12 | 12.2 | 12.2 |
-| attenuation range of code 63, least over the band | dB |  | extracted | 31.2 | 31 | 30.8 | 31.6 | 31.6 |
-| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.308 | 0.442 | 0.449 | 0.204 | 0.444 |
-| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.337 | 0.465 | 0.49 | 0.225 | 0.468 |
-| RMS phase error, 63 states | deg | at most 6 | extracted | 2.44 | 3.95 | 3.09 | 1.89 | 4.02 |
-| RMS phase error, worst of 20 mismatch samples | deg |  | extracted | 2.52 | 4.07 | 3.19 | 1.94 | 4.06 |
-| worst state error against code times 0.5 dB, 63 states | dB |  | extracted | 0.762 | 1.07 | 0.917 | 0.471 | 0.919 |
-| largest step between adjacent codes | dB |  | extracted | 1.39 | 1.68 | 1.49 | 1.13 | 1.6 |
-| smallest step between adjacent codes | dB |  | extracted | 0.307 | 0.278 | 0.281 | 0.293 | 0.319 |
+| reference insertion loss, worst over 10 to 18 GHz | dB |  | extracted | 5.07 | 6.24 | 5.09 | 4.38 | 6.35 |
+| reference insertion loss at 14 GHz | dB |  | extracted | 4.48 | 5.64 | 4.56 | 3.86 | 5.73 |
+| reference noise figure, worst over 10 to 18 GHz | dB | at most 7.5 | extracted | 5.01 | 7 | 4.29 | 3.66 | 7.11 |
+| reference noise figure at 14 GHz | dB |  | extracted | 4.52 | 6.44 | 3.91 | 3.29 | 6.53 |
+| return loss, both ports, all 64 states | dB | at least 10 | extracted | 12.5 | 12.6 | 12.2 | 12.5 | 12.5 |
+| attenuation range of code 63, least over the band | dB |  | extracted | 31.4 | 31.2 | 31.1 | 31.9 | 31.7 |
+| RMS amplitude error, 63 states | dB | at most 0.5 | extracted | 0.244 | 0.372 | 0.332 | 0.347 | 0.356 |
+| RMS amplitude error, worst of 20 mismatch samples | dB | at most 0.5 | extracted | 0.265 | 0.39 | 0.356 | 0.375 | 0.393 |
+| RMS phase error, 63 states | deg | at most 6 | extracted | 2.04 | 3.6 | 2.57 | 1.74 | 4.12 |
+| RMS phase error, worst of 20 mismatch samples | deg |  | extracted | 2.09 | 3.69 | 2.66 | 1.77 | 4.18 |
+| worst state error against code times 0.5 dB, 63 states | dB |  | extracted | 0.62 | 0.939 | 0.777 | 0.716 | 0.799 |
+| largest step between adjacent codes | dB |  | extracted | 1.38 | 1.66 | 1.48 | 1.13 | 1.6 |
+| smallest step between adjacent codes | dB |  | extracted | 0.311 | 0.28 | 0.284 | 0.308 | 0.303 |
 | non-monotone code pairs | count | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | non-monotone code pairs | count | at most 0 | model | 0 | 0 | 0 | 0 | 0 |
-| smallest step between adjacent codes | dB |  | model | 0.307 | 0.278 | 0.281 | 0.292 | 0.319 |
-| settling to 0.1 dB after the 31 to 32 edge | ns | at most 30 | extracted | 8.36 | 9.57 | 12.5 | 7 | 6.79 |
-| step from code 31 to 32 at 14 GHz | dB |  | extracted | 0.72 | 1.01 | 0.94 | 0.432 | 0.739 |
-| largest output excursion after that edge | dB |  | extracted | -5.11 | -6.89 | -12.3 | -5.67 | -6.82 |
-| quiescent supply current | uA | at most 1 | extracted | 0.0362 |  |  |  |  |
-| held-state error of codes 21, 42, 63 | dB | at most 1 | extracted | 0.313 | 0.475 | 0.584 | 0.123 | 0.166 |
-| compression at +5 dBm input, codes 0 and 63 | dB | at most 1 (stretch) | extracted | 0.117 | 0.286 | 0.0994 | 0.0607 | 0.264 |
-| model against transistors, reference loss at 14 GHz | dB | at most 0.3 | model | 0.00747 | 0.00625 | 0.00353 | 0.0104 | 0.0153 |
-| model against transistors, insertion loss of all 64 states | dB | at most 0.05 | model | 0.0136 | 0.012 | 0.00658 | 0.0176 | 0.027 |
+| smallest step between adjacent codes | dB |  | model | 0.31 | 0.28 | 0.284 | 0.303 | 0.302 |
+| settling to 0.1 dB after the 31 to 32 edge | ns | at most 30 | extracted | 8.07 | 9.21 | 12.2 | 6.79 | 6.5 |
+| step from code 31 to 32 at 14 GHz | dB |  | extracted | 0.649 | 0.916 | 0.885 | 0.36 | 0.598 |
+| largest output excursion after that edge | dB |  | extracted | -7.4 | -7.8 | -13.2 | -10.6 | -7.29 |
+| quiescent supply current | uA | at most 1 | extracted | 0.0427 |  |  |  |  |
+| held-state error of codes 21, 42, 63 | dB | at most 1 | extracted | 0.186 | 0.11 | 0.102 | 0.599 | 0.474 |
+| compression at +5 dBm input, codes 0 and 63 | dB | at most 1 (stretch) | extracted | 0.126 | 0.306 | 0.113 | 0.0693 | 0.27 |
+| model against transistors, reference loss at 14 GHz | dB | at most 0.3 | model | 0.00808 | 0.00706 | 0.00392 | 0.0108 | 0.0175 |
+| model against transistors, insertion loss of all 64 states | dB | at most 0.05 | model | 0.016 | 0.0151 | 0.008 | 0.0198 | 0.0349 |
 <!-- end -->
 
 ### 3.2 Bit errors
@@ -249,12 +260,12 @@ The biases are chosen so that no carry loses its step (SKYDSA design review, Sec
 <!-- generated: bit-errors -->
 | bit | unit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|
-| D0, 0.5 dB | dB | extracted | -0.189 | -0.219 | -0.214 | -0.155 | -0.180 |
-| D1, 1 dB | dB | extracted | -0.209 | -0.308 | -0.255 | -0.117 | -0.272 |
-| D2, 2 dB | dB | extracted | -0.350 | -0.543 | -0.444 | -0.178 | -0.467 |
-| D3, 4 dB | dB | extracted | +0.068 | +0.122 | +0.066 | +0.090 | +0.169 |
-| D4, 8 dB | dB | extracted | +0.130 | +0.165 | -0.088 | +0.160 | +0.282 |
-| D5, 16 dB | dB | extracted | +0.164 | +0.327 | -0.138 | +0.197 | +0.602 |
+| D0, 0.5 dB | dB | extracted | -0.188 | -0.218 | -0.214 | -0.154 | -0.178 |
+| D1, 1 dB | dB | extracted | -0.223 | -0.319 | -0.268 | -0.133 | -0.284 |
+| D2, 2 dB | dB | extracted | -0.189 | -0.391 | -0.281 | +0.129 | -0.331 |
+| D3, 4 dB | dB | extracted | +0.069 | +0.127 | +0.071 | +0.087 | +0.171 |
+| D4, 8 dB | dB | extracted | +0.264 | +0.295 | +0.211 | +0.291 | +0.403 |
+| D5, 16 dB | dB | extracted | +0.206 | +0.263 | +0.231 | +0.228 | +0.320 |
 <!-- end -->
 
 ### 3.3 Cascade model
@@ -263,27 +274,27 @@ The cascade model takes each cell's two states from block simulations of the sam
 corner and cascades them as transfer matrices. The order of the cells along the RF path
 and the bit that drives each cell are read from the top netlist (spice/skydsa.sp), so a
 wiring change there reaches the model. The following table gives its figures beside the
-same figures of the whole transistor circuit. The two agree within 0.016 dB on reference
-loss at 14 GHz, against the 0.3 dB that the specification allows, and within 0.027 dB
+same figures of the whole transistor circuit. The two agree within 0.018 dB on reference
+loss at 14 GHz, against the 0.3 dB that the specification allows, and within 0.035 dB
 on the insertion loss of every one of the 64 states, against the 0.05 dB of the
 project's own row. In the model each cell is switched by an ideal control voltage
 through 1 kohm rather than by its driver, and its noise figure is the passive figure of
 its S-parameters at the corner's temperature. The two differ by at most 0.07 dB in noise
-figure, 0.005 dB in RMS amplitude error and 0.06 deg in RMS phase error.
+figure, 0.004 dB in RMS amplitude error and 0.06 deg in RMS phase error.
 
 <!-- generated: beside -->
 | figure | unit | source | tt | slow_hot | slow_cold | fast_cold | cross_hot |
 |---|---|---|---|---|---|---|---|
-| reference noise figure, worst | dB | extracted | 5.04 | 7.02 | 4.33 | 3.7 | 7.14 |
-| reference noise figure, worst | dB | model | 5.01 | 6.97 | 4.3 | 3.67 | 7.07 |
-| RMS amplitude error | dB | extracted | 0.308 | 0.442 | 0.449 | 0.204 | 0.444 |
-| RMS amplitude error | dB | model | 0.309 | 0.443 | 0.449 | 0.204 | 0.444 |
-| RMS phase error | deg | extracted | 2.44 | 3.95 | 3.09 | 1.89 | 4.02 |
-| RMS phase error | deg | model | 2.47 | 3.97 | 3.11 | 1.93 | 4.07 |
-| return loss, all states | dB | extracted | 12.2 | 12.3 | 12 | 12.2 | 12.2 |
-| return loss, all states | dB | model | 12.2 | 12.3 | 12 | 12.1 | 12.2 |
-| reference insertion loss at 14 GHz | dB | extracted | 4.5 | 5.65 | 4.58 | 3.87 | 5.74 |
-| reference insertion loss at 14 GHz | dB | model | 4.49 | 5.64 | 4.58 | 3.86 | 5.72 |
+| reference noise figure, worst | dB | extracted | 5.01 | 7 | 4.29 | 3.66 | 7.11 |
+| reference noise figure, worst | dB | model | 4.97 | 6.94 | 4.26 | 3.64 | 7.04 |
+| RMS amplitude error | dB | extracted | 0.244 | 0.372 | 0.332 | 0.347 | 0.356 |
+| RMS amplitude error | dB | model | 0.244 | 0.373 | 0.332 | 0.343 | 0.354 |
+| RMS phase error | deg | extracted | 2.04 | 3.6 | 2.57 | 1.74 | 4.12 |
+| RMS phase error | deg | model | 2.05 | 3.62 | 2.58 | 1.75 | 4.18 |
+| return loss, all states | dB | extracted | 12.5 | 12.6 | 12.2 | 12.5 | 12.5 |
+| return loss, all states | dB | model | 12.5 | 12.6 | 12.2 | 12.5 | 12.5 |
+| reference insertion loss at 14 GHz | dB | extracted | 4.48 | 5.64 | 4.56 | 3.86 | 5.73 |
+| reference insertion loss at 14 GHz | dB | model | 4.48 | 5.64 | 4.56 | 3.85 | 5.72 |
 <!-- end -->
 
 The model is also a user's view of the block. After a signoff run,
@@ -300,7 +311,7 @@ states are in build/signoff/skydsa/spec/sp64/CORNER/touchstone after the same ru
 ### 3.4 Drawn leaves
 
 The leaves are signed off in their own configurations, at tt, slow_hot and fast_cold. The
-rows below come from `signoff run` of each configuration on commit 617ce65, made outside
+rows below come from `signoff run` of each configuration on commit 2defbf6, made outside
 CI (Section 7). The reference loss of each shunt leaf across a 50 ohm line, and of each
 leaf of the large cells between 50 ohm ports, is held to its share of the noise budget:
 0.9 dB for the 4 dB cell's pi leaf, 1.1 dB for the 8 dB cell's, and for the 16 dB cell's
@@ -356,9 +367,9 @@ sizes from tools/layout.py.
 |---|---|---|
 | dsa_pi4 | bypass, series branch, both shunt legs, gate feeds and the line's DC return | 2522 um^2 |
 | dsa_pi8 | bypass, series branch around its trim spiral's landings, both shunt legs with their MIMs, gate feeds | 1594 um^2 |
-| dsa_spdt16 | the two 110 um switches mirrored about C, the arms' trims and grounding switches, gate feeds | 685 um^2 |
+| dsa_spdt16 | the two 110 um switches mirrored about C, the arms' trims and grounding switches, gate feeds | 750 um^2 |
 | dsa_thru16 | the through arm's middle C, its grounding switch and DC return | 256 um^2 |
-| dsa_pad16 | the pi pad, its shunt legs drawn alike about its middle | 272 um^2 |
+| dsa_pad16 | the pi pad, its shunt legs drawn alike about its middle | 285 um^2 |
 | dsa_att4 | dsa_pi4 and two port spirals | 170 by 373 um |
 | dsa_att8 | dsa_pi8, two port spirals and the trim spiral, whose leads pass between the port spirals' rings | 256 by 374 um |
 | dsa_att16 | two dsa_spdt16, dsa_thru16, dsa_pad16, two port spirals and four arm spirals | 565 by 567 um |
@@ -369,7 +380,7 @@ axis, the two shunt legs of each pi cell about the middle of its line, and the t
 of the pad about its middle. The bypass and series switches' source and drain strips are
 stacked to Metal5 over the half nearest their own bus, so that the two nets' stacks never
 run side by side (Design failures, entry 21). The kit's DRC deck finds the three cells
-clean as drawn (tools/cell_drc.sh, in the same CI run).
+clean as drawn (tools/cell_drc.sh, run outside CI on commit 2defbf6).
 
 The arm spirals' leads run 69 um further than the PCell draws them, past the port
 spirals beside the SPDTs, and each arm's LB lead turns along the line to the middle leaf
@@ -382,13 +393,13 @@ strip on its own.
 |---|---|---|---|---|---|---|
 | dsa_shunt05 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0762 | 0.0834 |
 | dsa_shunt1 | leaf_ref_loss | dB | at most 0.1 | extracted | 0.0473 | 0.0521 |
-| dsa_shunt2 | leaf_ref_loss | dB | at most 0.15 | extracted | 0.0768 | 0.0819 |
+| dsa_shunt2 | leaf_ref_loss | dB | at most 0.15 | extracted | 0.0681 | 0.0739 |
 | dsa_pi4 | leaf_ref_loss | dB | at most 0.9 | extracted | 0.554 | 0.868 |
-| dsa_pi8 | leaf_ref_loss | dB | at most 1.1 | extracted | 0.61 | 0.956 |
-| dsa_spdt16 | leaf_ref_loss | dB | at most 0.97 | extracted | 0.605 | 0.936 |
+| dsa_pi8 | leaf_ref_loss | dB | at most 1.1 | extracted | 0.611 | 0.956 |
+| dsa_spdt16 | leaf_ref_loss | dB | at most 0.97 | extracted | 0.603 | 0.956 |
 | dsa_thru16 | leaf_ref_loss | dB | at most 0.06 | extracted | 0.0205 | 0.0215 |
-| dsa_pad16 | leaf_pad_loss | dB | 15.5 to 17 | extracted | 15.9 | 16.2 |
-| dsa_drv | driver_skew | ps | at most 50 | extracted | 17.3 | 38.4 |
+| dsa_pad16 | leaf_pad_loss | dB | 15.5 to 17 | extracted | 16.3 | 16.5 |
+| dsa_drv | driver_skew | ps | at most 50 | extracted | 17.1 | 38.3 |
 | dsa_ind_line | leaf_inductance | pH | 24 to 26.5 | extracted, own netlist | 25 | 25.4 |
 | dsa_ind_line2 | leaf_inductance | pH | 31.2 to 34.4 | extracted, own netlist | 32.3 | 33.1 |
 | dsa_ind_trim | leaf_inductance | pH | 194.5 to 214.9 | extracted, own netlist | 203 | 205 |
@@ -398,10 +409,11 @@ strip on its own.
 
 ### 3.5 Recorded runs outside CI
 
-These runs are too long for CI or lie outside its corners. The coupling run below was made
-on the design of the CI run above. The others were made once on commit ce3808d, before
-the large cells were drawn, with the leaves then drawn extracted, and the spiral bound
-run on commit a4d5ed2. They have not been repeated on the drawn large cells, so their
+These runs are too long for CI or lie outside its corners. The coupling run and the
+crossings below were made on commit 2defbf6, the design of Section 3. The compression
+sweep and the model's mismatch run were made once on commit ce3808d, before the large
+cells were drawn, with the leaves then drawn extracted, and the spiral bound run on
+commit a4d5ed2. Those three have not been repeated on the drawn large cells, so their
 figures describe the earlier circuit.
 
 The mutual inductance of the spirals placed in each large cell (`make coupling`) comes
@@ -419,17 +431,17 @@ most, and the rest stay under 0.005.
 The coupling is not in the netlist (Design failures, entry 24). A recorded run of
 cell_att16 at the five corners (`make coupled_cell`), which simulates each deck once as it
 is and once with the couplings put in as sensed currents and series sources that match a
-K element in AC, gives the 16 dB step's error in the following table. The coupling lowers the step by 0.07 to 0.31 dB and
-moves the attenuated phase by under 0.3 deg, which is more than a tenth of the RMS
+K element in AC, gives the 16 dB step's error in the following table. The coupling lowers the step by 0.06 to 0.21 dB and
+moves the attenuated phase by under 0.8 deg, which is more than a tenth of the RMS
 amplitude error's margin, so it stands in signoff/pending.
 
 | corner | error at 10, 14 and 18 GHz, no coupling (dB) | with coupling (dB) |
 |---|---|---|
-| tt | +0.062, +0.037, +0.234 | -0.009, -0.113, -0.042 |
-| slow_hot | -0.019, +0.037, +0.450 | -0.091, -0.118, +0.150 |
-| slow_cold | -0.028, -0.009, +0.264 | -0.100, -0.161, -0.019 |
-| fast_cold | +0.196, +0.132, +0.223 | +0.125, -0.015, -0.041 |
-| cross_hot | +0.212, +0.184, +0.550 | +0.140, +0.027, +0.240 |
+| tt | +0.284, +0.198, +0.238 | +0.223, +0.086, +0.064 |
+| slow_hot | +0.200, +0.192, +0.366 | +0.129, +0.058, +0.159 |
+| slow_cold | +0.215, +0.187, +0.302 | +0.150, +0.066, +0.113 |
+| fast_cold | +0.407, +0.274, +0.228 | +0.351, +0.171, +0.068 |
+| cross_hot | +0.370, +0.240, +0.307 | +0.301, +0.109, +0.101 |
 
 The compression sweep (`make p1db_sweep`) drives a 14 GHz tone from -20 to +15 dBm in
 codes 0 and 63. Its input P1dB is given in the following table.
@@ -444,21 +456,22 @@ passives at -40 C and 1.32 V (fast_cold_wcs), fast transistors at 105 C and 1.08
 (fast_hot_low), and slow transistors with bcs passives at -40 C and 1.08 V
 (slow_cold_bcs). The whole circuit gives the figures in the following table (sp64, and
 the model for the smallest step). Every row of the specification that these benches
-judge holds at the three crossings, the 3 deg stretch row of phase error included.
+judge holds at the three crossings. The 3 deg stretch row of phase error is missed at
+fast_hot_low.
 
 | figure | unit | fast_cold_wcs | fast_hot_low | slow_cold_bcs |
 |---|---|---|---|---|
-| return loss, all states | dB | 14.3 | 15.6 | 14.2 |
-| RMS amplitude error | dB | 0.226 | 0.218 | 0.243 |
-| RMS phase error | deg | 2.63 | 1.74 | 1.53 |
-| smallest step (model) | dB | 0.320 | 0.333 | 0.349 |
-| reference insertion loss, worst | dB | 3.35 | 4.78 | 4.15 |
+| return loss, all states | dB | 12.4 | 13.2 | 12.2 |
+| RMS amplitude error | dB | 0.267 | 0.265 | 0.303 |
+| RMS phase error | deg | 2.47 | 3.70 | 2.82 |
+| smallest step (model) | dB | 0.292 | 0.311 | 0.329 |
+| reference insertion loss, worst | dB | 4.30 | 5.87 | 5.17 |
 
-On their own benches at the crossings, the 2 dB cell's attenuated phase reaches -4.26 deg
-at 18 GHz (fast_cold_wcs), every other cell stays within 2.24 deg, and the largest step
-error of a cell is +0.43 dB (the 16 dB cell at slow_cold_bcs). The driver's skew stays
-under 42 ps. The driver itself leaks 69 nA at fast_hot_low, where no row bounds the
-current.
+On their own benches at the crossings, the 2 dB cell's attenuated phase reaches -5.20 deg
+(fast_cold_wcs), every other cell stays within 3.7 deg, and the largest step error of a
+cell is +0.39 dB (the 16 dB cell at slow_cold_bcs). The driver's skew stays under 47 ps
+(cell_drv on the extracted 16 dB cell). The driver itself leaks 137 nA at fast_hot_low,
+where no row bounds the current.
 
 The mismatch run of the model (`make model_mismatch`) runs the model bench with 20
 fixed-seed samples at slow_hot, the corner of its smallest step. The smallest step of
@@ -470,8 +483,8 @@ draw their mismatch independently, so the model's states differ from the circuit
 command takes a sample's folder as its corner (for example `--run
 build/signoff/model_mismatch/spec/model --corner slow_hot_sample_12`).
 
-The spiral bound run (`make spiral_bounds`, on commit a4d5ed2, whose circuit is that of
-the CI run) moves the L, R or C of every spiral by the method's own error bound (5, 10 and
+The spiral bound run (`make spiral_bounds`, on commit a4d5ed2, before the large cells were
+drawn) moves the L, R or C of every spiral by the method's own error bound (5, 10 and
 15 %), one quantity and one sign at a time, and then floats the chip's back side. It runs
 sp64 and the model at slow_hot and fast_cold, the corners of the smallest step and of the
 worst RMS amplitude error. Its figures are given in the following table, each the worse of
@@ -479,7 +492,7 @@ the two corners. Every row that these benches judge holds in all seven cases.
 
 | case | RMS amplitude error (dB) | RMS phase error (deg) | return loss (dB) | smallest step, model (dB) |
 |---|---|---|---|---|
-| none (CI run) | 0.323 | 1.73 | 14.2 | 0.300 |
+| none | 0.323 | 1.73 | 14.2 | 0.300 |
 | L +5 % | 0.351 | 1.62 | 14.2 | 0.248 |
 | L -5 % | 0.333 | 1.88 | 13.8 | 0.296 |
 | R +10 % | 0.320 | 1.73 | 14.3 | 0.301 |
@@ -499,8 +512,7 @@ dsa_ctrl is rtl/dsa_ctrl.sv taken through the kit's stock OpenROAD flow with SCL
 60 um square inside a die of 100.3 by 105.8 um that holds the flow's power ring. Density
 is left to the chip's fill, so the density rules of the kit's deck, which the block alone
 misses, are counted apart from the other rules. The following table gives its figures
-from the CI run of commit ce3808d, before the large cells were drawn, each with the
-project's own row that holds it. The serial
+from the sign-off run of Section 3, each with the project's own row that holds it. The serial
 figures are of the whole circuit at tt with dsa_ctrl at transistor level, its kit cells
 extracted from the kit's layout.
 
@@ -526,10 +538,10 @@ extracted from the kit's layout.
 | LE rising to B0 to B5, fast corner | ns | 0.308 |  | OpenSTA, routed, 5 % derate |
 | standard-cell area | um^2 | 924 |  | stock flow |
 | standard cells | count | 60 |  | stock flow |
-| settling to 0.1 dB after LE applies code 32 over code 31 | ns | 6.86 | at most 30 | whole circuit, extracted |
-| step from code 31 to 32 | dB | 0.996 |  | whole circuit, extracted |
-| step from code 31 to 63 at RSTB | dB | 16.2 |  | whole circuit, extracted |
-| change of the tone while the word is shifted in | dB | 0.000927 | at most 0.1 | whole circuit, extracted |
+| settling to 0.1 dB after LE applies code 32 over code 31 | ns | 7 | at most 30 | whole circuit, extracted |
+| step from code 31 to 32 | dB | 0.647 |  | whole circuit, extracted |
+| step from code 31 to 63 at RSTB | dB | 16.1 |  | whole circuit, extracted |
+| change of the tone while the word is shifted in | dB | 0.0014 | at most 0.1 | whole circuit, extracted |
 <!-- end -->
 
 The logic's leakage is part of the quiescent current of Section 3.1, which iq measures on
@@ -540,8 +552,7 @@ the whole circuit with dsa_ctrl at transistor level.
 The curves are drawn by tools/plots.py from the CI run of commit ce3808d, before the large
 cells were drawn, when the large cells were schematic estimates, and the compression
 sweep from the recorded run of Section 3.5 on the same circuit. They have not been redrawn
-for the drawn large cells, because the run of Section 3 holds no result of the serial
-bench, which tools/plots.py also draws. Section 3.1 gives the drawn circuit's figures.
+for the drawn large cells. Section 3.1 gives the drawn circuit's figures.
 
 ![states and RMS errors](plots/states_and_errors.png)
 
@@ -652,26 +663,24 @@ repeats sp64 and the model with the back side floating.
 
 ## 7. Sign-off status
 
-The CI run of Section 3 (`bash .ci/run` on a fresh clone of commit 617ce65, 8 cores) did
-not pass. Every row of the specification that sp64, nf, settle, func, iq, p1db and the
-model bench judge was met at the five corners, with the 20-sample mismatch run, every
-leaf of the RF path extracted and the spirals by the project's own method (Section 3.1).
-The serial bench, with the large cells' leaves extracted with their wire resistance, had
-not finished after signoff's 30-minute time-out, against about 16 minutes before, so
-signoff/skydsa.toml reports its three rows as errors and cannot end SIGNOFF PASS. The
-run also took far longer than the 30 minutes that CI is held to. signoff/skydsa.toml now
-gives the serial bench 90 minutes (minutes = 90), and that has not been run through CI.
-The control block's figures of Section 3.6 are those of the CI run of commit ce3808d.
-Three of the four planted faults of signoff/skydsa.toml were caught in that run. The 8 dB
-cell's was not, because its copy was not redrawn (Design failures, entry 26). With the
-copy redrawn, a faults run outside CI on commit a2509cd finds the monotonic row failing at
-every corner.
+The run of Section 3 is `make signoff` on commit 2defbf6, made outside CI on 8 cores.
+Its spec check passed all 29 rows in 6030 s: every row of the specification at the five
+corners with the 20-sample mismatch runs, the project's rows with slow transistors at
+1.32 V, the serial rows at tt and the control block's rows, with every leaf of the RF
+path extracted and the spirals by the project's own method (Section 3.1). The 3 deg
+stretch row of phase error is missed at cross_hot (4.12 deg) and gates nothing. The run
+was stopped while its planted faults ran, so it gave no verdict and did not reach the
+leaf configurations. On the same commit, and also outside CI, a run of the faults alone
+(`signoff run signoff/skydsa.toml --only faults`) was stopped while it re-ran the clean
+rows, after the copy of each of the four planted faults had failed the row that its
+fault names, so it gave no verdict either. Each of the fourteen leaf configurations (the
+shunt leaves, the large cells' leaves, the driver and the five spirals) ends SIGNOFF PASS
+on that commit, clean in DRC, matched in LVS and within its own row after extraction,
+and the kit's DRC deck finds the three large cells clean as abutted leaves
+(tools/cell_drc.sh).
 
-Each of the fourteen leaf configurations (the shunt leaves, the large cells' leaves, the
-driver and the five spirals) ends SIGNOFF PASS when run on commit 617ce65 outside CI,
-clean in DRC, matched in LVS and within its own row after extraction, and the kit's DRC
-deck finds the three large cells clean as abutted leaves (tools/cell_drc.sh, in the CI
-run).
+CI (`bash .ci/run`) on commit 2defbf6 did not finish within its two hours. It was stopped
+after its spec check had printed, while the planted faults ran.
 
 `signoff run --release` was not run on this commit. The items that signoff/pending holds
 are the project's own: the wires between the cells, until the core is assembled, the

@@ -377,3 +377,51 @@ layout, which the copy did not redraw, so the model's monotonic row saw the desi
 unchanged and the fault passed (CI run of 617ce65). The fault's entry now rebuilds the
 layout on the copy (`build = "make gds"`), because tools/layout.py reads every size from
 the leaves' netlists.
+
+## 27. Slow transistors at 1.32 V missed the RMS amplitude error
+The corner table pairs slow transistors with 1.08 V only. With the supply of slow_cold's
+pairing moved to 1.32 V, sp64 gave an RMS amplitude error of 0.548 dB at 18 GHz, 0.505 dB
+at 1.2 V, and 0.489 dB with slow_hot's pairing at 1.32 V (extracted leaves, commit
+37bb290). The excess was a bias common to every state: at 18 GHz and slow_cold the mean
+error of the 63 states fell from -0.359 dB at 1.08 V to -0.485 dB at 1.32 V, while their
+spread about the mean stayed near 0.26 dB. The 16 dB step carried most of it, since that
+bit is in 32 of the states. On its own bench (cell_att16) the step fell by 0.20 dB at
+18 GHz and 0.05 dB at 10 GHz from 1.08 to 1.32 V at slow_cold.
+
+The cause was the ground of the idle arm. The end of the through arm was grounded through
+a 10 um switch (63 ohm) in the attenuated state and the pi arm's end through 20 um
+(31 ohm) in the reference state. The idle arm's off series switch puts its Coff in series
+with that resistance across the common node, a shunt conductance near R (omega Coff)^2
+that grows with frequency and follows Ron, and so the gate drive. The attenuated state's
+loss fell as the drive rose, and the reference state's rise only offset part of it.
+
+Three attempts were recorded, on the cell bench and on sp64 at the five corners with the
+supply at 1.08, 1.2 and 1.32 V (15 runs).
+
+| attempt | change | result |
+|---|---|---|
+| 1 | the bit steps re-centred alone, worked as per-bit shifts of the 15 runs of commit 37bb290 | worst RMS error 0.468 dB at best with every step above 0.28 dB, 0.459 dB above 0.25 dB, so not built |
+| 2 | through arm's grounding switch 20 um | supply sensitivity of the 16 dB step at 18 GHz 0.12 dB (cell_att16, slow_cold), attenuated phase 3.5 deg further ahead |
+| 3 | both grounding switches 40 um (16 ohm), then the steps re-centred | supply sensitivity 0.04 to 0.07 dB at 18 GHz over the five corners (cell_att16) |
+
+Attempt 3 is the design. The wider switches added their off capacitance to the arms' ends
+and put the attenuated state 5 to 7 deg ahead of the reference state. The pad capacitors
+went from 34 to 42 fF and the MIM across the pad's series resistor from 14 to 8 fF, which
+bring the lead to 1.1 to 3.4 deg. Their gate feeds were first kept at 120 and 59 kohm,
+and the settling after the 31 to 32 edge rose from 12.5 to 17.9 ns at slow_cold. The
+feeds are now widened to 30 kohm, so that every feed keeps the same R_G times W, and the
+settling is 12.4 ns. The wider feeds draw 0.37 mA from EN at an edge, against 0.31 mA,
+and the driver's skew on the extracted cell rose from 42.9 to 51.4 ps at slow_hot and to
+55.6 ps at the slow_cold_bcs crossing (cell_drv). Feeds of twice the common R_G times W
+held it at 45.4 ps, but deepened the output's dip after the 31 to 32 edge from 13 to
+20 dB, so the driver's devices were doubled instead (8 and 16 um), which gives 41.8 and
+46.5 ps. The steps were then re-centred from the same 15 runs: the pad's
+series resistor from 107 to 112 ohm (+0.30 dB on the 16 dB bit), R_s of the 8 dB cell
+from 35 to 37 ohm (+0.14 dB) and R_sh of the 2 dB branch from 168 to 153 ohm (+0.19 dB),
+with its C_B from 38.5 to 45 fF, which tilts the 2 dB step up across the band and adds
+lag against the cascade's lead. On commit 2defbf6 the worst RMS amplitude error over the 15
+runs is 0.373 dB (slow_hot, 1.08 V), 0.348 dB at slow_cold and 0.372 dB at slow_hot with
+1.32 V, and 0.399 dB in the worst of 20 mismatch samples at those two corners. From
+1.08 to 1.32 V the mean error at 18 GHz and slow_cold now moves from -0.219 to -0.263 dB.
+What remains of the mean's spread over the corners comes from the resistor corner, from
+-0.26 dB (slow_cold, 1.32 V) to +0.28 dB (fast_cold, 10 GHz).
