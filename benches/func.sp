@@ -33,6 +33,9 @@ r1  p1     rfin   50
 r2  rfout  0      50
 
 .options method=gear reltol=1e-4
+* KLU in place of Sparse 1.3: the extracted leaves' resistor networks make the
+* matrix large, and KLU factors it in a third of the time (Design failures, entry 28)
+.options klu
 .save v(rfout)
 .tran 1p 60n 0 2p
 

@@ -35,6 +35,9 @@ rl3  out_fs_low    0  50
 rl4  out_fs_high   0  50
 
 .options method=gear reltol=1e-4
+* KLU in place of Sparse 1.3: the extracted leaves' resistor networks make the
+* matrix large, and KLU factors it in a third of the time (Design failures, entry 28)
+.options klu
 .save v(out_ref_low) v(out_ref_high) v(out_fs_low) v(out_fs_high)
 .tran 1p 6n 0 2p
 

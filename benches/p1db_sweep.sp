@@ -24,6 +24,9 @@ rlref  out_ref  0  50
 rlfs   out_fs   0  50
 
 .options method=gear reltol=1e-4
+* KLU in place of Sparse 1.3: the extracted leaves' resistor networks make the
+* matrix large, and KLU factors it in a third of the time (Design failures, entry 28)
+.options klu
 .save v(out_ref) v(out_fs)
 
 * peak EMF for each available power, sqrt(8 * 50 ohm * P)

@@ -49,6 +49,9 @@ r1     p1    rfin   50
 r2     rfout 0      50
 
 .options method=gear reltol=1e-4
+* KLU in place of Sparse 1.3: the extracted leaves' resistor networks make the
+* matrix large, and KLU factors it in a third of the time (Design failures, entry 28)
+.options klu
 * Newton's method from a zero start diverges on the control block's CMOS
 * gates, so the operating point is found by stepping the supplies up, which
 * also releases RSTB as at power-up.

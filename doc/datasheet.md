@@ -680,7 +680,11 @@ and the kit's DRC deck finds the three large cells clean as abutted leaves
 (tools/cell_drc.sh).
 
 CI (`bash .ci/run`) on commit 2defbf6 did not finish within its two hours. It was stopped
-after its spec check had printed, while the planted faults ran.
+after its spec check had printed, while the planted faults ran. The transient benches now
+run with ngspice's KLU solver, and the serial bench's run starts ahead of the project's
+other runs (Design failures, entry 28). That changes no circuit, and moves the
+transient benches' figures by under 0.004 dB. It had not been run through CI
+when this was written.
 
 `signoff run --release` was not run on this commit. The items that signoff/pending holds
 are the project's own: the wires between the cells, until the core is assembled, the

@@ -425,3 +425,32 @@ runs is 0.373 dB (slow_hot, 1.08 V), 0.348 dB at slow_cold and 0.372 dB at slow_
 1.08 to 1.32 V the mean error at 18 GHz and slow_cold now moves from -0.219 to -0.263 dB.
 What remains of the mean's spread over the corners comes from the resistor corner, from
 -0.26 dB (slow_cold, 1.32 V) to +0.28 dB (fast_cold, 10 GHz).
+
+## 28. The CI run outgrew its two hours
+CI on commit 2defbf6 was stopped at its two-hour limit while the planted faults ran. In
+`make signoff` on the same commit and 8 cores, the spec check alone took 6030 s. Its runs
+added up to 29560 s: settle, func and p1db 1250 to 1600 s a run at each of the five
+corners, sp64 30 s a run over 147 runs, and the serial bench's one run 2817 s. The
+sign-off tool starts its runs in the order of the rows, and the 42 sp64 runs of the rows
+with slow transistors at 1.32 V (entry 27) stood ahead of the serial rows, so the serial
+run started 53 minutes in and ended the check 47 minutes later, with seven cores idle.
+
+ngspice's rusage over the first 3 ns of settle at tt gave 63 s of analysis: 36.5 s of
+device loads, 19.8 s factoring the matrix and 4.1 s solving it. The resistor networks of
+the large cells' extracted leaves (2900 resistors) make the matrix large. With KLU in place
+of Sparse 1.3 the same 6654 iterations took 6.5 s to factor and 0.9 s to solve. Run whole
+at tt with KLU, settle took 18 minutes against 27, func 16 minutes, p1db 10 minutes and
+the serial bench 40 minutes (signoff sim, two to seven runs at once). The figures agree
+with Sparse's to the third digit: settling 8.07143 ns in both, the 31 to 32 step 0.6488 dB
+in both, the held-state error 0.18617 against 0.18622 dB and the serial bench's state
+error 0.1469 against 0.1470 dB. The change of the tone during the shift read 0.0008
+against 0.0014 dB, both far under its 0.1 dB. Compression at +5 dBm, the difference of two gains, read
+0.130 against 0.126 dB. Merging each of the driver's inverters into one device, tried on
+a copy of the extracted netlist, cut the device loads of the same 3 ns only from 36.5 to
+30.8 s, so the driver was not redrawn for it.
+
+The transient benches (settle, func, p1db, its sweep and serial) now use KLU. nf keeps
+Sparse, because ngspice's .noise does not run with KLU, and so does sp64, whose run at tt
+took 30 s with either. The control block's rows now stand ahead of the project's other
+rows in signoff/skydsa.toml, so that the serial run starts once the specification's own
+runs have all started.
