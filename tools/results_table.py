@@ -102,15 +102,15 @@ CONTROL = [
 ]
 OWN = ROOT / "signoff" / "skydsa.toml"
 
-# rows of the drawn leaves' own configurations
 # the slow corners with the supply at the top of its range: row, words, unit
 SUPPLY = [
     ("rms_amp_err_slow_vdd_high", "RMS amplitude error, 63 states", "dB"),
     ("rms_amp_err_slow_vdd_high_mismatch", "RMS amplitude error, worst of 20 mismatch samples", "dB"),
 ]
 SUPPLY_CORNERS = ["slow_cold", "slow_hot"]
-HIGH_SUPPLY = "vdd=1.32"
+HIGH_VDD = 1.32
 
+# rows of the drawn leaves' own configurations
 LEAF_ROWS = [("dsa_shunt05", "leaf_ref_loss"), ("dsa_shunt1", "leaf_ref_loss"), ("dsa_shunt2", "leaf_ref_loss"),
              ("dsa_pi4", "leaf_ref_loss"), ("dsa_pi8", "leaf_ref_loss"), ("dsa_spdt16", "leaf_ref_loss"),
              ("dsa_thru16", "leaf_ref_loss"), ("dsa_pad16", "leaf_pad_loss"), ("dsa_drv", "driver_skew")] + [(spiral, "leaf_inductance") for spiral in SPIRALS]
@@ -227,10 +227,10 @@ def characteristics():
 def supply():
     """The project's rows that run the slow corners with the supply at 1.32 V, a mismatch row as its worst sample."""
     rows = row_values()
-    print("| characteristic | unit | limit | source | " + " | ".join(f"{corner}, 1.32 V" for corner in SUPPLY_CORNERS) + " |")
+    print("| characteristic | unit | limit | source | " + " | ".join(f"{corner}, {HIGH_VDD} V" for corner in SUPPLY_CORNERS) + " |")
     print("|---|---|---|---|" + "---|" * len(SUPPLY_CORNERS))
+    wheres = [f"{corner} vdd={HIGH_VDD}" for corner in SUPPLY_CORNERS]
     for row, words, unit in SUPPLY:
-        wheres = [f"{corner} {HIGH_SUPPLY}" for corner in SUPPLY_CORNERS]
         missing = [where for where in wheres if (row, where) not in rows]
         if missing:
             sys.exit(f"results_table: the run holds no {row} at {missing[0]}")
