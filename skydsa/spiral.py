@@ -888,31 +888,37 @@ def shunt(spiral, backside, frequencies=SHUNT_HZ):
         space = max(nearest - spiral.width / 2 - tie_width / 2, 1.0)
         share = spiral.landing_tm1.get(index, 0.0)
         port = 0 if index == turn[0] or bar.landing == "LA" else 1
-        paired = paired_share(spiral, index) if bar.landing else 1.0
-        for gap, weight in ((spiral.space, paired), (ALONE_SPACE_UM, 1 - paired)):
-            if weight > 0:
+        paired = paired_shares(spiral, index) if bar.landing else {spiral.space: 1.0}
+        for gap, weight in (*paired.items(), (ALONE_SPACE_UM, 1 - sum(paired.values()))):
+            if weight > 1e-9:
                 strip = pair_admittance(round(width, 3), round(gap - TOPMETAL2_METAL.width_delta, 3), round(space, 1),
                                         round(tie_width, 3), round(share), backside, frequencies)
                 ports[port] += weight * strip * bar.area / bar.width
     return np.array(frequencies), ports
 
 
-def paired_share(spiral, index):
-    """Share of a landing bar's length that runs beside the other lead, one space away."""
+def paired_shares(spiral, index):
+    """Shares of a landing bar's length that run beside the other lead, by the space
+    between them; a lead jogged outward runs beside the other at a wider space."""
     bar = spiral.bars[index]
     axis = bar.direction
     normal = np.array([-axis[1], axis[0]])
     ends = sorted(float(point @ axis) for point in (bar.outline[0], bar.outline[1]))
-    beside = 0.0
+    shares = {}
     for other in spiral.bars:
         if other is bar or not other.landing or other.landing == bar.landing or abs(abs(other.direction @ axis) - 1) > 1e-6:
             continue
         lateral = abs(float((other.outline.mean(axis=0) - bar.outline.mean(axis=0)) @ normal))
-        if abs(lateral - (bar.width + spiral.space)) > 0.1:
+        gap = lateral - (bar.width + other.width) / 2
+        gap = spiral.space if abs(gap - spiral.space) <= 0.1 else round(gap, 3)
+        if not spiral.space <= gap < ALONE_SPACE_UM:
             continue
         span = sorted(float(point @ axis) for point in other.outline)
-        beside += max(0.0, min(ends[1], span[-1]) - max(ends[0], span[0]))
-    return min(beside / max(bar.length, 1e-9), 1.0)
+        beside = max(0.0, min(ends[1], span[-1]) - max(ends[0], span[0])) / max(bar.length, 1e-9)
+        if beside > 0:
+            shares[gap] = shares.get(gap, 0.0) + beside
+    total = sum(shares.values())
+    return {gap: share / max(total, 1.0) for gap, share in shares.items()}
 
 
 def fit_port(admittance, oxide, hertz=FIT_HZ):

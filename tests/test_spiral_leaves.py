@@ -139,11 +139,25 @@ def test_a_bent_lead_is_read_as_its_bars(tmp_path):
 
 def test_only_the_leads_side_by_side_are_solved_as_a_pair(tmp_path):
     shape = extract_cell(layout.spiral("dsa_ind_port", 40.0, (30.0, 60.0)), tmp_path).spiral
-    shares = {(bar.landing, round(abs(bar.direction[0]))): spiral.paired_share(shape, index)
+    shares = {(bar.landing, round(abs(bar.direction[0]))): spiral.paired_shares(shape, index)
               for index, bar in enumerate(shape.bars) if bar.landing}
-    assert shares[("LB", 1)] == 0.0
-    assert 0.0 < shares[("LA", 0)] < 1.0
-    assert shares[("LB", 0)] == pytest.approx(1.0)
+    assert shares[("LB", 1)] == {}
+    assert list(shares[("LA", 0)]) == [shape.space] and 0.0 < shares[("LA", 0)][shape.space] < 1.0
+    assert shares[("LB", 0)] == {shape.space: pytest.approx(1.0)}
+
+
+def test_a_wide_lead_pair_that_runs_long_stands_apart(tmp_path):
+    # TM2.bR: beside a TopMetal2 line over 5 um wide, 5 um of space over a run past 50 um
+    plain = layout.spiral("dsa_ind_arm")
+    assert layout.pin_rect(plain, "TopMetal2", "LB")[0] == pytest.approx(-layout.pin_rect(plain, "TopMetal2", "LA")[2])
+    shape = extract_cell(layout.spiral("dsa_ind_arm", 70.0, (67.0, 80.0)), tmp_path).spiral
+    assert shape.width > layout.TM2_WIDE
+    (lead,) = [index for index, bar in enumerate(shape.bars) if bar.landing == "LA"]
+    shares = spiral.paired_shares(shape, lead)
+    near = [gap for gap in shares if gap < layout.TM2_WIDE_SPACE]
+    assert near == [shape.space]
+    assert shares[shape.space] * shape.bars[lead].length < layout.TM2_RUN
+    assert shares[layout.TM2_WIDE_SPACE] * shape.bars[lead].length > layout.TM2_RUN
 
 
 def test_the_thinnest_landing_is_read_at_its_end(tmp_path):

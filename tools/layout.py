@@ -120,6 +120,9 @@ IMPLANT = 0.61         # resistor implant beyond the body, along it
 SIDE = 0.20            # resistor implant and SalBlock beside the body
 MIM_M5 = 0.60
 TM1_SPACE = 1.64
+TM2_WIDE = 5.00        # TM2.bR: beside a TopMetal2 line wider than this,
+TM2_RUN = 50.0         # over a parallel run longer than this outside IND,
+TM2_WIDE_SPACE = 5.00  # the space is at least this
 MIN_AREA = 0.144       # Metal2 to Metal5
 LANDING = 3.00         # width of the RF landing on TopMetal1
 FEED = 2.10            # TopMetal1 feed to the top plate, two TopVia1 wide
@@ -1166,12 +1169,28 @@ def octagon(d, y=0.0):
             (-side / 2, y + d), (-d / 2, y + leg + side), (-d / 2, y + leg), (-side / 2, y)]
 
 
+def lead_b(cell, x0, x1, bottom, top, jog):
+    """LB's lead from the turn down to bottom. A jog moves it outward by 45 degrees just
+    below the IND edge, so that a wide lead pair that runs long outside the marker stands
+    TM2_WIDE_SPACE apart (TM2.bR); the two sides turn at heights that keep the width."""
+    if not jog:
+        box(cell, "TopMetal2", x0, bottom, x1, top)
+        return
+    high = -1.0                                   # the outer side turns just below the pin
+    low = high - snap((x1 - x0) * (math.sqrt(2) - 1))
+    layer, datatype = LAYER["TopMetal2"]
+    cell.add(gdstk.Polygon([(x0, top), (x0, low), (x0 + jog, low - jog), (x0 + jog, bottom),
+                            (x1 + jog, bottom), (x1 + jog, high - jog), (x1, high), (x1, top)],
+                           layer=layer, datatype=datatype))
+
+
 def spiral(name, drop=0.0, bend=None):
     """One-turn inductor2 on TopMetal2 as the kit's PCell draws it, its two leads ending on
     TopMetal2 and TopMetal1 landings below the IND marker, and a substrate-tie ring.
 
     drop runs both leads further down, below the ring. bend = (depth, reach) runs LB down
-    by depth below the ring and then reach along x, outward for a positive reach.
+    by depth below the ring and then reach along x, outward for a positive reach. A wide
+    pair whose leads run more than TM2_RUN outside the marker has LB jogged outward.
     """
     devices = sizes(name)
     inductors = [params for params in devices.values() if "nr_r" in params]
@@ -1207,6 +1226,8 @@ def spiral(name, drop=0.0, bend=None):
 
     # leads through the IND edge onto the landings, TopMetal1 under each landing's last LAND
     lead_x = (w + s) / 2
+    run = 1 + LAND + min(drop, bend[0] if bend else drop)
+    jog = TM2_WIDE_SPACE - s if w > TM2_WIDE and run > TM2_RUN and s < TM2_WIDE_SPACE else 0.0
     ports = {}
     for port, sign in (("LA", -1), ("LB", 1)):
         x0, x1 = sign * lead_x - w / 2, sign * lead_x + w / 2
@@ -1215,10 +1236,14 @@ def spiral(name, drop=0.0, bend=None):
             depth, reach = bend
             bottom = -1 - LAND - depth
             end = x1 + reach if reach > 0 else x0 + reach
-            box(cell, "TopMetal2", x0, bottom, x1, lead + w)
-            box(cell, "TopMetal2", min(x0, end), bottom, max(x1, end), bottom + w)
+            lead_b(cell, x0, x1, bottom, lead + w, jog)
+            box(cell, "TopMetal2", min(x0 + jog, end), bottom, max(x1 + jog, end), bottom + w)
             landing = (end - LAND, bottom, end, bottom + w) if reach > 0 else (end, bottom, end + LAND, bottom + w)
             inside = (end - 0.1 if reach > 0 else end + 0.1, bottom + w / 2)
+        elif port == "LB":
+            lead_b(cell, x0, x1, bottom, lead + w, jog)
+            landing = (x0 + jog, bottom, x1 + jog, bottom + LAND)
+            inside = (sign * lead_x + jog, bottom + 0.1)
         else:
             box(cell, "TopMetal2", x0, bottom, x1, lead + w)
             landing = (x0, bottom, x1, bottom + LAND)
