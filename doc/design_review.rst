@@ -20,7 +20,7 @@ covers it. The status columns are the result of the sign-off run named in SKYDSA
 Section 3: the three shunt leaves, the five leaves of the 4, 8 and 16 dB cells, the
 drivers and the spirals extracted from their layout, the spirals by the project's own
 method, and the wires between the cells as estimates, five corners. The crossing figures
-come from ``make crossings`` on commit 2defbf6, the same circuit.
+come from ``make crossings`` on commit 06bfb0a, the same circuit.
 
 2. Findings
 -----------
@@ -54,7 +54,7 @@ The table below lists every finding.
      - Noiseless ports (noisy=0) and the source referred to 290 K in the reduction.
      - test ``test_nf_bench_reads_a_hot_pad_against_290_kelvin`` (3 dB pad at 105 C
        reads 3.61 dB), nf at slow_hot
-     - met. The pad test reads 3.61 dB, and nf reads 7.00 dB at slow_hot
+     - met. The pad test reads 3.61 dB, and nf reads 6.96 dB at slow_hot
    * - DR-3
      - With slow transistors against low-resistance passives at 105 C, the shunt cells
        deepen while the pi cells shrink, and the 15 to 16 step goes negative.
@@ -62,7 +62,7 @@ The table below lists every finding.
      - Corner cross_hot added to the limits. The opposite crossing is run once outside
        CI.
      - monotonic and rms_amp_err rows at cross_hot, tools/crossings.toml
-     - met. At cross_hot the smallest step is 0.303 dB and the RMS amplitude error 0.356 dB. The three crossings outside CI keep every step above 0.29 dB
+     - met. At cross_hot the smallest step is 0.305 dB and the RMS amplitude error 0.353 dB. The three crossings outside CI keep every step above 0.29 dB
    * - DR-4
      - Code 7 puts three shunt cells in the line. Their reflections add, and the
        spacing that helps return loss hurts the monotonic steps.
@@ -70,7 +70,7 @@ The table below lists every finding.
      - Return loss budgeted with phases at fast_cold. Large cells better than 26 dB in
        reference. The 2 dB cell is split into two half branches joined by an inductor.
      - sp64 prints rl_code4_db, rl_code7_db and rl_code39_db at every corner
-     - met. At fast_cold codes 4, 7 and 39 read 13.0, 13.3 and 15.3 dB, and the worst state 12.5 dB
+     - met. At fast_cold codes 4, 7 and 39 read 13.0, 13.3 and 15.3 dB, and the worst state 12.4 dB
    * - DR-5
      - Inductors, wire loads and DC returns placed at the top level would be missing
        from the model's cascade of cells.
@@ -84,26 +84,26 @@ The table below lists every finding.
      - serious
      - Signed per-bit budget, combined state by state.
      - rms_amp_err row at every corner
-     - met. Worst RMS amplitude error 0.372 dB (slow_hot)
+     - met. Worst RMS amplitude error 0.371 dB (slow_hot)
    * - DR-7
      - A phase budget of 2 degrees per cell sums to 6.5 degrees.
      - serious
      - 1.5 degrees per cell, 0.9 degrees for the stretch row.
      - rms_phase_err rows, dphi figures of each cell bench
-     - met. Worst RMS phase error 4.12 deg (cross_hot), so the 3 deg stretch row is missed there. The crossing fast_cold_wcs read 3.89 deg before the fix of Design failures, entry 11, and 3.38 deg after the first retune on the drawn spirals (entry 12). It reads 2.47 deg on commit 2defbf6
+     - met. Worst RMS phase error 4.11 deg (cross_hot), so the 3 deg stretch row is missed there. The crossing fast_cold_wcs read 3.89 deg before the fix of Design failures, entry 11, and 3.38 deg after the first retune on the drawn spirals (entry 12). It reads 2.47 deg on commit 06bfb0a
    * - DR-8
      - rhigh at slow_cold is 1.455 times typical, which slows the gate feeds.
      - serious
      - Gate feeds and DC returns sized for 1.455 times typical.
      - settle at slow_cold
-     - met. 10.2 ns at slow_cold
+     - met. 12.1 ns at slow_cold
    * - DR-9
      - Gate-feed loss and inductor Q were missing from the noise budget.
      - serious
      - Both added as budget lines. The spirals carry the loss that their own method
        extracts from the drawn turns.
      - nf at slow_hot
-     - met. 5.88 dB at slow_hot and 5.99 dB at cross_hot. The drawn spirals' Q of 13 to
+     - met. 6.96 dB at slow_hot and 7.07 dB at cross_hot. The drawn spirals' Q of 13 to
        19 (large cells) and 5 to 6 (small cells) raised it by about 1.3 dB against the
        lumped estimate
    * - R2-1
@@ -122,7 +122,7 @@ The table below lists every finding.
      - serious
      - Idle arms grounded hard, steps re-centred (Design failures, entry 27).
      - rows rms_amp_err_slow_vdd_high and its mismatch row
-     - met, 0.372 dB
+     - met, 0.371 dB
 
 3. Minor findings
 -----------------
@@ -168,7 +168,7 @@ The table below lists the findings of the review of the first whole circuit.
      - serious
      - The locked row runs its 20 samples at every corner.
      - rms_amp_err_mismatch
-     - met. Worst 0.350 dB (slow_hot)
+     - met. Worst 0.390 dB (cross_hot)
    * - R3-3
      - The smallest step of the model was 0.097 dB at fast_cold and 0.047 dB in the
        worst mismatch sample. The 2 dB bit spanned -0.54 to +0.28 dB in the cascade,
@@ -179,8 +179,8 @@ The table below lists the findings of the review of the first whole circuit.
        rematched over the corners. The steps were biased so that the smallest step is at
        least 0.2 dB at every corner with the leaves extracted.
      - monotonic row, model_min_step_db at every corner, ``make model_mismatch``
-     - met. Smallest step 0.300 dB (slow_hot) to 0.341 dB (cross_hot). 20 samples at
-       slow_hot keep 0.290 dB
+     - met. Smallest step 0.280 dB (slow_hot) to 0.310 dB (tt). 20 samples at
+       slow_hot kept 0.290 dB (make model_mismatch on commit ce3808d)
    * - R3-4
      - A drawn small cell with its 30 to 44 pH spiral inside would extract the spiral as
        a wire joining A to B and fail LVS.
@@ -259,32 +259,32 @@ different frequencies, so the carry column is a bound, not the model's step.
      - fast_cold (dB)
      - slow_hot (dB)
    * - 0.5 dB
-     - -0.154
-     - -0.218
+     - -0.155
+     - -0.219
    * - 1 dB
-     - -0.133
-     - -0.319
+     - -0.131
+     - -0.318
    * - 2 dB
-     - +0.129
-     - -0.391
+     - +0.133
+     - -0.388
    * - 4 dB
-     - +0.087
+     - +0.088
      - +0.127
    * - 8 dB
-     - +0.291
+     - +0.290
      - +0.295
    * - 16 dB
-     - +0.228
-     - +0.263
+     - +0.227
+     - +0.264
    * - carry to 4 dB (0.5 dB, plus the 4 dB error, less the bits below)
-     - +0.745
-     - +1.556
+     - +0.741
+     - +1.551
    * - carry to 8 dB (0.5 dB, plus the 8 dB error, less the bits below)
-     - +0.862
-     - +1.596
+     - +0.856
+     - +1.592
    * - carry to 16 dB (0.5 dB, plus the 16 dB error, less the bits below)
-     - +0.508
-     - +1.269
+     - +0.503
+     - +1.266
 
 7. Review of the drawn leaves
 -----------------------------
@@ -359,8 +359,8 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
        smallest steps with their code pair and frequency, and the datasheet's table of
        characteristics gives them at every corner.
      - sp64 at every corner; ``tests/test_post.py``
-     - met. Worst state error 0.720 dB (code 7, 18 GHz, slow_hot), largest step 1.41 dB
-       (code 31 to 32, 18 GHz, slow_hot)
+     - met. Worst state error 0.935 dB (code 7, 18 GHz, slow_hot), largest step 1.66 dB
+       (code 15 to 16, 18 GHz, slow_hot)
    * - R4-6
      - A drawn spiral's capacitance to the substrate, as Magic counts it, is 1.6 to 4.6
        times what the lumped estimate assumed. With it, the landed cells gave an RMS
@@ -372,8 +372,8 @@ builds, and its status says so. R4-9 to R4-11 were closed with the serial contro
        the five corners and the three crossings (Design failures, entries 12 to 14).
      - sp64, model and nf at every corner with the spirals extracted; one configuration
        of kind analog for each spiral leaf; ``make spiral_bounds``
-     - met. Worst RMS amplitude error 0.372 dB (slow_hot), 0.350 dB with mismatch, return
-       loss 14.2 dB, smallest step 0.300 dB, with the spirals' substrate of R5-1. With
+     - met. Worst RMS amplitude error 0.371 dB (slow_hot), 0.390 dB with mismatch, return
+       loss 12.2 dB, smallest step 0.280 dB, with the spirals' substrate of R5-1. With
        every spiral moved by the method's bounds, or the back side floating, the error
        stays within 0.351 dB and the step above 0.24 dB (make spiral_bounds on commit
        a4d5ed2)
@@ -465,8 +465,8 @@ later work builds, and are listed as not built.
        ``make spiral_bounds`` with both back sides
      - met. The field solver's known-answer tests pass. The shunt capacitance at 14 GHz
        rose by 76 to 84 %, and with the port spiral enlarged and the 2 dB step
-       re-biased the return loss is 14.2 dB and the worst RMS amplitude error 0.323 dB,
-       0.350 dB with mismatch. Every row of sp64 and the model holds with the back side
+       re-biased the return loss was 14.2 dB and the worst RMS amplitude error 0.323 dB,
+       0.350 dB with mismatch, before the large cells were drawn. Every row of sp64 and the model holds with the back side
        floating and with every spiral moved by its bounds (make spiral_bounds on commit
        a4d5ed2)
    * - R5-2

@@ -20,7 +20,7 @@ strobe and a daisy-chain output, and holds 31.5 dB while RSTB is low at power-up
 ```
 
 The headline figures are given in the following table, each the worst over the five
-corners, from the signoff run of commit 2defbf6 (`make signoff`, outside CI; the SKYDSA datasheet, Section 7, gives its status). The last column names the run's folder under
+corners, from the signoff run of commit 06bfb0a (`make signoff`, outside CI; the SKYDSA datasheet, Section 7, gives its status). The last column names the run's folder under
 build/signoff/skydsa/spec. Extracted means that every drawn leaf was simulated from its
 layout: the shunt leaves, the five leaves of the 4, 8 and 16 dB cells (with their wire
 resistance), the drivers and the kit cells of the control block as Magic extracts them,
@@ -31,14 +31,14 @@ the mutual inductance of the 16 dB cell's spirals is left out (signoff/pending).
 <!-- generated: headline -->
 | figure | unit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| reference insertion loss, worst over 10 to 18 GHz | dB | 6.35 | cross_hot | extracted | sp64/cross_hot |
-| reference noise figure, worst over 10 to 18 GHz | dB | 7.11 | cross_hot | extracted | nf/cross_hot |
+| reference insertion loss, worst over 10 to 18 GHz | dB | 6.32 | cross_hot | extracted | sp64/cross_hot |
+| reference noise figure, worst over 10 to 18 GHz | dB | 7.07 | cross_hot | extracted | nf/cross_hot |
 | return loss, both ports, all 64 states | dB | 12.2 | slow_cold | extracted | sp64/slow_cold |
-| RMS amplitude error, 63 states | dB | 0.372 | slow_hot | extracted | sp64/slow_hot |
-| RMS amplitude error, worst of 20 mismatch samples | dB | 0.393 | cross_hot | extracted | sp64/cross_hot_sample_7 |
-| RMS phase error, 63 states | deg | 4.12 | cross_hot | extracted | sp64/cross_hot |
+| RMS amplitude error, 63 states | dB | 0.371 | slow_hot | extracted | sp64/slow_hot |
+| RMS amplitude error, worst of 20 mismatch samples | dB | 0.39 | cross_hot | extracted | sp64/cross_hot_sample_7 |
+| RMS phase error, 63 states | deg | 4.11 | cross_hot | extracted | sp64/cross_hot |
 | smallest step between adjacent codes | dB | 0.28 | slow_hot | model, extracted | model/slow_hot |
-| settling to 0.1 dB after the 31 to 32 edge | ns | 12.2 | slow_cold | extracted | settle/slow_cold |
+| settling to 0.1 dB after the 31 to 32 edge | ns | 12.1 | slow_cold | extracted | settle/slow_cold |
 | quiescent supply current | uA | 0.0427 | tt | extracted | iq/tt |
 <!-- end -->
 
@@ -79,13 +79,13 @@ the same commit, on the spirals' own extracted netlists.
 | dsa_ind_line2 | drawn: one-turn inductor2, w 3 um, d 19.6 um, 1 um leads: 33 pH, Q 6.1 |
 | dsa_ind_trim | drawn: one-turn inductor2, w 2 um, d 70 um, leads 70 um longer past the port spirals: 205 pH, Q 6.5 |
 | dsa_ind_port | drawn: one-turn inductor2, w 6 um, d 93 um, the PCell's 30 um leads: 216 pH, Q 13.5 |
-| dsa_ind_arm | drawn: one-turn inductor2, w 10 um, d 107 um, leads 69 um longer, LB turning 85 um along the line: 300 pH, Q 14.6 |
+| dsa_ind_arm | drawn: one-turn inductor2, w 10 um, d 105 um, leads 69 um longer, LB stepping out to 5 um from LA below the marker and turning 78 um along the line: 300 pH, Q 15.5 |
 | dsa_att05 | dsa_shunt05 on port A, dsa_ind_line as the line |
 | dsa_att1 | two mirrored dsa_shunt1 joined by dsa_ind_line |
 | dsa_att2 | two mirrored dsa_shunt2 joined by dsa_ind_line2 |
 | dsa_att4 | dsa_pi4 between two dsa_ind_port, one above and one mirrored below, abutted (170 by 373 um) |
 | dsa_att8 | dsa_pi8 between two dsa_ind_port, with dsa_ind_trim in its series branch on its east side (256 by 374 um) |
-| dsa_att16 | a dsa_spdt16 on each side, the through arm (two dsa_ind_arm and dsa_thru16) above, the pi arm (two dsa_ind_arm and dsa_pad16) below, dsa_ind_port at both ports (565 by 567 um) |
+| dsa_att16 | a dsa_spdt16 on each side, the through arm (two dsa_ind_arm and dsa_thru16) above, the pi arm (two dsa_ind_arm and dsa_pad16) below, dsa_ind_port at both ports (563 by 563 um) |
 | dsa_drv | drawn: two inverters, D to ENB to EN, nmos 8 um and pmos 16 um, sized for the 0.37 mA that the 16 dB cell's gate feeds draw at an edge |
 | dsa_ctrl | rtl/dsa_ctrl.sv through the kit's stock OpenROAD flow: a 6-bit shift register on SCLK, SO on the falling edge, a mode latch open while LE is low and the applied-code latch open while LE is high, reset to code 63; spice/dsa_ctrl.sp is its routed gate netlist with the routed wire capacitance |
 
@@ -115,7 +115,8 @@ solves it. tools/cell_drc.sh runs the kit's DRC deck on each large cell in CI, a
 `make coupling` prints the mutual inductance of the spirals placed in each. Port A comes out on a TopMetal1 landing on the east
 edge. Each spiral is the kit's inductor2 shape, with its IND marker and fill blocking, its
 leads ending on TopMetal2 and TopMetal1 landings, and a tie ring that is cut open so that
-it forms no shorted turn.
+it forms no shorted turn. Where a lead pair over 5 um wide runs more than 50 um outside
+its marker, as the arm spirals' do, LB steps out to 5 um from LA (the kit's TM2.bR).
 
 ![drawn shunt leaves](doc/plots/layout_shunt.png)
 

@@ -454,3 +454,26 @@ Sparse, because ngspice's .noise does not run with KLU, and so does sp64, whose 
 took 30 s with either. The control block's rows now stand ahead of the project's other
 rows in signoff/skydsa.toml, so that the serial run starts once the specification's own
 runs have all started.
+
+## 29. The arm spirals' leads stood 2.1 um apart for 71 um outside the marker
+The arm spiral's two 10 um leads leave its turn 2.1 um apart, as the kit's inductor2 draws
+them, and were run 69 um further down past the port spirals beside the SPDTs, so that
+they stood side by side for 71 um below the IND marker. The kit's TM2.bR asks 5 um beside
+a TopMetal2 line over 5 um wide where the parallel run outside IND passes 50 um. The
+kit's KLayout deck, run by tools/cell_drc.sh and by the leaf's sign-off, gave no item on
+the leaf or on dsa_att16: the rule is a separation between TopMetal2 and its wide part,
+which does not compare two edges of one merged polygon, and the leads are one polygon with
+the turn. A KLayout space check of the wide part alone, run outside the project's
+scripts, finds the pair once in the leaf and four times in dsa_att16, and nothing in the
+other drawn cells; the same check of Metal1 to Metal5 against their wide-line rules finds
+nothing.
+
+Fix: tools/layout.py steps LB 2.9 um outward at 45 degrees just below the marker whenever
+a lead pair over 5 um wide runs more than 50 um outside it, which only the arm spiral
+does. The leads now run 5.1 um at 2.1 um and the rest at 5 um. The wider pair raised the
+arm's inductance at 14 GHz from 299.7 to 305.6 pH, so its diameter went from 107 to
+105 um, which gives 299.9 pH. The spiral method had solved a landing bar either beside the
+other lead at the kit's space or alone, and would have taken the stepped lead as alone,
+with 1.7 fF more shunt capacitance at 14 GHz; it now solves each stretch at the space that
+it stands from the other lead, which leaves the other spirals' netlists unchanged.
+tests/test_spiral_leaves.py holds a long wide pair to the rule.
