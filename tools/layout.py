@@ -1169,8 +1169,8 @@ def octagon(d, y=0.0):
             (-side / 2, y + d), (-d / 2, y + leg + side), (-d / 2, y + leg), (-side / 2, y)]
 
 
-def lead_b(cell, x0, x1, bottom, top, jog):
-    """LB's lead from the turn down to bottom. A jog moves it outward by 45 degrees just
+def lead_path(cell, x0, x1, bottom, top, jog):
+    """A lead from the turn down to bottom. A jog moves it toward +x by 45 degrees just
     below the IND edge, so that a wide lead pair that runs long outside the marker stands
     TM2_WIDE_SPACE apart (TM2.bR); the two sides turn at heights that keep the width."""
     if not jog:
@@ -1231,23 +1231,18 @@ def spiral(name, drop=0.0, bend=None):
     ports = {}
     for port, sign in (("LA", -1), ("LB", 1)):
         x0, x1 = sign * lead_x - w / 2, sign * lead_x + w / 2
-        bottom = -1 - LAND - drop
+        step = jog if port == "LB" else 0.0      # only LB steps, away from LA
+        bottom = -1 - LAND - (bend[0] if port == "LB" and bend else drop)
+        lead_path(cell, x0, x1, bottom, lead + w, step)
         if port == "LB" and bend:
-            depth, reach = bend
-            bottom = -1 - LAND - depth
+            reach = bend[1]
             end = x1 + reach if reach > 0 else x0 + reach
-            lead_b(cell, x0, x1, bottom, lead + w, jog)
-            box(cell, "TopMetal2", min(x0 + jog, end), bottom, max(x1 + jog, end), bottom + w)
+            box(cell, "TopMetal2", min(x0 + step, end), bottom, max(x1 + step, end), bottom + w)
             landing = (end - LAND, bottom, end, bottom + w) if reach > 0 else (end, bottom, end + LAND, bottom + w)
             inside = (end - 0.1 if reach > 0 else end + 0.1, bottom + w / 2)
-        elif port == "LB":
-            lead_b(cell, x0, x1, bottom, lead + w, jog)
-            landing = (x0 + jog, bottom, x1 + jog, bottom + LAND)
-            inside = (sign * lead_x + jog, bottom + 0.1)
         else:
-            box(cell, "TopMetal2", x0, bottom, x1, lead + w)
-            landing = (x0, bottom, x1, bottom + LAND)
-            inside = (sign * lead_x, bottom + 0.1)
+            landing = (x0 + step, bottom, x1 + step, bottom + LAND)
+            inside = (sign * lead_x + step, bottom + 0.1)
         box(cell, "TopMetal1", *landing)
         cuts(cell, "TopVia2", *landing)
         cell.add(gdstk.rectangle((x0, -1), (x1, 1), layer=LAYER["IND"][0], datatype=PIN_DATATYPE))
