@@ -472,7 +472,8 @@ Fix: tools/layout.py steps LB 2.9 um outward at 45 degrees just below the marker
 a lead pair over 5 um wide runs more than 50 um outside it, which only the arm spiral
 does. The leads now run 5.1 um at 2.1 um and the rest at 5 um. The wider pair raised the
 arm's inductance at 14 GHz from 299.7 to 305.6 pH, so its diameter went from 107 to
-105 um, which gives 299.9 pH. The spiral method had solved a landing bar either beside the
+105 um, which gives 299.9 pH (python3 -m skydsa.spiral on the drawn leaf, extracted
+layout, on the working tree that became commit 06bfb0a). The spiral method had solved a landing bar either beside the
 other lead at the kit's space or alone, and would have taken the stepped lead as alone,
 with 1.7 fF more shunt capacitance at 14 GHz; it now solves each stretch at the space that
 it stands from the other lead, which leaves the other spirals' netlists unchanged.
